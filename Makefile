@@ -1,0 +1,56 @@
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+
+JOBS ?= $(shell nproc)
+LIBRARY := udpix_ebufn_2
+CELLS ?= $(LIBRARY)
+GEN := build/gen/udpixgen
+CONFIG := signoff/udpixel.toml
+
+.PHONY: all deps generator gds cells views extract test signoff signoff-run clean
+
+all: cells
+
+deps:
+	@scripts/deps
+
+generator: deps
+	@cmake -S gen -B build/gen -DCMAKE_BUILD_TYPE=Release >/dev/null
+	@cmake --build build/gen -j $(JOBS) >/dev/null
+
+# one solver process a cell, each single-threaded, logs beside the views
+gds: generator
+	@mkdir -p build/log
+	@printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I{} sh -c \
+	  '$(GEN) --cell {} --out build 2> build/log/{}.gen.log || { cat build/log/{}.gen.log; exit 1; }'
+	@for cell in $(CELLS); do tail -n 1 build/log/$$cell.gen.log; done
+
+cells:
+	@$(MAKE) --no-print-directory gds CELLS="$(LIBRARY)"
+
+# copies the built views to their committed places, on purpose only
+views:
+	@mkdir -p lef reports/solve
+	@for cell in $(LIBRARY); do \
+	  cp build/lef/$$cell.lef lef/ && cp build/solve/$$cell.txt reports/solve/; done
+
+extract:
+	@signoff extract $(CONFIG) $(LIBRARY)
+
+test: generator
+	@ctest --test-dir build/gen -j $(JOBS) --output-on-failure
+	@python3 -m pytest -q tests/python
+
+signoff-run:
+	@mkdir -p build/log
+	@signoff run $(CONFIG) 2>&1 | tee build/log/signoff.log; \
+	  last=$$(tail -n 1 build/log/signoff.log); \
+	  echo "signoff/pending:"; sed -E '/^\s*(#|$$)/d' signoff/pending; \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1 ;; esac
+	@echo "stand-in for the area rows, which signoff takes from the bounding box:"
+	@python3 check/area.py $(LIBRARY)
+
+signoff: cells extract signoff-run
+
+clean:
+	rm -rf build

@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before design work by three reviewers who had only the
+requirements and the plan, and a second set of cases was later found by reading
+the plan and the specification. Each row gives the failing case, the fix that
+the plan took and the test or run that now covers it. "Not built yet" names the
+part that will carry the cover, and every such part has a row in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O1
+     - high
+     - A hit latch written as a Liberty latch with only ``preset`` and ``clear``
+       stops ORFS synthesis in ``read_liberty -wb``, so no routed block exists.
+     - Latch group with ``enable : "HIT"``, ``data_in : "1"`` and
+       ``clear : "!RESET_B"``. The block netlist enters through
+       ``SYNTH_NETLIST_FILES``.
+     - Not built yet: the Liberty of ``udpix_hitlatch_1`` and the block flow.
+   * - O2
+     - medium
+     - The resizer can remove a filter as a buffer or swap ``udpix_dicefr_1``
+       for ``sg13g2_dfrbp_1``.
+     - Every block instance is dont-touch before the first repair, and the flow
+       fails when the final instance list differs from the source netlist.
+     - Not built yet: the block flow's instance comparison.
+   * - O3
+     - high
+     - An N-well from mid-height lets NMOS diffusion reach 0.17 um from the
+       N-well of an abutted kit cell, against NW.d of 0.31 um.
+     - The kit's row outlines: N-well from 1.75 to 4.17 um and 0.24 um past each
+       side, NMOS diffusion top at most 1.44 um.
+     - ``the drawn row follows the kit's outlines`` in
+       ``gen/tests/test_model.cpp``, and the ``abutment`` check of
+       ``signoff run`` on ``udpix_ebufn_2`` with kit cells.
+   * - O4
+     - medium
+     - A LEF written in place was overwritten in CI, so ``rebuilt`` compared a
+       file with itself.
+     - Build steps write only under ``build/``, ``make views`` copies on purpose,
+       and ``[[rebuilt]]`` pairs each committed view with its built twin.
+     - The ``rebuilt`` check on ``lef/`` and ``reports/solve/``. Liberty and
+       Verilog pairs are not built yet.
+   * - O5
+     - high
+     - The characterisation count of B1, found from the block's side.
+     - As B1.
+     - As B1.
+   * - L1
+     - high
+     - A strike at a misspelt or flattened net creates a new ngspice node, the
+       latch never flips, and the ceiling is printed as hardness.
+     - Each run checks the stored value before the pulse, and a run that holds
+       at the ceiling must show the struck net crossing VDD/2.
+     - Not built yet: the critical-charge bench and its misspelt-net test.
+   * - L2
+     - high
+     - A strike on the inverted clock of a plain flip-flop upsets it at 35 to
+       40 fC, while only storage nodes were struck.
+     - Every internal net of ``udpix_dicefr_1`` is struck in both clock phases
+       with D unequal to Q, and no internal net feeds both write branches.
+     - Not built yet: the critical-charge bench over every internal net.
+   * - L3
+     - medium
+     - A setup found on a purely functional criterion hides a 1.5 ns capture.
+     - A constraint point passes only with the right value and clock-to-output
+       within 10% of its value at ample margin.
+     - Not built yet: the characteriser's bisection test.
+   * - L4
+     - medium
+     - The tap's leakage bench reads 0 A on a netlist with no well junction, and
+       HR-2 over a cell with no MOS is a maximum over an empty set.
+     - The tap's bench is geometric, HR-2 covers cells with MOS only, and a
+       device-free cell that is not named as one fails.
+     - Not built yet: ``check/hardening.py`` and its tests.
+   * - L5
+     - medium
+     - HR-1 over all drains cannot be met in a shared gate column, and the width
+       search had no upper bound.
+     - HR-1 compares same-type junctions only, and the width search stops with
+       an error at the recipe's bound.
+     - The bound: ``no feasible width up to the recipe's bound is an error`` in
+       ``gen/tests/test_model.cpp``. HR-1 is not built yet.
+   * - B1
+     - high
+     - 7x7 delay and 4x4 constraint tables at three corners take about 74
+       minutes on 2 cores against 15.
+     - 5x5 delay tables, at least 2x2 constraint tables, log-scale bisection
+       from the neighbour, event windows, typical and slow corners in release 1.
+     - Not built yet: the characteriser and its run counts.
+   * - B2
+     - high
+     - Critical-charge bisection from 1000 fC to 0.1 fC takes 950 to 1,600 runs.
+     - Log-scale bisection to 5%, every net tried at the ceiling first, typical
+       and slow corners.
+     - Not built yet: the bench's run count in its log.
+   * - B3
+     - medium
+     - The unsat proof of a naive model grows about threefold per column.
+     - Stages with proven widths as implied constraints, timed staged models for
+       the two large cells, per-cell resource limits.
+     - Resource counts in ``reports/solve/``, and
+       ``implied constraints do not change the least width`` in
+       ``gen/tests/test_model.cpp`` for the break bound and the mirror
+       constraint. Staging is not built yet.
+   * - R2-1
+     - high
+     - The two write branches of a DICE latch have their own clock inverters,
+       which may sit side by side, so one particle opens both branches and the
+       master takes D. HR-1 and both charge rows miss it.
+     - Corresponding clock and reset nets of the two write branches count as
+       sensitive pairs in HR-1, in its measurement and in the pair strike.
+     - Not built yet: ``udpix_dicefr_1``. The rule is in ``doc/cells.rst``.
+   * - R2-2
+     - high
+     - One particle that pulls an n+ drain of Xi low and a p+ drain of X(i-1)
+       high flips the DICE latch (1,0,1,0 to 0,1,0,1), and these junctions may
+       lie 0.62 um apart across the well edge.
+     - The n+ drains of each Xi and the p+ drains of X(i-1) are sensitive pairs
+       in HR-1, its measurement and the pair strike.
+     - Not built yet: ``udpix_dicefr_1``. The rule is in ``doc/cells.rst``.
+   * - R2-3
+     - high
+     - A one-sided filter (X = A and delayed A) passes a high-pulse bench, yet a
+       100 ps low glitch on a reset line that idles high reaches X. Two short
+       pulses spaced by the filter delay pass a two-sided filter.
+     - Both filter figures are the worst over both idle levels, and rejection
+       also over pulse pairs with their spacing swept across the filter delay.
+     - Not built yet: ``udpix_setfilt_1`` and its bench. The rule is in
+       ``doc/cells.rst``.
+   * - R2-4
+     - medium
+     - The counter bit feeds its own output back to its master, so pulse widths
+       alone accept a clock period at which it fails to toggle.
+     - The least CLK period over successive toggles, with both phases short and
+       the largest loads, is written as ``min_period`` at each corner.
+     - Not built yet: the Liberty of ``udpix_tffr_1``. The rule is in
+       ``doc/cells.rst``.

@@ -1,0 +1,5 @@
+* a device with three nodes
+.subckt toy_bad Y A VDD VSS
+XP0 Y A VDD sg13_lv_pmos w=0.84u l=0.13u
+XN0 Y A VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+.ends

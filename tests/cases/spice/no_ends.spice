@@ -1,0 +1,3 @@
+.subckt udp_inv_1 A Y VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n

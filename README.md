@@ -1,0 +1,48 @@
+# udpixel
+
+udpixel is a radiation-hardened standard-cell library for the per-pixel logic
+of hybrid pixel detector read-out chips in IHP SG13G2. Every layout is
+generated from its hand-written schematic by the project's own C++17 generator,
+which places devices and assigns routing tracks with z3 under the kit's rule
+values, and proves the width least by showing one site less unsat.
+
+## Commands
+
+On a fresh machine with the kit under `PDK_ROOT` (default `/opt/pdk`):
+
+| Command | What it does |
+|---|---|
+| `make signoff` | installs what the build needs, builds the generator, generates every cell, extracts it and runs `signoff run signoff/udpixel.toml` |
+| `make test` | installs what the tests need, builds the generator and runs its Catch2 tests (ctest) and the Python tests (pytest) |
+
+`.ci/run` calls `make test` and then builds and signs off the library as
+`make signoff` does, printing the wall time of each stage.
+
+Other targets: `make gds CELLS="udpix_ebufn_2"` generates the named cells,
+`make extract` runs `signoff extract`, and `make views` copies the built LEF
+and solve reports to `lef/` and `reports/solve/`. Build steps write only under
+`build/`, so a committed view that is stale fails the `rebuilt` check.
+
+## Sign-off
+
+The project needs the machine's sign-off command `signoff`, besides KLayout,
+Magic, Netgen and ngspice. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending` with its reason, and no release is cut while
+that list holds a row. A row whose reason starts with `tool:` is a fault of
+the sign-off command itself, with the project's own check that stands in for it.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `gen/` | generator: geometry and orientations, kit rules and layers, stack router, cell model, GDS and LEF writers, one recipe per cell, tests |
+| `cells/` | schematics (`NAME.spice`) and Verilog functions (`NAME.v`) |
+| `lef/`, `reports/solve/` | committed LEF and solve reports, copied by `make views` |
+| `check/` | the project's own checks |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | cell reference and the design review table |
+| `tests/` | test cases, fixtures and deliberate faults |
+
+Generating `udpix_ebufn_2` takes about 3 minutes on one core, in eight solver
+checks whose resource counts are in `reports/solve/udpix_ebufn_2.txt`.
