@@ -1,5 +1,7 @@
 SHELL := /bin/bash
-export PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it names the folder that holds ihp-sg13g2)
+endif
 
 JOBS ?= $(shell nproc)
 LIBRARY := udpix_ebufn_2

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who had only the
-requirements and the plan, and a second set of cases was later found by reading
-the plan and the specification. Each row gives the failing case, the fix that
+Before design work, three reviewers who had only the requirements and the plan
+worked failing cases against it, and a second set of cases was later found by
+reading the plan and the specification. Each row gives the failing case, the fix that
 the plan took and the test or run that now covers it. "Not built yet" names the
 part that will carry the cover, and every such part has a row in
 ``signoff/pending``.

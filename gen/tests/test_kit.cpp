@@ -6,6 +6,7 @@
 #include <random>
 
 #include "kit.hpp"
+#include "kit_fixture.hpp"
 
 using Catch::Matchers::ContainsSubstring;
 using udp::Kit;
@@ -13,11 +14,6 @@ using udp::KitError;
 using udp::LayerKey;
 
 namespace {
-
-std::string pdk_root() {
-    const char* root = std::getenv("PDK_ROOT");
-    return root && *root ? root : "/opt/pdk";
-}
 
 const char* const kit_name = "ihp-sg13g2";
 

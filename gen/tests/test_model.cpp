@@ -6,6 +6,7 @@
 
 #include "cellmodel.hpp"
 #include "kit.hpp"
+#include "kit_fixture.hpp"
 #include "spice.hpp"
 
 using namespace udp;
@@ -13,11 +14,7 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-const Kit& kit()
-{
-    static Kit k = Kit::load(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "/opt/pdk", "ihp-sg13g2");
-    return k;
-}
+const Kit& kit() { return test_kit(); }
 
 Subckt toy(const std::string& cell)
 {
@@ -114,7 +111,7 @@ TEST_CASE("bad input stops the generator with a message that names it")
 TEST_CASE("a rule or kit that is not there fails by name")
 {
     REQUIRE_THROWS_WITH(kit().rule_nm("Gat_zz"), ContainsSubstring("Gat_zz"));
-    REQUIRE_THROWS_WITH(Kit::load(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "/opt/pdk", "nokit"),
+    REQUIRE_THROWS_WITH(Kit::load(pdk_root(), "nokit"),
                         ContainsSubstring("nokit"));
 }
 
@@ -153,4 +150,18 @@ TEST_CASE("the drawn row follows the kit's outlines")
         else
             CHECK(b.ly >= 1750 + kit().rule_nm("NW_c"));
     }
+}
+
+TEST_CASE("the LEF antenna areas of an inverter match a hand calculation")
+{
+    CellModel model(kit(), toy("toy_inv"), one_stage("toy_inv", {{"XP0", "XN0"}}));
+    model.solve();
+    std::string lef = lef_text(model.view(), "toy_inv", "test");
+
+    // gate: (0.84 + 0.55) um wide, 0.13 um long
+    CHECK_THAT(lef, ContainsSubstring("ANTENNAGATEAREA 0.1807 LAYER Metal1"));
+
+    // drain: one end diffusion a row, 0.34 um long, by 0.84 and 0.55 um
+    CHECK_THAT(lef, ContainsSubstring("ANTENNADIFFAREA 0.4726 LAYER Metal1"));
+    CHECK_THAT(lef, ContainsSubstring("SIZE 1.44 BY 3.78"));
 }

@@ -3,17 +3,14 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include "kit.hpp"
+#include "kit_fixture.hpp"
 #include "router.hpp"
 
 using namespace udp;
 
 namespace {
 
-const Kit& kit()
-{
-    static Kit k = Kit::load(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "/opt/pdk", "ihp-sg13g2");
-    return k;
-}
+const Kit& kit() { return test_kit(); }
 
 struct Flat {
     std::string layer;

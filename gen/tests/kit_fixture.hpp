@@ -1,0 +1,22 @@
+#pragma once
+
+#include <cstdlib>
+#include <stdexcept>
+#include <string>
+
+#include "kit.hpp"
+
+// the tests read the kit that PDK_ROOT names, and stop when it is not set
+inline std::string pdk_root()
+{
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root)
+        throw std::runtime_error("PDK_ROOT is not set");
+    return root;
+}
+
+inline const udp::Kit& test_kit()
+{
+    static udp::Kit kit = udp::Kit::load(pdk_root(), "ihp-sg13g2");
+    return kit;
+}

@@ -8,7 +8,7 @@ values, and proves the width least by showing one site less unsat.
 
 ## Commands
 
-On a fresh machine with the kit under `PDK_ROOT` (default `/opt/pdk`):
+On a fresh machine, with `PDK_ROOT` naming the folder that holds the kit `ihp-sg13g2`:
 
 | Command | What it does |
 |---|---|
