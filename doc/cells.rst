@@ -58,8 +58,9 @@ pin on a single gate.
 
 The layout is 11 sites (5.28 um by 3.78 um, 19.958 um2), with unsat at 10
 sites, as ``reports/solve/udpix_ebufn_2.txt`` records from ``make cells``.
-``an`` and ``en`` take Metal2 between the inverters and the stack, and that
-Metal2 is an obstruction in the LEF. sg13g2_ebufn_2 is 10 sites.
+``en`` and ``enb`` take Metal2 between the enable inverters and the stack, and
+that Metal2 is an obstruction in the LEF. Every diffusion of Z, VDD and VSS
+carries as many contacts as its width holds. sg13g2_ebufn_2 is 10 sites.
 
 Rules for cells not built yet
 -----------------------------

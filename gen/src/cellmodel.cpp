@@ -81,6 +81,7 @@ struct GateTerm {
     int part = 0; // 0 whole column, 1 pmos only, 2 nmos only
     int net = 0;
     z3::expr py, offset; // contact centre relative to the gate centre
+    z3::expr pad;        // has a contact, else barred to a neighbour
 };
 
 struct Trunk {
@@ -106,7 +107,7 @@ struct CellModel::Impl {
     std::vector<std::pair<int, int>> columns; // pmos finger, nmos finger
     std::vector<int> column_stage;
     int vdd = -1, vss = -1;
-    int nbase = 0, ptop = 0, band_low = 0, band_high = 0, edge = 0;
+    int nbase = 0, ptop = 0, band_low = 0, band_high = 0, pad_keep = 0, edge = 0;
     int track_low_margin = 0;
     std::vector<int> break_bound{0, 0};
 
@@ -184,10 +185,10 @@ CellModel::Impl::Impl(const Kit& kit_, const Subckt& schematic, const Recipe& re
     int ntop_limit = row.nwell_bottom - rules.nwell_nact;
     int pbottom_limit = row.nwell_bottom + rules.nwell_pact;
 
-    int widest[2] = {0, 0};
+    int narrowest[2] = {ptop - pbottom_limit, ntop_limit - nbase};
     for (auto& f : fingers) {
         int r = f.pmos ? PROW : NROW;
-        widest[r] = std::max(widest[r], f.width);
+        narrowest[r] = std::min(narrowest[r], f.width);
         if (f.pmos && ptop - f.width < pbottom_limit)
             throw SolveError(cell + ": " + f.name + " is " + std::to_string(f.width) + " nm wide, more than the " +
                              std::to_string(ptop - pbottom_limit) + " nm the pmos row holds");
@@ -199,9 +200,11 @@ CellModel::Impl::Impl(const Kit& kit_, const Subckt& schematic, const Recipe& re
                              " nm, and only the least length Gat_a is placed");
     }
 
+    // gate contacts lie between the rows; the diffusion beside each one bounds it further
     int pad_half = rules.cont / 2 + rules.cont_poly;
-    band_low = nbase + widest[NROW] + std::max(rules.cont_poly_act + rules.cont / 2, rules.poly_act + pad_half);
-    band_high = ptop - widest[PROW] - std::max(rules.cont_poly_act + rules.cont / 2, rules.poly_act + pad_half);
+    pad_keep = std::max(rules.cont_poly_act + rules.cont / 2, rules.poly_act + pad_half) - pad_half;
+    band_low = nbase + narrowest[NROW] + pad_keep + pad_half;
+    band_high = ptop - narrowest[PROW] - pad_keep - pad_half;
     if (band_low > band_high)
         throw SolveError(cell + ": no room for gate contacts between the rows");
 
@@ -491,6 +494,24 @@ std::unique_ptr<CellModel::Impl::Build> CellModel::Impl::build(z3::context& c, i
         z3::expr low = r == NROW ? b->num(nbase + R.cont_act) : b->num(ptop + R.cont_act) - height;
         z3::expr high = r == NROW ? b->num(nbase - R.cont_act) + height : b->num(ptop - R.cont_act);
         s.add(z3::implies(present, t.clo >= low && t.chi <= high && t.chi - t.clo >= R.cont));
+
+        // a port's diffusion (pin or supply) carries as many contacts as fit
+        if (recipe.full_contacts) {
+            std::set<int> heights;
+            for (auto& f : fingers)
+                if (f.pmos == (r == PROW))
+                    heights.insert(f.width);
+            int pitch = R.cont + kit.rule_nm("Cnt_b");
+            z3::expr most = b->num(R.cont);
+            for (int w : heights) {
+                int fit = std::max(0, (w - 2 * R.cont_act - R.cont) / pitch);
+                most = z3::ite(height == w, b->num(fit * pitch + R.cont), most);
+            }
+            std::vector<std::pair<int, z3::expr>> port;
+            for (size_t i = 0; i < nets.size(); i++)
+                port.push_back({int(i), c.bool_val(nets[i].pin || nets[i].supply)});
+            s.add(z3::implies(present && pick(net, port, c.bool_val(false)), t.chi - t.clo >= most));
+        }
         s.add(t.clo % kit.grid_nm() == 0 && t.chi % kit.grid_nm() == 0);
 
         int supply = r == NROW ? vss : vdd;
@@ -557,9 +578,52 @@ std::unique_ptr<CellModel::Impl::Build> CellModel::Impl::build(z3::context& c, i
         s.add(tr.present == any);
     }
 
-    // gates, with a poly line per column and a contact on every gate
+    // diffusion around each gate, reaching to its neighbours' gates, at its own width
+    std::vector<Rect> diffusion;
+    const int end = R.cont_gate + R.cont + R.cont_act;
+    for (int k = 0; k < n; k++) {
+        z3::expr lx = k > 0 ? b->x[k - 1] + R.gate : b->x[0] - end;
+        z3::expr ux = k < n - 1 ? b->x[k + 1] : b->x[n - 1] + R.gate + end;
+        diffusion.push_back({lx, b->num(nbase), ux, b->num(nbase) + b->width[NROW][k]});
+        diffusion.push_back({lx, b->num(ptop) - b->width[PROW][k], ux, b->num(ptop)});
+    }
+
+    // gate nets at each slot, seen from the pmos and the nmos side
+    std::vector<z3::expr> gate_net[2];
+    for (int r = 0; r < 2; r++) {
+        for (int k = 0; k < n; k++) {
+            std::vector<std::pair<int, z3::expr>> table;
+            for (int i = 0; i < n; i++)
+                table.push_back({i, b->num(fingers[r == PROW ? columns[i].first : columns[i].second].gate)});
+            gate_net[r].push_back(pick(b->col_at[k], table, b->num(-1)));
+        }
+    }
+
+    // poly bars between neighbouring gates of one net, at either side
+    const int half_gate = R.gate / 2;
+    std::vector<MShape> bars;
+    std::vector<z3::expr> bar, bar_pmos, bar_y;
+    for (int k = 1; k < n; k++) {
+        std::string id = "bar" + std::to_string(k);
+        bar.push_back(b->bool_var(id));
+        bar_pmos.push_back(b->bool_var(id + ".pmos"));
+        bar_y.push_back(b->int_var(id + ".y"));
+        const z3::expr& on = bar.back();
+        const z3::expr& top = bar_pmos.back();
+        const z3::expr& y = bar_y.back();
+        z3::expr net = z3::ite(top, gate_net[PROW][k - 1], gate_net[NROW][k - 1]);
+        s.add(z3::implies(on, net == z3::ite(top, gate_net[PROW][k], gate_net[NROW][k])));
+        s.add(y % kit.grid_nm() == 0 && y - half_gate >= nbase && y + half_gate <= ptop);
+        Rect rect{b->x[k - 1], y - half_gate, b->x[k] + R.gate, y - half_gate + R.gate};
+        for (auto& area : diffusion)
+            s.add(z3::implies(on, spaced(rect, area, R.poly_act)));
+        bars.push_back({"GatPoly", rect, net, on, "bar"});
+    }
+
+    // a poly line per column, cut between the rows where its fingers' gates differ
     const int line_low = nbase - R.endcap, line_high = ptop + R.endcap;
     std::vector<std::vector<MShape>> poly(n);
+    std::vector<z3::expr> has_pad;
     for (int i = 0; i < n; i++) {
         const Finger& p = fingers[columns[i].first];
         const Finger& q = fingers[columns[i].second];
@@ -571,13 +635,14 @@ std::unique_ptr<CellModel::Impl::Build> CellModel::Impl::build(z3::context& c, i
 
         for (auto& [part, net] : parts) {
             std::string id = "gate" + std::to_string(i) + "_" + std::to_string(part);
-            GateTerm g{i, part, net, b->int_var(id + ".py"), b->int_var(id + ".offset")};
+            GateTerm g{i, part, net, b->int_var(id + ".py"), b->int_var(id + ".offset"), b->bool_var(id + ".pad")};
+            z3::expr pad = g.pad;
             s.add(g.py >= band_low && g.py <= band_high && g.py % kit.grid_nm() == 0);
 
             // the pad may sit beside the gate, as long as it still overlaps the line
-            int reach = R.cont / 2 + R.cont_poly + R.gate / 2;
+            int reach = R.cont / 2 + R.cont_poly + half_gate;
             s.add(g.offset >= -reach && g.offset <= reach && g.offset % kit.grid_nm() == 0);
-            z3::expr gcx = b->gx[i] + R.gate / 2 + g.offset;
+            z3::expr gcx = b->gx[i] + half_gate + g.offset;
             const Trunk& tr = b->trunks.at(net);
             z3::expr nid = b->num(net);
 
@@ -587,34 +652,73 @@ std::unique_ptr<CellModel::Impl::Build> CellModel::Impl::build(z3::context& c, i
             router.layer("Metal1");
             router.wire_y(tr.ty);
             for (auto& v : stack) {
-                if (v.layer == "GatPoly")
-                    poly[i].push_back({v.layer, v.rect, nid, c.bool_val(true), "pad"});
-                else
-                    b->shapes.push_back({v.layer, v.rect, nid, c.bool_val(true), "gate"});
+                if (v.layer == "GatPoly") {
+                    poly[i].push_back({v.layer, v.rect, nid, pad, "pad"});
+                    for (auto& area : diffusion)
+                        s.add(z3::implies(pad, spaced(v.rect, area, pad_keep)));
+                } else {
+                    b->shapes.push_back({v.layer, v.rect, nid, pad, "gate"});
+                }
             }
             if (nets[net].metal2) {
                 long island = ceil_div(ceil_div(R.m1_area, R.m1_width), kit.grid_nm()) * kit.grid_nm();
-                s.add(z3::implies(tr.metal2, stack.back().rect.height() >= b->num(island)));
+                s.add(z3::implies(pad && tr.metal2, stack.back().rect.height() >= b->num(island)));
                 std::vector<Shape> via;
                 Router up(c, spec, via);
                 up.move("Metal1", gcx, tr.ty);
                 up.layer("Metal2");
                 for (auto& v : via)
-                    b->shapes.push_back({v.layer, v.rect, nid, tr.metal2, "landing"});
+                    b->shapes.push_back({v.layer, v.rect, nid, pad && tr.metal2, "landing"});
             }
             int land = spec.via_between("Metal1", "Metal2").lower_x / 2;
             z3::expr half = z3::ite(tr.metal2, b->num(land), b->num(R.m1_width / 2));
-            s.add(tr.lx <= gcx - half && tr.ux >= gcx + half);
+            s.add(z3::implies(pad, tr.lx <= gcx - half && tr.ux >= gcx + half));
 
+            // a cut line reaches into the channel as far as its pad and bars need
             z3::expr pad_half = b->num(R.cont / 2 + R.cont_poly);
             Rect line{b->gx[i], b->num(line_low), b->gx[i] + R.gate, b->num(line_high)};
-            if (part == 1)
-                line.ly = g.py - pad_half;
-            if (part == 2)
-                line.uy = g.py + pad_half;
+            if (part == 1) {
+                line.ly = b->int_var(id + ".reach");
+                s.add(line.ly <= ptop - p.width - R.endcap && line.ly % kit.grid_nm() == 0);
+                s.add(z3::implies(pad, line.ly <= g.py - pad_half));
+            }
+            if (part == 2) {
+                line.uy = b->int_var(id + ".reach");
+                s.add(line.uy >= nbase + q.width + R.endcap && line.uy % kit.grid_nm() == 0);
+                s.add(z3::implies(pad, line.uy >= g.py + pad_half));
+            }
+            for (int k = 1; k < n; k++) {
+                z3::expr here = b->slot[i] == k - 1 || b->slot[i] == k;
+                z3::expr side = part == 1 ? bar_pmos[k - 1] : part == 2 ? !bar_pmos[k - 1] : c.bool_val(true);
+                z3::expr touches = bar[k - 1] && side && here;
+                if (part == 1)
+                    s.add(z3::implies(touches, line.ly <= bar_y[k - 1] - half_gate));
+                if (part == 2)
+                    s.add(z3::implies(touches, line.uy >= bar_y[k - 1] + half_gate));
+            }
             poly[i].push_back({"GatPoly", line, nid, c.bool_val(true), "line"});
             b->gates.push_back(g);
+            has_pad.push_back(pad);
         }
+    }
+
+    // a gate without a contact is barred to a neighbour that has one
+    for (size_t t = 0; t < b->gates.size(); t++) {
+        const GateTerm& g = b->gates[t];
+        z3::expr served = c.bool_val(false);
+        for (size_t u = 0; u < b->gates.size(); u++) {
+            const GateTerm& h = b->gates[u];
+            if (h.column == g.column || h.net != g.net)
+                continue;
+            for (int k = 1; k < n; k++) {
+                z3::expr adjacent = (b->slot[g.column] == k - 1 && b->slot[h.column] == k) ||
+                                    (b->slot[g.column] == k && b->slot[h.column] == k - 1);
+                z3::expr pmos_side = bar_pmos[k - 1] && g.part != 2 && h.part != 2;
+                z3::expr nmos_side = !bar_pmos[k - 1] && g.part != 1 && h.part != 1;
+                served = served || (adjacent && bar[k - 1] && (pmos_side || nmos_side) && has_pad[u]);
+            }
+        }
+        s.add(has_pad[t] || served);
     }
 
     // trunk shapes
@@ -668,24 +772,26 @@ std::unique_ptr<CellModel::Impl::Build> CellModel::Impl::build(z3::context& c, i
             b->pairs++;
         }
     }
-    for (int i = 0; i < n; i++) {
-        for (int j = i; j < n; j++) {
-            for (size_t u = 0; u < poly[i].size(); u++) {
-                for (size_t v = (i == j ? u + 1 : 0); v < poly[j].size(); v++) {
-                    const MShape& a = poly[i][u];
-                    const MShape& d = poly[j][v];
-                    if (i != j && a.role == "line" && d.role == "line")
-                        continue;
-                    z3::expr apart = spaced(a.rect, d.rect, R.poly_space);
-                    s.add(z3::ite(a.net == d.net, apart || joined(a.rect, d.rect), apart));
-                    b->pairs++;
-                }
-            }
+    // poly: lines of different columns are apart by their gaps already
+    std::vector<std::pair<int, MShape>> all_poly;
+    for (int i = 0; i < n; i++)
+        for (auto& p : poly[i])
+            all_poly.push_back({i, p});
+    for (auto& p : bars)
+        all_poly.push_back({-1, p});
+    for (size_t u = 0; u < all_poly.size(); u++) {
+        for (size_t v = u + 1; v < all_poly.size(); v++) {
+            const auto& [i, a] = all_poly[u];
+            const auto& [j, d] = all_poly[v];
+            if (i != j && i >= 0 && j >= 0 && a.role == "line" && d.role == "line")
+                continue;
+            z3::expr apart = spaced(a.rect, d.rect, R.poly_space);
+            s.add(z3::implies(a.present && d.present, z3::ite(a.net == d.net, apart || joined(a.rect, d.rect), apart)));
+            b->pairs++;
         }
     }
-    for (auto& shapes : poly)
-        for (auto& p : shapes)
-            b->shapes.push_back(p);
+    for (auto& [i, p] : all_poly)
+        b->shapes.push_back(p);
 
     return b;
 }
@@ -994,6 +1100,8 @@ CellView CellModel::view() const
 
     // gate contacts
     for (auto& g : b.gates) {
+        if (!b.truth(g.pad))
+            continue;
         long cx = b.value(b.gx[g.column]) + R.gate / 2 + b.value(g.offset), cy = b.value(g.py);
         box("Cont", cx - R.cont / 2, cy - R.cont / 2, cx + R.cont / 2, cy + R.cont / 2);
     }

@@ -26,7 +26,8 @@ struct Recipe {
     int max_sites = 0;                                        // width search stops here
     std::vector<std::string> metal2_nets;                     // internal nets that may take Metal2
     uint64_t rlimit = 0;                                      // per solver check
-    bool implied = true;                                      // diffusion-break lower bounds
+    bool implied = true;                                      // break bound and mirror constraint
+    bool full_contacts = true;                                // ports' diffusions take every contact that fits
 };
 
 using RecipeMaker = std::function<Recipe()>;

@@ -65,6 +65,14 @@ TEST_CASE("two inverters share the supply diffusion, by hand 1740 nm")
     CHECK(report.below_width.result == "unsat");
 }
 
+TEST_CASE("two fingers of one gate share the supply diffusion, by hand 1740 nm")
+{
+    CellModel model(kit(), toy("toy_inv_x2"), one_stage("toy_inv_x2", {{"XP0#0", "XN0#0"}, {"XP0#1", "XN0#1"}}));
+    SolveReport report = model.solve();
+    CHECK(report.sites == sites_for(1740));
+    CHECK(report.below_width.result == "unsat");
+}
+
 TEST_CASE("implied constraints do not change the least width")
 {
     for (bool implied : {true, false}) {
@@ -73,6 +81,8 @@ TEST_CASE("implied constraints do not change the least width")
         CHECK(inv2.solve().sites == 4);
         CellModel nand(kit(), toy("toy_nand2"), one_stage("toy_nand2", {{"XP0", "XN0"}, {"XP1", "XN1"}}, implied));
         CHECK(nand.solve().sites == 4);
+        CellModel x2(kit(), toy("toy_inv_x2"), one_stage("toy_inv_x2", {{"XP0#0", "XN0#0"}, {"XP0#1", "XN0#1"}}, implied));
+        CHECK(x2.solve().sites == 4);
     }
 }
 

@@ -44,5 +44,8 @@ the sign-off command itself, with the project's own check that stands in for it.
 | `doc/` | cell reference and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
-Generating `udpix_ebufn_2` takes about 3 minutes on one core, in eight solver
-checks whose resource counts are in `reports/solve/udpix_ebufn_2.txt`.
+Generating `udpix_ebufn_2` took 258 s on one core in the last `make cells` run
+here, in eight solver checks whose resource counts are in
+`reports/solve/udpix_ebufn_2.txt`. Each check may use at most 200,000,000
+resource units, about 250 s at the measured rate, and the whole CI run took
+about 5 minutes on 8 cores.
