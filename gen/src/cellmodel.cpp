@@ -751,8 +751,6 @@ std::unique_ptr<CellModel::Impl::Build> CellModel::Impl::build(z3::context& c, i
             return R.m2_space;
         if (a.layer == "Via1")
             return kit.rule_nm("V1_b");
-        if (a.layer == "Cont")
-            return R.cont == 0 ? 0 : kit.rule_nm("Cnt_b");
         bool rail = a.role == "rail" || d.role == "rail";
         bool trunk = a.role == "trunk" || d.role == "trunk";
         return rail && trunk ? R.m1_wide_space : R.m1_space;
@@ -1045,8 +1043,8 @@ CellView CellModel::view() const
         placed.push_back({s.layer, {layer(s.layer), lx, ly, ux, uy}, int(b.value(s.net)), s.term});
     }
 
-    // the solver asks for one contact; each stub then grows over its diffusion
-    // as far as the Metal1 around it allows
+    // the solver asks one contact of an internal net; each stub then grows over
+    // its diffusion as far as the Metal1 around it allows
     std::vector<std::pair<long, long>> spans(b.terms.size());
     for (size_t i = 0; i < b.terms.size(); i++) {
         const Term& t = b.terms[i];
