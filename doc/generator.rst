@@ -13,7 +13,9 @@ Model
 -----
 
 Each finger of a device sits in a gate column, a PMOS finger above an NMOS
-finger. A column whose fingers share a gate net has one poly line, and a column
+finger. A finger's flip swaps its source and drain sides, which for a single
+finger is the MY orientation; the eight D4 transforms in ``geom.hpp`` are there
+for placed templates and are tested on their own. A column whose fingers share a gate net has one poly line, and a column
 whose fingers have different gate nets has the line cut between the rows. The
 recipe groups columns into stages, and z3 chooses:
 
