@@ -40,7 +40,7 @@ extract:
 	@signoff extract $(CONFIG) $(LIBRARY)
 
 test: generator
-	@ctest --test-dir build/gen -j $(JOBS) --output-on-failure
+	@ctest --test-dir build/gen -j $(JOBS) --output-on-failure --no-tests=error
 	@python3 -m pytest -q tests/python
 
 signoff-run:

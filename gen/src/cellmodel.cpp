@@ -108,7 +108,6 @@ struct CellModel::Impl {
     std::vector<int> column_stage;
     int vdd = -1, vss = -1;
     int nbase = 0, ptop = 0, band_low = 0, band_high = 0, pad_keep = 0, edge = 0;
-    int track_low_margin = 0;
     std::vector<int> break_bound{0, 0};
 
     SolveReport report;
@@ -451,6 +450,9 @@ std::unique_ptr<CellModel::Impl::Build> CellModel::Impl::build(z3::context& c, i
         }
     }
 
+    // least length of a bare Metal1 run that meets M1_d alone
+    const long island = ceil_div(ceil_div(R.m1_area, R.m1_width), kit.grid_nm()) * kit.grid_nm();
+
     // trunks
     const int pin_height = spec.via_between("Metal1", "Metal2").lower_y;
     const int rail_keep = row.rail / 2 + R.m1_wide_space;
@@ -468,8 +470,7 @@ std::unique_ptr<CellModel::Impl::Build> CellModel::Impl::build(z3::context& c, i
         s.add(t.ty - half >= rail_keep && t.ty + half <= row.height - rail_keep);
         s.add(t.lx >= R.m1_space && t.ux <= width - R.m1_space);
         s.add(t.lx % kit.grid_nm() == 0 && t.ux % kit.grid_nm() == 0);
-        long least = nt.pin ? long(row.site) : ceil_div(R.m1_area, R.m1_width);
-        least = ceil_div(least, kit.grid_nm()) * kit.grid_nm();
+        long least = nt.pin ? long(row.site) : island;
         s.add(t.ux - t.lx >= b->num(least));
         b->trunks.emplace(int(i), t);
     }
@@ -522,8 +523,6 @@ std::unique_ptr<CellModel::Impl::Build> CellModel::Impl::build(z3::context& c, i
         z3::expr stub_high = z3::ite(net == supply, r == NROW ? t.chi + R.m1_end : b->num(row.height), reach_high);
         Rect stub{contact_lx, stub_low, contact_lx + R.cont, stub_high};
         b->shapes.push_back({"Metal1", stub, net, present, "stub", int(b->terms.size())});
-        long island = ceil_div(R.m1_area, R.m1_width);
-        island = ceil_div(island, kit.grid_nm()) * kit.grid_nm();
 
         // landing where the net rises to Metal2
         bool any_m2 = std::any_of(nets.begin(), nets.end(), [](const Net& x) { return x.metal2; });
@@ -661,7 +660,6 @@ std::unique_ptr<CellModel::Impl::Build> CellModel::Impl::build(z3::context& c, i
                 }
             }
             if (nets[net].metal2) {
-                long island = ceil_div(ceil_div(R.m1_area, R.m1_width), kit.grid_nm()) * kit.grid_nm();
                 s.add(z3::implies(pad && tr.metal2, stack.back().rect.height() >= b->num(island)));
                 std::vector<Shape> via;
                 Router up(c, spec, via);

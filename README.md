@@ -44,8 +44,9 @@ the sign-off command itself, with the project's own check that stands in for it.
 | `doc/` | cell reference and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
-Generating `udpix_ebufn_2` took 258 s on one core in the last `make cells` run
-here, in eight solver checks whose resource counts are in
-`reports/solve/udpix_ebufn_2.txt`. Each check may use at most 200,000,000
-resource units, about 250 s at the measured rate, and the whole CI run took
-about 5 minutes on 8 cores.
+In the clean-clone `.ci/run` of commit 705e7af on this 8-core machine, the
+stages took 27 s (test), 214 s (cells, one solver process for `udpix_ebufn_2`),
+1 s (extract) and 17 s (signoff). The solver is single-threaded, so a 2-core
+machine gives about the same. The eight solver checks of `udpix_ebufn_2` and
+their resource counts are in `reports/solve/udpix_ebufn_2.txt`, and each check
+may use at most 200,000,000 resource units.
