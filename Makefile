@@ -9,7 +9,7 @@ CELLS ?= $(LIBRARY)
 GEN := build/gen/udpixgen
 CONFIG := signoff/udpixel.toml
 
-.PHONY: all deps generator gds cells views extract test signoff signoff-run clean
+.PHONY: all deps generator gds cells views extract enable test signoff signoff-run clean
 
 all: cells
 
@@ -38,6 +38,11 @@ views:
 
 extract:
 	@signoff extract $(CONFIG) $(LIBRARY)
+
+# TE_B enable and release beside sg13g2_ebufn_2, on both extracted netlists
+enable:
+	@signoff extract $(CONFIG) sg13g2_ebufn_2 >/dev/null
+	@python3 benches/ebufn_enable.py --out build/enable --report build/enable/ebufn_enable.md
 
 test: generator
 	@ctest --test-dir build/gen -j $(JOBS) --output-on-failure --no-tests=error

@@ -2,20 +2,20 @@
 
 namespace {
 
-// enable inverters beside the output stack, whose two fingers each stack
-// the enable device on the supply side
+// the enable columns cut their poly between the rows: TE_B on the pmos
+// enable, en on the nmos enable
 udp::Recipe make()
 {
     udp::Recipe r;
     r.cell = "udpix_ebufn_2";
     r.stages = {
-        {"input", {{"XP0", "XN0"}}},
-        {"enable", {{"XP1", "XN1"}, {"XP4", "XN4"}}},
-        {"output", {{"XP2A", "XN3A"}, {"XP3A", "XN2A"}, {"XP3B", "XN2B"}, {"XP2B", "XN3B"}}},
+        {"driver", {{"XP0", "XN0"}, {"XP1", "XN1"},
+                    {"XP2#0", "XN3#0"}, {"XP2#1", "XN3#1"}, {"XP3#0", "XN2#0"}, {"XP3#1", "XN2#1"}}},
     };
     r.max_sites = 12;
-    r.metal2_nets = {"an", "en", "enb"};
+    r.metal2_nets = {"an", "en", "pn", "nn"};
     r.rlimit = 200000000;
+    r.max_blocked = 1000;
     return r;
 }
 

@@ -3,51 +3,47 @@
 #include <cstdint>
 #include <map>
 #include <memory>
-#include <optional>
 #include <string>
 #include <vector>
 
+#include "cell.hpp"
 #include "gds.hpp"
 #include "kit.hpp"
+#include "model.hpp"
 #include "recipe.hpp"
 #include "spice.hpp"
 
 namespace udp {
 
-struct SolveError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
-
-// row convention shared with sg13g2_stdcell, nm
-struct Row {
-    int height = 3780;
-    int site = 480;
-    int rail = 440;
-    int nwell_bottom = 1750, nwell_top = 4170, nwell_side = 240;
-    int tie_half = 150;
-    int psd_tie_half = 180, psd_side = 70;
-    int psd_bottom = 1760, psd_top = 3600;
-};
-
 struct Check {
     int sites = 0;
+    std::string kind;   // placement, routing, one-piece or metal2
     std::string result; // sat, unsat or unknown
     uint64_t rlimit_count = 0;
+    int core = 0;       // placement literals in the unsat core of a routing check
+};
+
+struct WidthResult {
+    int sites = 0;
+    std::string result;
+    int blocked = 0;
+    std::vector<Check> checks;
 };
 
 struct SolveReport {
     std::string cell;
     int lower_bound = 0;
     int max_sites = 0;
+    int max_blocked = 0;
     int sites = 0;
-    std::vector<Check> checks;       // every width tried, in order
-    Check at_width, below_width;
-    std::vector<Check> metal2_checks; // least number of Metal2 nets at the width
-    int metal2_used = 0;
+    std::vector<WidthResult> widths; // every width tried, in order
+    WidthResult at_width, below_width;
+    std::vector<Check> metal2_checks;
     std::vector<std::string> metal2_nets;
-    std::map<std::string, int> size; // model size
+    std::map<std::string, int> size;
     std::vector<std::string> freedoms;
-    std::vector<std::string> order;  // columns left to right
+    std::vector<std::string> order;
+    int blocked_total() const;
 
     std::string text() const;
 };
@@ -66,18 +62,27 @@ struct CellView {
     std::vector<std::pair<std::string, Box>> obstructions; // layer name, box
 };
 
-struct Solution; // evaluated model
+CellView draw(const Model& model, const z3::model& solution);
 
 class CellModel {
 public:
     CellModel(const Kit& kit, const Subckt& schematic, const Recipe& recipe);
     ~CellModel();
 
+    // two-level search: least width with its proof one site less
     SolveReport solve();
     CellView view() const;
 
-    // a check of the model at a fixed width, for tests
-    Check check_width(int sites, uint64_t rlimit, bool implied);
+    // for tests
+    void set_implied(Implied implied);
+    void set_max_blocked(int count);
+    int lower_bound() const;
+    Check check_width(int sites, uint64_t rlimit, bool implied);        // one-piece model at a width
+    WidthResult check_two_level(int sites);                            // placement and routing at a width
+    int least_width_one_piece();
+    int least_width_two_level();
+    std::vector<Placement> placements(int sites, int count);           // from the placement model alone
+    Check check_placement(int sites, const Placement& placement, bool one_piece);
 
 private:
     struct Impl;

@@ -18,6 +18,7 @@ namespace fs = std::filesystem;
 
 const char* const rule_file = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
 const char* const layer_file = "libs.tech/klayout/tech/sg13g2.lyp";
+const char* const tech_lef_file = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef";
 
 std::string read_text(const fs::path& path, const std::string& kit_name, const char* what) {
     std::ifstream in(path, std::ios::binary);
@@ -127,6 +128,34 @@ std::map<std::string, LayerKey> parse_layers(const std::string& text, const std:
     return layers;
 }
 
+// PITCH of each LAYER ... END block
+std::map<std::string, double> parse_pitches(const std::string& text, const std::string& kit_name) {
+    std::map<std::string, double> pitches;
+    std::istringstream in(text);
+    std::string line, layer;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string first, second;
+        words >> first >> second;
+        if (first == "LAYER" && !second.empty() && second != ";")
+            layer = second;
+        else if (first == "END" && second == layer)
+            layer.clear();
+        else if (first == "PITCH" && !layer.empty()) {
+            try {
+                size_t used = 0;
+                double value = std::stod(second, &used);
+                if (used != second.size() || !(value > 0))
+                    throw std::invalid_argument(second);
+                pitches[layer] = value;
+            } catch (const std::exception&) {
+                throw KitError("kit '" + kit_name + "': technology LEF has an unreadable PITCH for " + layer);
+            }
+        }
+    }
+    return pitches;
+}
+
 }
 
 Kit Kit::load(const std::string& pdk_root, const std::string& kit_name) {
@@ -138,15 +167,25 @@ Kit Kit::load(const std::string& pdk_root, const std::string& kit_name) {
 
     std::string rules = read_text(folder / rule_file, kit_name, "rule table");
     std::string layers = read_text(folder / layer_file, kit_name, "layer table");
-    return from_text(kit_name, rules, layers);
+    std::string tech = read_text(folder / tech_lef_file, kit_name, "technology LEF");
+    return from_text(kit_name, rules, layers, tech);
 }
 
-Kit Kit::from_text(const std::string& kit_name, const std::string& rules_json, const std::string& layer_table) {
+Kit Kit::from_text(const std::string& kit_name, const std::string& rules_json, const std::string& layer_table,
+                   const std::string& tech_lef) {
     Kit kit;
     kit.name_ = kit_name;
     kit.rules_ = parse_rules(rules_json, kit_name);
     kit.layers_ = parse_layers(layer_table, kit_name);
+    kit.pitches_ = parse_pitches(tech_lef, kit_name);
     return kit;
+}
+
+int Kit::pitch_nm(const std::string& layer) const {
+    auto found = pitches_.find(layer);
+    if (found == pitches_.end())
+        throw KitError("layer '" + layer + "' has no PITCH in the kit's technology LEF");
+    return static_cast<int>(std::round(found->second * 1000.0));
 }
 
 double Kit::rule_um(const std::string& rule) const {

@@ -27,15 +27,19 @@ public:
     int rule_nm(const std::string& rule) const;
     double rule_um(const std::string& rule) const;
     LayerKey layer(const std::string& layer, const std::string& purpose = "drawing") const;
+    // routing pitch of a layer in the kit's technology LEF
+    int pitch_nm(const std::string& layer) const;
     int grid_nm() const { return rule_nm("grid"); }
 
     // for tests that build a kit from text
-    static Kit from_text(const std::string& kit_name, const std::string& rules_json, const std::string& layer_table);
+    static Kit from_text(const std::string& kit_name, const std::string& rules_json, const std::string& layer_table,
+                         const std::string& tech_lef = "");
 
 private:
     std::string name_;
     std::map<std::string, double> rules_;
     std::map<std::string, LayerKey> layers_;
+    std::map<std::string, double> pitches_;
 };
 
 }

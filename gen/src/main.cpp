@@ -89,7 +89,9 @@ int main(int argc, char** argv)
             udp::Subckt schematic = udp::read_subckt((fs::path(schematics) / (cell + ".spice")).string(), cell);
             udp::CellModel model(kit, schematic, recipe);
             udp::SolveReport report = model.solve();
+            auto drawn = std::chrono::steady_clock::now();
             udp::CellView view = model.view();
+            std::cerr << cell << ": drawn in " << std::chrono::duration<double>(std::chrono::steady_clock::now() - drawn).count() << " s\n";
 
             std::string made = "made by udpixgen from " + schematics + "/" + cell + ".spice and gen/cells/" + cell + ".cpp";
             fs::create_directories(fs::path(out) / "gds");
@@ -98,8 +100,11 @@ int main(int argc, char** argv)
             write_text(fs::path(out) / "solve" / (cell + ".txt"), "# " + made + "\n" + report.text());
 
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-            std::cerr << cell << ": " << report.sites << " sites, unsat at " << report.below_width.sites << ", "
-                      << seconds << " s\n";
+            std::cerr << cell << ": " << report.sites << " sites, unsat at " << report.below_width.sites
+                      << ", blocked " << report.blocked_total() << " (";
+            for (size_t k = 0; k < report.widths.size(); k++)
+                std::cerr << (k ? ", " : "") << report.widths[k].sites << ": " << report.widths[k].blocked;
+            std::cerr << "), solve " << seconds << " s\n";
         }
     } catch (const std::exception& e) {
         std::cerr << "udpixgen: " << e.what() << "\n";

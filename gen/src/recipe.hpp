@@ -14,6 +14,12 @@ struct Column {
     std::string pmos, nmos;
 };
 
+// the gates of fingers a and b lie at least nm apart, centre to centre
+struct Apart {
+    std::string a, b;
+    int nm = 0;
+};
+
 struct Stage {
     std::string name;
     std::vector<Column> columns;
@@ -25,9 +31,10 @@ struct Recipe {
     std::vector<std::pair<std::string, std::string>> left_of; // stage a lies left of stage b
     int max_sites = 0;                                        // width search stops here
     std::vector<std::string> metal2_nets;                     // internal nets that may take Metal2
+    std::vector<Apart> apart;
     uint64_t rlimit = 0;                                      // per solver check
-    bool implied = true;                                      // break bound and mirror constraint
-    bool full_contacts = true;                                // ports' diffusions take every contact that fits
+    int max_blocked = 64;                                     // unroutable placements blocked per width
+    bool implied = true;                                      // implied constraints and symmetry rules
 };
 
 using RecipeMaker = std::function<Recipe()>;

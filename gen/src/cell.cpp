@@ -1,0 +1,290 @@
+#include "cell.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+#include <numeric>
+#include <set>
+
+namespace udp {
+
+Rules::Rules(const Kit& kit)
+{
+    grid = kit.grid_nm();
+    gate = kit.rule_nm("Gat_a");
+    cont = kit.rule_nm("Cnt_a");
+    cont_space = kit.rule_nm("Cnt_b");
+    cont_act = kit.rule_nm("Cnt_c");
+    cont_gate = kit.rule_nm("Cnt_f");
+    cont_poly = kit.rule_nm("Cnt_d");
+    cont_poly_act = kit.rule_nm("Cnt_e");
+    act_space = kit.rule_nm("Act_b");
+    poly_space = kit.rule_nm("Gat_b");
+    poly_act = kit.rule_nm("Gat_d");
+    endcap = kit.rule_nm("Gat_c");
+    m1_width = kit.rule_nm("M1_a");
+    m1_space = kit.rule_nm("M1_b");
+    m1_wide_space = kit.rule_nm("M1_e");
+    m1_end = kit.rule_nm("M1_c1");
+    m1_area = std::lround(kit.rule_um("M1_d") * 1e6);
+    m2_width = kit.rule_nm("Mn_a");
+    m2_space = kit.rule_nm("Mn_b");
+    m2_area = std::lround(kit.rule_um("Mn_d") * 1e6);
+    via1 = kit.rule_nm("V1_a");
+    via1_space = kit.rule_nm("V1_b");
+    via1_end = kit.rule_nm("V1_c1");
+    via1_side = kit.rule_nm("V1_c");
+    via1_m2 = kit.rule_nm("Mn_c");
+    nwell_nact = kit.rule_nm("NW_d");
+    nwell_pact = kit.rule_nm("NW_c");
+    psd_inside = kit.rule_nm("pSD_i");
+    psd_tie = kit.rule_nm("pSD_j");
+    pitch = kit.pitch_nm("Metal1");
+}
+
+CellNetlist::CellNetlist(const Kit& kit_, const Subckt& schematic, const Recipe& recipe_)
+    : kit(kit_), recipe(recipe_), rules(kit_), name(recipe_.cell)
+{
+    read_schematic(schematic);
+    read_recipe();
+
+    // gates keep clear of the ties and of the implant edges
+    nbase = std::max(row.tie_half + rules.poly_act + rules.endcap, row.psd_tie_half + rules.psd_tie);
+    ptop = std::min(row.height - row.tie_half - rules.poly_act - rules.endcap, row.psd_top - rules.psd_inside);
+    int ntop_limit = row.nwell_bottom - rules.nwell_nact;
+    int pbottom_limit = row.nwell_bottom + rules.nwell_pact;
+    for (auto& f : fingers) {
+        if (f.pmos && ptop - f.width < pbottom_limit)
+            throw SolveError(name + ": " + f.name + " is " + std::to_string(f.width) + " nm wide, more than the " +
+                             std::to_string(ptop - pbottom_limit) + " nm the pmos row holds");
+        if (!f.pmos && nbase + f.width > ntop_limit)
+            throw SolveError(name + ": " + f.name + " is " + std::to_string(f.width) + " nm wide, more than the " +
+                             std::to_string(ntop_limit - nbase) + " nm the nmos row holds");
+        if (f.length != rules.gate)
+            throw SolveError(name + ": " + f.name + " has l=" + std::to_string(f.length) +
+                             " nm, and only the least length Gat_a is placed");
+        if (f.width % rules.grid != 0)
+            throw SolveError(name + ": " + f.name + " finger width is off the " + std::to_string(rules.grid) + " nm grid");
+    }
+
+    int pad_half = rules.cont / 2 + rules.cont_poly;
+    pad_keep = std::max(rules.cont_poly_act + rules.cont / 2, rules.poly_act + pad_half) - pad_half;
+    edge = rules.act_space + rules.cont_act + rules.cont + rules.cont_gate;
+    pin_height = rules.via1 + 2 * rules.via1_side;
+
+    find_break_bounds();
+    find_twins();
+    find_tracks();
+}
+
+void CellNetlist::read_schematic(const Subckt& schematic)
+{
+    auto add_net = [&](const std::string& net) {
+        auto it = net_index.find(net);
+        if (it != net_index.end())
+            return it->second;
+        int id = int(nets.size());
+        nets.push_back({net});
+        net_index[net] = id;
+        return id;
+    };
+
+    for (auto& port : schematic.ports) {
+        int id = add_net(port);
+        if (port == "VDD") {
+            vdd = id;
+            nets[id].supply = true;
+        } else if (port == "VSS") {
+            vss = id;
+            nets[id].supply = true;
+        } else {
+            nets[id].pin = true;
+        }
+    }
+    if (vdd < 0 || vss < 0)
+        throw SolveError(name + ": schematic has no VDD or VSS port");
+
+    for (auto& mos : schematic.devices) {
+        if (mos.ng < 1 || mos.w_nm % mos.ng != 0)
+            throw SolveError(name + ": " + mos.name + " width does not split into its fingers");
+        int bulk = add_net(mos.bulk);
+        if (bulk != (mos.pmos() ? vdd : vss))
+            throw SolveError(name + ": " + mos.name + " bulk is not on " + (mos.pmos() ? "VDD" : "VSS"));
+        for (int k = 0; k < mos.ng; k++) {
+            Finger f;
+            f.name = mos.ng == 1 ? mos.name : mos.name + "#" + std::to_string(k);
+            f.pmos = mos.pmos();
+            f.drain = add_net(mos.drain);
+            f.gate = add_net(mos.gate);
+            f.source = add_net(mos.source);
+            f.width = mos.w_nm / mos.ng;
+            f.length = mos.l_nm;
+            int other_supply = f.pmos ? vss : vdd;
+            if (f.drain == other_supply || f.source == other_supply)
+                throw SolveError(name + ": " + f.name + " connects to the supply of the other row");
+            if (f.gate == vdd || f.gate == vss)
+                throw SolveError(name + ": " + f.name + " has its gate on a supply, and ties are not placed");
+            nets[f.drain].diffusions++;
+            nets[f.source].diffusions++;
+            nets[f.gate].gates++;
+            fingers.push_back(f);
+        }
+    }
+    for (auto& net : nets)
+        if (net.pin && net.gates == 0 && net.diffusions == 0)
+            throw SolveError(name + ": port " + net.name + " has no device");
+}
+
+void CellNetlist::read_recipe()
+{
+    std::map<std::string, int> finger_index;
+    for (size_t i = 0; i < fingers.size(); i++)
+        finger_index[fingers[i].name] = int(i);
+
+    std::set<int> used;
+    for (size_t s = 0; s < recipe.stages.size(); s++) {
+        for (auto& column : recipe.stages[s].columns) {
+            auto find = [&](const std::string& finger_name, bool pmos) {
+                auto it = finger_index.find(finger_name);
+                if (it == finger_index.end())
+                    throw SolveError(name + ": recipe names " + finger_name + ", which the schematic does not have");
+                if (fingers[it->second].pmos != pmos)
+                    throw SolveError(name + ": recipe puts " + finger_name + " in the wrong row");
+                if (!used.insert(it->second).second)
+                    throw SolveError(name + ": recipe places " + finger_name + " twice");
+                return it->second;
+            };
+            if (column.pmos.empty() || column.nmos.empty())
+                throw SolveError(name + ": a column without both a pmos and an nmos finger is not supported");
+            finger[PROW].push_back(find(column.pmos, true));
+            finger[NROW].push_back(find(column.nmos, false));
+            column_stage.push_back(int(s));
+        }
+    }
+    for (size_t i = 0; i < fingers.size(); i++)
+        if (!used.count(int(i)))
+            throw SolveError(name + ": recipe leaves out " + fingers[i].name);
+
+    auto has = [&](const std::string& stage) {
+        return std::any_of(recipe.stages.begin(), recipe.stages.end(), [&](auto& s) { return s.name == stage; });
+    };
+    for (auto& [a, b] : recipe.left_of)
+        if (!has(a) || !has(b) || a == b)
+            throw SolveError(name + ": recipe orders an unknown stage, or a stage against itself");
+
+    for (auto& rule : recipe.apart) {
+        auto column_of = [&](const std::string& finger_name) {
+            auto it = finger_index.find(finger_name);
+            if (it == finger_index.end())
+                throw SolveError(name + ": recipe keeps " + finger_name + " apart, which the schematic does not have");
+            for (int r = 0; r < 2; r++)
+                for (size_t i = 0; i < finger[r].size(); i++)
+                    if (finger[r][i] == it->second)
+                        return int(i);
+            throw SolveError(name + ": " + finger_name + " is in no column");
+        };
+        if (rule.nm <= 0 || rule.nm % rules.grid != 0)
+            throw SolveError(name + ": a distance kept between gates must be positive and on the grid");
+        apart.push_back({column_of(rule.a), column_of(rule.b), rule.nm});
+    }
+
+    for (auto& net_name : recipe.metal2_nets) {
+        auto it = net_index.find(net_name);
+        if (it == net_index.end())
+            throw SolveError(name + ": recipe allows Metal2 on " + net_name + ", which is not a net");
+        if (nets[it->second].pin || nets[it->second].supply)
+            throw SolveError(name + ": Metal2 is for internal nets, and " + net_name + " is a port");
+        nets[it->second].metal2 = true;
+    }
+    if (recipe.max_sites <= 0)
+        throw SolveError(name + ": recipe gives no upper bound on the width");
+    if (recipe.max_blocked <= 0)
+        throw SolveError(name + ": recipe gives no limit on blocked placements");
+}
+
+// least breaks per row: the fingers of a row form a graph on nets, and it takes at
+// least max(1, odd/2) trails per connected part to cover every edge once
+void CellNetlist::find_break_bounds()
+{
+    for (int r = 0; r < 2; r++) {
+        std::vector<int> parent(nets.size());
+        std::iota(parent.begin(), parent.end(), 0);
+        std::function<int(int)> root = [&](int a) { return parent[a] == a ? a : parent[a] = root(parent[a]); };
+        std::vector<int> degree(nets.size(), 0);
+        std::set<int> touched;
+        for (int f : finger[r]) {
+            degree[fingers[f].drain]++;
+            degree[fingers[f].source]++;
+            parent[root(fingers[f].drain)] = root(fingers[f].source);
+            touched.insert(fingers[f].drain);
+            touched.insert(fingers[f].source);
+        }
+        std::map<int, int> odd;
+        std::set<int> parts;
+        for (int v : touched) {
+            parts.insert(root(v));
+            if (degree[v] % 2)
+                odd[root(v)]++;
+        }
+        int trails = 0;
+        for (int part : parts)
+            trails += std::max(1, odd[part] / 2);
+        break_bound[r] = std::max(0, trails - 1);
+    }
+}
+
+// columns equal in stage, gate nets, diffusion nets (either way round) and widths
+void CellNetlist::find_twins()
+{
+    auto same = [&](const Finger& a, const Finger& b) {
+        return a.gate == b.gate && a.width == b.width &&
+               std::minmax(a.drain, a.source) == std::minmax(b.drain, b.source);
+    };
+    twin_of.assign(columns(), -1);
+    for (int i = 0; i < columns(); i++)
+        for (int j = i - 1; j >= 0 && twin_of[i] < 0; j--)
+            if (column_stage[i] == column_stage[j] && same(at(PROW, i), at(PROW, j)) && same(at(NROW, i), at(NROW, j)))
+                twin_of[i] = j;
+}
+
+// horizontal tracks at the kit's Metal1 pitch, centred in the row, each clear of
+// both rails for a trunk as high as a Via1 landing
+void CellNetlist::find_tracks()
+{
+    int low = row.rail / 2 + rules.m1_wide_space + pin_height / 2;
+    int high = row.height - low;
+    if (rules.pitch <= 0 || rules.pitch % rules.grid != 0)
+        throw SolveError(name + ": the kit's Metal1 pitch is off the grid");
+    std::vector<int> best;
+    for (int offset : {0, rules.pitch / 2}) {
+        std::vector<int> ys;
+        int centre = row.height / 2 + offset;
+        int first = centre - ((centre - low) / rules.pitch) * rules.pitch;
+        for (int y = first; y <= high; y += rules.pitch)
+            ys.push_back(y);
+        if (ys.size() > best.size())
+            best = ys;
+    }
+    for (int y : best)
+        if (y % rules.grid != 0)
+            throw SolveError(name + ": a track lies off the grid");
+    tracks = best;
+}
+
+std::vector<std::pair<GatePart, int>> CellNetlist::gate_parts(int column) const
+{
+    int p = at(PROW, column).gate, n = at(NROW, column).gate;
+    if (p == n)
+        return {{WHOLE, p}};
+    return {{PPART, p}, {NPART, n}};
+}
+
+int CellNetlist::widest(int row_side) const
+{
+    int most = 0;
+    for (int f : finger[row_side])
+        most = std::max(most, fingers[f].width);
+    return most;
+}
+
+}

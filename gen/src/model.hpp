@@ -1,0 +1,107 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include <z3++.h>
+
+#include "cell.hpp"
+
+namespace udp {
+
+// implied constraints and symmetry rules, each of which a test switches off on its own
+struct Implied {
+    bool breaks = true;   // least diffusion breaks per row
+    bool mirror = true;   // one column in the left half
+    bool twins = true;    // identical columns keep their recipe order
+    bool tracks = true;   // nets crossing a column against the tracks there
+    bool order = true;    // gates keep their least pitch across columns
+
+    static Implied all(bool on) { return on ? Implied{} : Implied{false, false, false, false, false}; }
+};
+
+// one placement: the order, flips and sharing that the routing model assumes
+struct Placement {
+    std::vector<int> order;               // columns left to right
+    std::vector<bool> flip[2], share[2];  // per column; share is with the left neighbour
+};
+
+// a diffusion contact column or a gate contact, with the Metal1 bar that takes it to a track
+struct Terminal {
+    int column = 0, row = 0, side = 0;    // side 0 left, 1 right; gates use row -1
+    GatePart part = WHOLE;
+    std::vector<int> nets;                // candidate nets
+    std::vector<z3::expr> is;             // is[k]: the terminal is on nets[k]
+    z3::expr present, cx, ylo, yhi, track;
+    z3::expr zone_lo, zone_hi;            // diffusion: Metal1 over the contacts
+    z3::expr py, offset;                  // gate: contact centre, offset from the gate centre
+    bool gate() const { return row < 0; }
+    z3::expr on(int net) const;           // the terminal is present on this net
+};
+
+struct Trunk {
+    z3::expr used, lx, ux;
+};
+
+struct NetRoute {
+    explicit NetRoute(z3::context& c) : root(c.int_val(0)), metal2(c.bool_val(false)) {}
+    int net = -1;
+    int height = 0;                       // trunk height in grid units
+    std::vector<Trunk> m1, m2;            // per track
+    z3::expr root, metal2;                // root track, and Metal2 in place of Metal1
+};
+
+struct PolyBar {
+    int left = 0, right = 0;              // columns, left lies left of right
+    GatePart left_part = WHOLE, right_part = WHOLE;
+    int net = 0;
+    z3::expr on, y;
+};
+
+// one width of the cell; coordinates are z3 integers in units of the kit's grid
+struct Model {
+    const CellNetlist& cell;
+    z3::context& c;
+    z3::solver solver;
+    int sites = 0;
+    int width = 0;
+    Implied implied;
+    bool routed = false;
+
+    // placement
+    std::vector<z3::expr> pos, x, first, last;
+    std::vector<std::vector<z3::expr>> before, adj, near;
+    std::vector<z3::expr> flip[2], share[2], rshare[2];
+    std::vector<z3::expr> stage_start;
+
+    // routing
+    std::vector<Terminal> terminals;
+    std::map<int, NetRoute> routes;
+    std::vector<PolyBar> bars;
+    std::vector<z3::expr> preach, nreach;  // cut lines: low end of the pmos part, high end of the nmos part
+    std::vector<z3::expr> metal2_limit;    // metal2_limit[k]: at most k nets on Metal2
+    int pairs = 0;
+
+    Model(const CellNetlist& cell, z3::context& c, int sites, Implied implied, bool routed);
+
+    int u(long nm) const;                  // nm to grid units, which must divide
+    z3::expr num(int units) const { return c.int_val(int64_t(units)); }
+    z3::expr var(const std::string& name) const { return c.int_const(name.c_str()); }
+    z3::expr flag(const std::string& name) const { return c.bool_const(name.c_str()); }
+    z3::expr left_net(int row, int column, int net) const;
+    z3::expr right_net(int row, int column, int net) const;
+    z3::expr neighbours(int i, int j) const;
+    std::vector<z3::expr> placement_literals() const;
+    std::vector<z3::expr> assume(const Placement& placement) const;
+    Placement placement_of(const z3::model& model) const;
+    int track_y(int track) const;          // grid units
+};
+
+void add_placement(Model& m);
+void add_x_rules(Model& m);
+void add_track_bound(Model& m);
+void add_routing(Model& m);
+void add_spacing(Model& m);
+
+}

@@ -1,0 +1,326 @@
+#include <algorithm>
+
+#include "model.hpp"
+
+namespace udp {
+
+z3::expr Terminal::on(int net) const
+{
+    for (size_t k = 0; k < nets.size(); k++)
+        if (nets[k] == net)
+            return present && is[k];
+    return present.ctx().bool_val(false);
+}
+
+Model::Model(const CellNetlist& cell_, z3::context& c_, int sites_, Implied implied_, bool routed_)
+    : cell(cell_), c(c_), solver(c_), sites(sites_), implied(implied_), routed(routed_)
+{
+    width = u(long(sites) * cell.row.site);
+    add_placement(*this);
+    if (routed) {
+        add_routing(*this);
+        add_spacing(*this);
+    }
+}
+
+int Model::u(long nm) const
+{
+    if (nm % cell.rules.grid != 0)
+        throw SolveError(cell.name + ": " + std::to_string(nm) + " nm is off the kit's grid");
+    return int(nm / cell.rules.grid);
+}
+
+int Model::track_y(int track) const { return int(u(cell.tracks[track])); }
+
+z3::expr Model::left_net(int row, int column, int net) const
+{
+    const Finger& f = cell.at(row, column);
+    if (f.drain == net && f.source == net)
+        return c.bool_val(true);
+    if (f.drain == net)
+        return !flip[row][column];
+    if (f.source == net)
+        return flip[row][column];
+    return c.bool_val(false);
+}
+
+z3::expr Model::right_net(int row, int column, int net) const
+{
+    const Finger& f = cell.at(row, column);
+    if (f.drain == net && f.source == net)
+        return c.bool_val(true);
+    if (f.source == net)
+        return !flip[row][column];
+    if (f.drain == net)
+        return flip[row][column];
+    return c.bool_val(false);
+}
+
+z3::expr Model::neighbours(int i, int j) const { return adj[i][j] || adj[j][i]; }
+
+std::vector<z3::expr> Model::placement_literals() const
+{
+    std::vector<z3::expr> literals;
+    const int n = cell.columns();
+    for (int i = 0; i < n; i++)
+        for (int j = i + 1; j < n; j++)
+            literals.push_back(before[i][j]);
+    for (int r = 0; r < 2; r++)
+        for (int i = 0; i < n; i++) {
+            literals.push_back(flip[r][i]);
+            literals.push_back(share[r][i]);
+        }
+    return literals;
+}
+
+std::vector<z3::expr> Model::assume(const Placement& p) const
+{
+    const int n = cell.columns();
+    std::vector<int> at(n);
+    for (int k = 0; k < n; k++)
+        at[p.order[k]] = k;
+    std::vector<z3::expr> literals;
+    for (int i = 0; i < n; i++)
+        for (int j = i + 1; j < n; j++)
+            literals.push_back(at[i] < at[j] ? before[i][j] : !before[i][j]);
+    for (int r = 0; r < 2; r++)
+        for (int i = 0; i < n; i++) {
+            literals.push_back(p.flip[r][i] ? flip[r][i] : !flip[r][i]);
+            literals.push_back(p.share[r][i] ? share[r][i] : !share[r][i]);
+        }
+    return literals;
+}
+
+Placement Model::placement_of(const z3::model& model) const
+{
+    const int n = cell.columns();
+    Placement p;
+    p.order.assign(n, -1);
+    for (int i = 0; i < n; i++) {
+        int64_t k = model.eval(pos[i], true).get_numeral_int64();
+        if (k < 0 || k >= n || p.order[k] >= 0)
+            throw SolveError(cell.name + ": placement model gave no permutation");
+        p.order[k] = i;
+    }
+    for (int r = 0; r < 2; r++)
+        for (int i = 0; i < n; i++) {
+            p.flip[r].push_back(model.eval(flip[r][i], true).is_true());
+            p.share[r].push_back(model.eval(share[r][i], true).is_true());
+        }
+    return p;
+}
+
+// order, flips and sharing, with every rule that depends on them and on gate x alone
+void add_placement(Model& m)
+{
+    const CellNetlist& cell = m.cell;
+    const int n = cell.columns();
+    auto& s = m.solver;
+    auto id = [](const std::string& base, int i) { return base + "." + std::to_string(i); };
+
+    for (int i = 0; i < n; i++) {
+        m.pos.push_back(m.var(id("pos", i)));
+        m.x.push_back(m.var(id("x", i)));
+        s.add(m.pos[i] >= 0 && m.pos[i] < n);
+        m.first.push_back(m.pos[i] == 0);
+        m.last.push_back(m.pos[i] == n - 1);
+        for (int r = 0; r < 2; r++) {
+            std::string row = r == PROW ? "p" : "n";
+            m.flip[r].push_back(m.flag(id("flip." + row, i)));
+            m.share[r].push_back(m.flag(id("share." + row, i)));
+        }
+    }
+
+    // order literals, then adjacency
+    m.before.assign(n, std::vector<z3::expr>(n, m.c.bool_val(false)));
+    m.adj.assign(n, std::vector<z3::expr>(n, m.c.bool_val(false)));
+    for (int i = 0; i < n; i++)
+        for (int j = i + 1; j < n; j++) {
+            z3::expr b = m.flag("before." + std::to_string(i) + "." + std::to_string(j));
+            m.before[i][j] = b;
+            m.before[j][i] = !b;
+            s.add(b == (m.pos[i] < m.pos[j]));
+            s.add(m.pos[i] != m.pos[j]);
+        }
+    for (int i = 0; i < n; i++)
+        for (int j = 0; j < n; j++) {
+            if (i == j)
+                continue;
+            z3::expr a = m.flag("adj." + std::to_string(i) + "." + std::to_string(j));
+            m.adj[i][j] = a;
+            s.add(a == (m.pos[j] == m.pos[i] + 1));
+        }
+
+    // stages hold contiguous positions; the recipe's stage order holds as given or mirrored
+    const auto& stages = cell.recipe.stages;
+    for (size_t st = 0; st < stages.size(); st++) {
+        m.stage_start.push_back(m.var(id("stage", int(st))));
+        int size = int(stages[st].columns.size());
+        for (int i = 0; i < n; i++)
+            if (cell.column_stage[i] == int(st))
+                s.add(m.pos[i] >= m.stage_start[st] && m.pos[i] < m.stage_start[st] + size);
+    }
+    if (!cell.recipe.left_of.empty()) {
+        z3::expr mirrored = m.flag("mirrored");
+        auto stage = [&](const std::string& name) {
+            for (size_t st = 0; st < stages.size(); st++)
+                if (stages[st].name == name)
+                    return int(st);
+            throw SolveError(cell.name + ": recipe orders an unknown stage");
+        };
+        for (auto& [a, b] : cell.recipe.left_of) {
+            z3::expr& sa = m.stage_start[stage(a)];
+            z3::expr& sb = m.stage_start[stage(b)];
+            s.add(z3::ite(mirrored, sb < sa, sa < sb));
+        }
+    }
+
+    // diffusion shared only between equal nets of neighbours
+    for (int r = 0; r < 2; r++) {
+        for (int i = 0; i < n; i++) {
+            s.add(z3::implies(m.share[r][i], !m.first[i]));
+            for (int j = 0; j < n; j++) {
+                if (i == j)
+                    continue;
+                z3::expr equal = m.c.bool_val(false);
+                for (size_t net = 0; net < cell.nets.size(); net++)
+                    equal = equal || (m.right_net(r, j, int(net)) && m.left_net(r, i, int(net)));
+                s.add(z3::implies(m.adj[j][i] && m.share[r][i], equal.simplify()));
+            }
+        }
+        for (int j = 0; j < n; j++) {
+            z3::expr shared = m.c.bool_val(false);
+            for (int i = 0; i < n; i++)
+                if (i != j)
+                    shared = shared || (m.adj[j][i] && m.share[r][i]);
+            m.rshare[r].push_back(shared);
+        }
+    }
+
+    add_x_rules(m);
+
+    // implied constraints and symmetry rules
+    if (m.implied.breaks && n > 1) {
+        for (int r = 0; r < 2; r++) {
+            z3::expr shared = m.num(0);
+            for (int i = 0; i < n; i++)
+                shared = shared + z3::ite(m.share[r][i], m.num(1), m.num(0));
+            s.add(shared <= n - 1 - cell.break_bound[r]);
+        }
+    }
+    if (m.implied.twins)
+        for (int i = 0; i < n; i++)
+            if (cell.twin_of[i] >= 0)
+                s.add(m.pos[cell.twin_of[i]] < m.pos[i]);
+    if (m.implied.mirror && n > 1) {
+        for (int i = 0; i < n; i++) {
+            bool lone = cell.twin_of[i] < 0 &&
+                        std::find(cell.twin_of.begin(), cell.twin_of.end(), i) == cell.twin_of.end();
+            if (lone) {
+                s.add(2 * m.pos[i] <= n - 1);
+                break;
+            }
+        }
+    }
+    if (m.implied.tracks)
+        add_track_bound(m);
+}
+
+// every rule on gate x; the placement and routing models both take it from here
+void add_x_rules(Model& m)
+{
+    const CellNetlist& cell = m.cell;
+    const Rules& R = cell.rules;
+    const int n = cell.columns();
+    auto& s = m.solver;
+
+    const int gate = m.u(R.gate);
+    const int contacted = m.u(2 * R.cont_gate + R.cont);
+    const int plain = m.u(R.poly_space);
+    const int broken = m.u(2 * (R.cont_gate + R.cont + R.cont_act) + R.act_space);
+    const int edge = m.u(cell.edge);
+
+    for (int i = 0; i < n; i++) {
+        s.add(m.x[i] >= edge && m.x[i] + gate + edge <= m.width);
+        for (int j = 0; j < n; j++) {
+            if (i == j)
+                continue;
+            for (int r = 0; r < 2; r++) {
+                z3::expr needs = m.c.bool_val(false);
+                for (size_t net = 0; net < cell.nets.size(); net++)
+                    if (cell.nets[net].needs_contact())
+                        needs = needs || (m.right_net(r, j, int(net)) && m.left_net(r, i, int(net)));
+                z3::expr gap = z3::ite(m.share[r][i], z3::ite(needs.simplify(), m.num(contacted), m.num(plain)),
+                                       m.num(broken));
+                s.add(z3::implies(m.adj[j][i], m.x[i] - m.x[j] - gate >= gap));
+            }
+            if (m.implied.order)
+                s.add(z3::implies(m.before[j][i], m.x[i] - m.x[j] >= gate + plain));
+        }
+    }
+
+    for (auto& rule : cell.apart) {
+        int d = m.u(rule.nm);
+        s.add(m.x[rule.a] - m.x[rule.b] >= d || m.x[rule.b] - m.x[rule.a] >= d);
+    }
+}
+
+// the nets that must cross the line through a gate, besides the gate's own nets,
+// each take a track there on Metal1, or on Metal2 where the recipe allows it
+void add_track_bound(Model& m)
+{
+    const CellNetlist& cell = m.cell;
+    const int n = cell.columns();
+    const int tracks = int(cell.tracks.size());
+    bool any_metal2 = std::any_of(cell.nets.begin(), cell.nets.end(), [](const Net& x) { return x.metal2; });
+
+    auto contacted = [&](int r, int j, int net) {
+        return cell.nets[net].needs_contact() ? m.c.bool_val(true) : !m.rshare[r][j];
+    };
+    auto on_side = [&](int column, int side, int net) {
+        z3::expr any = m.c.bool_val(false);
+        for (int r = 0; r < 2; r++) {
+            if (side == 0)
+                any = any || (!m.share[r][column] && m.left_net(r, column, net));
+            else
+                any = any || (contacted(r, column, net) && m.right_net(r, column, net));
+        }
+        return any;
+    };
+    auto touches = [&](int column, int net) {
+        z3::expr any = on_side(column, 0, net) || on_side(column, 1, net);
+        for (auto& [part, gate_net] : cell.gate_parts(column))
+            if (gate_net == net)
+                any = m.c.bool_val(true);
+        return any;
+    };
+
+    for (int i = 0; i < n; i++) {
+        z3::expr plain = m.num(0), all = m.num(0);
+        for (size_t net = 0; net < cell.nets.size(); net++) {
+            if (cell.nets[net].supply)
+                continue;
+            bool own = false;
+            for (auto& [part, gate_net] : cell.gate_parts(i))
+                own = own || gate_net == int(net);
+            if (own)
+                continue;
+            z3::expr left = on_side(i, 0, int(net)), right = on_side(i, 1, int(net));
+            for (int k = 0; k < n; k++) {
+                if (k == i)
+                    continue;
+                z3::expr here = touches(k, int(net));
+                left = left || (m.before[k][i] && here);
+                right = right || (m.before[i][k] && here);
+            }
+            z3::expr crossing = z3::ite((left && right).simplify(), m.num(1), m.num(0));
+            all = all + crossing;
+            if (!cell.nets[net].metal2)
+                plain = plain + crossing;
+        }
+        m.solver.add(plain <= tracks);
+        m.solver.add(all <= (any_metal2 ? 2 * tracks : tracks));
+    }
+}
+
+}

@@ -1,0 +1,368 @@
+#include <algorithm>
+#include <chrono>
+#include <cstdlib>
+#include <iostream>
+#include <optional>
+#include <sstream>
+
+#include "cellmodel.hpp"
+
+namespace udp {
+
+namespace {
+
+uint64_t rlimit_of(const z3::solver& solver)
+{
+    auto stats = solver.statistics();
+    for (unsigned i = 0; i < stats.size(); i++)
+        if (stats.key(i) == "rlimit count")
+            return stats.is_uint(i) ? stats.uint_value(i) : uint64_t(stats.double_value(i));
+    return 0;
+}
+
+std::string verdict(z3::check_result r) { return r == z3::sat ? "sat" : r == z3::unsat ? "unsat" : "unknown"; }
+
+}
+
+struct CellModel::Impl {
+    CellNetlist cell;
+    Implied implied;
+    int max_blocked;
+    std::unique_ptr<z3::context> ctx;
+    std::unique_ptr<Model> kept;
+    std::optional<z3::model> solution;
+    Placement placement;
+    SolveReport report;
+
+    Impl(const Kit& kit, const Subckt& schematic, const Recipe& recipe)
+        : cell(kit, schematic, recipe), implied(Implied::all(recipe.implied)), max_blocked(recipe.max_blocked)
+    {
+    }
+
+    void fresh_context()
+    {
+        kept.reset();
+        solution.reset();
+        ctx = std::make_unique<z3::context>();
+        z3::set_param("smt.random_seed", 0);
+        z3::set_param("sat.random_seed", 0);
+    }
+
+    void limit(Model& m) const
+    {
+        z3::params p(*ctx);
+        p.set("rlimit", unsigned(std::min<uint64_t>(cell.recipe.rlimit, 0xffffffffu)));
+        p.set("random_seed", 0u);
+        m.solver.set(p);
+    }
+
+    Check run(Model& m, int sites, const std::string& kind, const std::vector<z3::expr>& assumptions)
+    {
+        uint64_t before = rlimit_of(m.solver);
+        auto start = std::chrono::steady_clock::now();
+        z3::check_result r;
+        if (assumptions.empty()) {
+            r = m.solver.check();
+        } else {
+            z3::expr_vector v(*ctx);
+            for (auto& a : assumptions)
+                v.push_back(a);
+            r = m.solver.check(v);
+        }
+        Check check{sites, kind, verdict(r), rlimit_of(m.solver) - before, 0};
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        std::cerr << cell.name << ": " << sites << " sites, " << kind << " " << check.result << ", rlimit count "
+                  << check.rlimit_count << ", " << seconds << " s\n";
+        if (r == z3::unknown)
+            throw SolveError(cell.name + ": solver gave unknown in the " + kind + " check at " + std::to_string(sites) +
+                             " sites after " + std::to_string(check.rlimit_count) + " resource units");
+        return check;
+    }
+
+    void record_size(const Model& m)
+    {
+        report.size["columns"] = cell.columns();
+        report.size["tracks"] = int(cell.tracks.size());
+        report.size["terminals"] = int(m.terminals.size());
+        report.size["poly bar candidates"] = int(m.bars.size());
+        report.size["routing assertions"] = int(m.solver.assertions().size());
+        report.size["spacing pairs"] = m.pairs;
+    }
+
+    // placements from the placement model, each routed on the kept routing model;
+    // an unroutable one is blocked by its unsat core over the placement literals
+    WidthResult two_level(int sites, bool keep)
+    {
+        WidthResult w;
+        w.sites = sites;
+        auto start = std::chrono::steady_clock::now();
+        Model place(cell, *ctx, sites, implied, false);
+        auto full = std::make_unique<Model>(cell, *ctx, sites, implied, true);
+        std::cerr << cell.name << ": " << sites << " sites, models built in "
+                  << std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count() << " s\n";
+        limit(place);
+        limit(*full);
+        record_size(*full);
+
+        while (true) {
+            Check c = run(place, sites, "placement", {});
+            w.checks.push_back(c);
+            if (c.result == "unsat") {
+                w.result = "unsat";
+                return w;
+            }
+            Placement p = place.placement_of(place.solver.get_model());
+            Check r = run(*full, sites, "routing", full->assume(p));
+            w.checks.push_back(r);
+            if (r.result == "sat") {
+                w.result = "sat";
+                if (keep) {
+                    solution = full->solver.get_model();
+                    placement = p;
+                    kept = std::move(full);
+                }
+                return w;
+            }
+            auto core_start = std::chrono::steady_clock::now();
+            z3::expr_vector core = full->solver.unsat_core();
+            w.checks.back().core = int(core.size());
+            std::cerr << cell.name << ": blocked core of " << core.size() << " literals, "
+                      << std::chrono::duration<double>(std::chrono::steady_clock::now() - core_start).count() << " s\n";
+            z3::expr clause = ctx->bool_val(false);
+            for (unsigned k = 0; k < core.size(); k++)
+                clause = clause || !core[k];
+            place.solver.add(clause);
+            w.blocked++;
+            if (w.blocked >= max_blocked)
+                throw SolveError(cell.name + ": " + std::to_string(w.blocked) + " placements blocked at " +
+                                 std::to_string(sites) + " sites, the recipe's limit");
+        }
+    }
+
+    int lower_bound() const
+    {
+        const int n = cell.columns();
+        const Rules& R = cell.rules;
+        long least = 2L * cell.edge + long(n) * R.gate + long(n - 1) * R.poly_space;
+        return int((least + cell.row.site - 1) / cell.row.site);
+    }
+};
+
+CellModel::CellModel(const Kit& kit, const Subckt& schematic, const Recipe& recipe)
+    : impl_(std::make_unique<Impl>(kit, schematic, recipe))
+{
+}
+
+CellModel::~CellModel() = default;
+
+void CellModel::set_implied(Implied implied) { impl_->implied = implied; }
+void CellModel::set_max_blocked(int count) { impl_->max_blocked = count; }
+int CellModel::lower_bound() const { return impl_->lower_bound(); }
+
+Check CellModel::check_width(int sites, uint64_t rlimit, bool implied)
+{
+    Impl& m = *impl_;
+    m.fresh_context();
+    Model one(m.cell, *m.ctx, sites, Implied::all(implied), true);
+    z3::params p(*m.ctx);
+    p.set("rlimit", unsigned(std::min<uint64_t>(rlimit, 0xffffffffu)));
+    p.set("random_seed", 0u);
+    one.solver.set(p);
+    uint64_t before = rlimit_of(one.solver);
+    z3::check_result r = one.solver.check();
+    return Check{sites, "one-piece", verdict(r), rlimit_of(one.solver) - before, 0};
+}
+
+WidthResult CellModel::check_two_level(int sites)
+{
+    impl_->fresh_context();
+    return impl_->two_level(sites, false);
+}
+
+int CellModel::least_width_one_piece()
+{
+    Impl& m = *impl_;
+    for (int w = m.lower_bound(); w <= m.cell.recipe.max_sites; w++) {
+        Check c = check_width(w, m.cell.recipe.rlimit, true);
+        if (c.result == "unknown")
+            throw SolveError(m.cell.name + ": one-piece model gave unknown at " + std::to_string(w) + " sites");
+        if (c.result == "sat")
+            return w;
+    }
+    throw SolveError(m.cell.name + ": no feasible width up to " + std::to_string(m.cell.recipe.max_sites) + " sites");
+}
+
+int CellModel::least_width_two_level()
+{
+    Impl& m = *impl_;
+    for (int w = m.lower_bound(); w <= m.cell.recipe.max_sites; w++)
+        if (check_two_level(w).result == "sat")
+            return w;
+    throw SolveError(m.cell.name + ": no feasible width up to " + std::to_string(m.cell.recipe.max_sites) + " sites");
+}
+
+std::vector<Placement> CellModel::placements(int sites, int count)
+{
+    Impl& m = *impl_;
+    m.fresh_context();
+    Model place(m.cell, *m.ctx, sites, m.implied, false);
+    m.limit(place);
+    std::vector<Placement> found;
+    while (int(found.size()) < count && place.solver.check() == z3::sat) {
+        found.push_back(place.placement_of(place.solver.get_model()));
+        z3::expr clause = m.ctx->bool_val(false);
+        for (auto& literal : place.assume(found.back()))
+            clause = clause || !literal;
+        place.solver.add(clause);
+    }
+    return found;
+}
+
+Check CellModel::check_placement(int sites, const Placement& placement, bool one_piece)
+{
+    Impl& m = *impl_;
+    m.fresh_context();
+    Model full(m.cell, *m.ctx, sites, m.implied, true);
+    m.limit(full);
+    if (one_piece) {
+        for (auto& literal : full.assume(placement))
+            full.solver.add(literal);
+        return m.run(full, sites, "one-piece", {});
+    }
+    return m.run(full, sites, "routing", full.assume(placement));
+}
+
+SolveReport CellModel::solve()
+{
+    Impl& m = *impl_;
+    SolveReport& rep = m.report;
+    rep = SolveReport{};
+    rep.cell = m.cell.name;
+    rep.max_sites = m.cell.recipe.max_sites;
+    rep.max_blocked = m.max_blocked;
+    rep.lower_bound = m.lower_bound();
+    if (rep.lower_bound > rep.max_sites)
+        throw SolveError(m.cell.name + ": the least width " + std::to_string(rep.lower_bound) +
+                         " sites is above the recipe's bound of " + std::to_string(rep.max_sites));
+    m.fresh_context();
+
+    int found = 0;
+    for (int w = rep.lower_bound; w <= rep.max_sites; w++) {
+        WidthResult r = m.two_level(w, true);
+        rep.widths.push_back(r);
+        if (r.result == "sat") {
+            found = w;
+            rep.at_width = r;
+            break;
+        }
+    }
+    if (!found)
+        throw SolveError(m.cell.name + ": no feasible width up to " + std::to_string(rep.max_sites) + " sites");
+    rep.sites = found;
+
+    if (found == rep.lower_bound) {
+        WidthResult below = m.two_level(found - 1, false);
+        rep.widths.insert(rep.widths.begin(), below);
+        rep.below_width = below;
+    } else {
+        rep.below_width = rep.widths[rep.widths.size() - 2];
+    }
+    if (rep.below_width.result != "unsat")
+        throw SolveError(m.cell.name + ": expected unsat at " + std::to_string(found - 1) + " sites");
+
+    // fewer Metal2 nets on the kept routing model, with the same placement
+    Model& full = *m.kept;
+    auto metal2_used = [&]() {
+        std::vector<std::string> names;
+        for (auto& [net, route] : full.routes)
+            if (m.solution->eval(route.metal2, true).is_true())
+                names.push_back(m.cell.nets[net].name);
+        return names;
+    };
+    rep.metal2_nets = metal2_used();
+    for (int k = int(rep.metal2_nets.size()) - 1; k >= 0; k--) {
+        std::vector<z3::expr> assumptions = full.assume(m.placement);
+        assumptions.push_back(full.metal2_limit[k]);
+        Check c = m.run(full, found, "metal2", assumptions);
+        c.sites = k;
+        rep.metal2_checks.push_back(c);
+        if (c.result == "unsat")
+            break;
+        m.solution = full.solver.get_model();
+        rep.metal2_nets = metal2_used();
+    }
+
+    for (int column : m.placement.order)
+        rep.order.push_back(m.cell.at(PROW, column).name + "/" + m.cell.at(NROW, column).name);
+    int metal2_allowed = int(std::count_if(m.cell.nets.begin(), m.cell.nets.end(), [](const Net& x) { return x.metal2; }));
+    rep.freedoms = {"column order within each stage",
+                    "stage order, " + std::to_string(m.cell.recipe.left_of.size()) + " fixed pairs, as given or mirrored",
+                    "pmos and nmos flip of each column",
+                    "diffusion shared or broken at each boundary",
+                    "x of every gate",
+                    "tracks of each net's trunks, " + std::to_string(m.cell.tracks.size()) + " at a time",
+                    "track and bar of each terminal, y of each gate contact",
+                    "poly bar between neighbouring gates of one net",
+                    "Metal2 on " + std::to_string(metal2_allowed) + " internal nets"};
+    return rep;
+}
+
+CellView CellModel::view() const
+{
+    const Impl& m = *impl_;
+    if (!m.kept || !m.solution)
+        throw SolveError(m.cell.name + ": no solved model to draw");
+    return draw(*m.kept, *m.solution);
+}
+
+int SolveReport::blocked_total() const
+{
+    int total = 0;
+    for (auto& w : widths)
+        total += w.blocked;
+    return total;
+}
+
+std::string SolveReport::text() const
+{
+    std::ostringstream out;
+    auto line = [&](const Check& c) {
+        out << "  " << c.sites << " " << c.kind << " " << c.result << " rlimit_count " << c.rlimit_count;
+        if (c.kind == "routing" && c.result == "unsat")
+            out << " core " << c.core;
+        out << "\n";
+    };
+    out << "cell " << cell << "\n";
+    out << "width_sites " << sites << "\n";
+    out << "width_um " << sites * 0.48 << "\n";
+    out << "lower_bound_sites " << lower_bound << "\n";
+    out << "upper_bound_sites " << max_sites << "\n";
+    out << "blocked_limit " << max_blocked << "\n";
+    out << "proof " << at_width.sites << " sat, " << below_width.sites << " placement unsat after "
+        << below_width.blocked << " blocked\n";
+    out << "\nwidths tried\n";
+    for (auto& w : widths)
+        out << "  " << w.sites << " " << w.result << " blocked " << w.blocked << "\n";
+    out << "\nchecks\n";
+    for (auto& w : widths)
+        for (auto& c : w.checks)
+            line(c);
+    out << "\nmetal2\n";
+    for (auto& c : metal2_checks)
+        out << "  at most " << c.sites << " nets " << c.result << " rlimit_count " << c.rlimit_count << "\n";
+    out << "  used " << metal2_nets.size();
+    for (auto& name : metal2_nets)
+        out << " " << name;
+    out << "\n\nmodel\n";
+    for (auto& [key, value] : size)
+        out << "  " << key << " " << value << "\n";
+    out << "\nfreedoms\n";
+    for (auto& f : freedoms)
+        out << "  " << f << "\n";
+    out << "\norder\n";
+    for (auto& o : order)
+        out << "  " << o << "\n";
+    return out.str();
+}
+
+}
