@@ -31,10 +31,11 @@ is low and floats while TE_B is high.
      - supply
      - rails on Metal1
 
-The output is two fingers, each its own series stack, so the stack nodes stay
-inside uncontacted shared diffusion. TE_B drives one inverter only (``en``),
-and a second inverter makes ``enb`` for the PMOS stack, which keeps the TE_B
-pin on a single gate.
+TE_B drives the PMOS enable devices directly and the NMOS enable devices
+through one inverter (``en``), as sg13g2_ebufn_2 does, so enabling a rising Z
+and releasing a high Z take no inverter delay. The output and enable devices
+have two fingers each, and the stack nodes ``pn`` and ``nn`` are contacted
+between the fingers.
 
 .. list-table::
    :header-rows: 1
@@ -43,24 +44,41 @@ pin on a single gate.
      - Gate
      - W per finger (um)
      - Fingers
-   * - XP2A, XP2B / XN3A, XN3B
-     - enb / en
-     - 1.10 / 0.74
+   * - XP2 / XN3
+     - TE_B / en
+     - 1.12 / 0.74
      - 2
-   * - XP3A, XP3B / XN2A, XN2B
+   * - XP3 / XN2
      - an
-     - 1.10 / 0.74
+     - 1.12 / 0.74
      - 2
-   * - XP0 / XN0, XP1 / XN1, XP4 / XN4
-     - A, TE_B, en
+   * - XP1 / XN1
+     - TE_B
+     - 1.00 / 0.64
+     - 1
+   * - XP0 / XN0
+     - A
      - 0.84 / 0.55
      - 1
 
-The layout is 11 sites (5.28 um by 3.78 um, 19.958 um2), with unsat at 10
-sites, as ``reports/solve/udpix_ebufn_2.txt`` records from ``make cells``.
-``en`` and ``enb`` take Metal2 between the enable inverters and the stack, and
-that Metal2 is an obstruction in the LEF. Every diffusion of Z, VDD and VSS
-carries as many contacts as its width holds. sg13g2_ebufn_2 is 10 sites.
+The enable columns cut their poly between the rows, with TE_B on the PMOS half
+and ``en`` on the NMOS half. The layout is 9 sites (4.32 um by 3.78 um,
+16.330 um2), one site narrower than sg13g2_ebufn_2, with the placement model
+unsat at 8 sites, as ``reports/solve/udpix_ebufn_2.txt`` records from
+``make cells``. ``pn`` and ``nn`` take Metal2 across the output and the
+enable fingers, and that Metal2 is an obstruction in the LEF. Every diffusion
+contact column carries as many contacts as its width holds.
+
+Enable and release
+~~~~~~~~~~~~~~~~~~
+
+``benches/ebufn_enable.py`` simulates the TE_B arcs of ``udpix_ebufn_2`` and
+sg13g2_ebufn_2 in one testbench on their ``signoff extract`` netlists, at the
+typical and slow corners, and ``reports/ebufn_enable.md`` holds the table with
+the command that made it. An enable delay runs from TE_B at half VDD to Z at
+half VDD, with Z starting at the other rail. A release delay runs from TE_B at
+half VDD until the current into a Z held at the other rail has fallen to 10% of
+its value before the edge. Each arc should be within 1.10 times the kit's.
 
 Rules for cells not built yet
 -----------------------------

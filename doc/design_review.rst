@@ -3,8 +3,10 @@ Design review
 
 Before design work, three reviewers who had only the requirements and the plan
 worked failing cases against it, and a second set of cases was later found by
-reading the plan and the specification. Each row gives the failing case, the fix that
-the plan took and the test or run that now covers it. "Not built yet" names the
+reading the plan and the specification. When the solve was changed to two
+levels, one reviewer with only the requirements and the plan worked cases
+against the change (rows S1 to S5). Each row gives the failing case, the fix
+that the plan took and the test or run that now covers it. "Not built yet" names the
 part that will carry the cover, and every such part has a row in
 ``signoff/pending``.
 
@@ -105,12 +107,15 @@ part that will carry the cover, and every such part has a row in
    * - B3
      - medium
      - The unsat proof of a naive model grows about threefold per column.
-     - Stages with proven widths as implied constraints, timed staged models for
-       the two large cells, per-cell resource limits.
-     - Resource counts in ``reports/solve/``, and
-       ``implied constraints do not change the least width`` in
-       ``gen/tests/test_model.cpp`` for the break bound and the mirror
-       constraint. Staging is not built yet.
+     - The two-level solve of S1 to S5, whose stage bounds proven with routing
+       were withdrawn by S4, the large cells' solves timed before their layout
+       work, per-cell resource limits, and the fault's rebuild inside the
+       10-minute solver budget.
+     - Resource counts and blocked placements in ``reports/solve/``, solve
+       times in every CI log, and ``each implied constraint and symmetry rule
+       keeps the least width`` in ``gen/tests/test_twolevel.cpp``. The timed
+       solves of ``udpix_tffr_1`` and ``udpix_dicefr_1`` and the fault's
+       rebuild are not built yet.
    * - R2-1
      - high
      - The two write branches of a DICE latch have their own clock inverters,
@@ -144,3 +149,50 @@ part that will carry the cover, and every such part has a row in
        the largest loads, is written as ``min_period`` at each corner.
      - Not built yet: the Liberty of ``udpix_tffr_1``. The rule is in
        ``doc/cells.rst``.
+   * - S1
+     - high
+     - A routing model with gate x free and only the kit's rules pulls two
+       drains of a sensitive pair back from 2.00 um to 1.66 um, and a copy of
+       HR-1 in each model lets a fault patch remove one copy unseen.
+     - The routing model is the placement model with routing added, checked
+       under assumptions on order, flips and sharing, and every rule on gate x
+       is written once in ``add_x_rules``, which both call.
+     - ``an x rule that routing could shrink holds in the routed layout`` in
+       ``gen/tests/test_twolevel.cpp``, with the recipe's ``apart`` rule. HR-1
+       itself and the fault run come with ``udpix_dicefr_1``.
+   * - S2
+     - high
+     - A routing run quoted as sat on a fixed placement had dropped metal
+       spacing pairs, so it was no fixed-placement run.
+     - On one fixed placement the one-piece and routing models must agree.
+     - ``on one fixed placement the one-piece and routing models agree``, over
+       routable and unroutable placements of two toy cells.
+   * - S3
+     - high
+     - Blocking one placement at a time needs 256 routing calls for the flips
+       of one unroutable order of eight inverters.
+     - An unroutable placement is blocked by the unsat core of its routing
+       check over the placement literals, with a track bound at each gate in
+       the placement model, and a blocked-placement limit per width.
+     - ``a blocked-core limit reached on a toy cell is an error``, and the
+       blocked counts in ``reports/solve/udpix_ebufn_2.txt``. The counts of
+       ``udpix_tffr_1`` and ``udpix_dicefr_1`` are not built yet.
+   * - S4
+     - high
+     - A stage bound proven by routing the stage alone makes the true width
+       unsat, and mirror breaking is unsound when the allowed stage orders are
+       not closed under reversal.
+     - Implied constraints come from placement rules only, every allowed stage
+       order is allowed mirrored, and mirroring is broken only on a column
+       with no identical twin.
+     - ``each implied constraint and symmetry rule keeps the least width`` and
+       ``a recipe's stage order is allowed mirrored too`` in
+       ``gen/tests/test_twolevel.cpp``.
+   * - S5
+     - medium
+     - If the DICE recipe kept each pair apart by stage order alone, dropping
+       HR-1 would change nothing and the fault would pass.
+     - The DICE recipe leaves pair separation to HR-1, its solve report gives
+       the least width without HR-1, and the fault's blocked count is in the
+       solver budget.
+     - Not built yet: ``udpix_dicefr_1`` and its ``[[fault]]`` run.

@@ -16,6 +16,41 @@ z3::expr same_net(const Terminal& a, const Terminal& b)
     return any.simplify();
 }
 
+struct Spacing {
+    Model& m;
+    const CellNetlist& cell;
+    const Rules& R;
+    z3::solver& s;
+    int space, bar_half, landing_half, pin_half, via_pitch, pitch, y0, tracks;
+    std::vector<z3::expr> landing;
+
+    explicit Spacing(Model& model)
+        : m(model), cell(model.cell), R(model.cell.rules), s(model.solver), space(m.u(R.m1_space)),
+          bar_half(m.u(R.m1_width / 2)), landing_half(m.u((R.via1 + 2 * R.via1_end) / 2)),
+          pin_half(m.u(cell.pin_height / 2)), via_pitch(m.u(R.via1 + R.via1_space)), pitch(m.u(R.pitch)),
+          y0(m.track_y(0)), tracks(int(cell.tracks.size()))
+    {
+        for (auto& t : m.terminals)
+            landing.push_back(on_metal2(t));
+    }
+
+    z3::expr track_y(const z3::expr& track) const { return m.num(y0) + track * pitch; }
+
+    // a terminal on a Metal2 net lands a Via1 on its bar at its track
+    z3::expr on_metal2(const Terminal& t) const
+    {
+        z3::expr any = m.c.bool_val(false);
+        for (size_t k = 0; k < t.nets.size(); k++)
+            if (cell.nets[t.nets[k]].metal2)
+                any = any || (t.is[k] && m.routes.at(t.nets[k]).metal2);
+        return (t.present && any).simplify();
+    }
+
+    void terminal_pairs();
+    void trunks();
+    void poly();
+};
+
 z3::expr apart_y(const z3::expr& alo, const z3::expr& ahi, const z3::expr& blo, const z3::expr& bhi, int space)
 {
     return alo >= bhi + space || blo >= ahi + space;
@@ -30,36 +65,8 @@ z3::expr overlap(const z3::expr& alo, const z3::expr& ahi, const z3::expr& blo, 
     return alo <= bhi && blo <= ahi;
 }
 
-}
-
-// Metal1 and poly spacing between the shapes that lie off the track grid, and
-// between those shapes and the trunks on it
-void add_spacing(Model& m)
+void Spacing::terminal_pairs()
 {
-    const CellNetlist& cell = m.cell;
-    const Rules& R = cell.rules;
-    auto& s = m.solver;
-    const int space = m.u(R.m1_space);
-    const int bar_half = m.u(R.m1_width / 2);
-    const int landing_half = m.u((R.via1 + 2 * R.via1_end) / 2);
-    const int pin_half = m.u(cell.pin_height / 2);
-    const int via_pitch = m.u(R.via1 + R.via1_space);
-    const int pitch = m.u(R.pitch);
-    const int y0 = m.track_y(0);
-    const int tracks = int(cell.tracks.size());
-
-    auto track_y = [&](const z3::expr& track) { return m.num(y0) + track * pitch; };
-    auto on_metal2 = [&](const Terminal& t) {
-        z3::expr any = m.c.bool_val(false);
-        for (size_t k = 0; k < t.nets.size(); k++)
-            if (cell.nets[t.nets[k]].metal2)
-                any = any || (t.is[k] && m.routes.at(t.nets[k]).metal2);
-        return (t.present && any).simplify();
-    };
-    std::vector<z3::expr> landing;
-    for (auto& t : m.terminals)
-        landing.push_back(on_metal2(t));
-
     // bars and landings of terminals at one column or at neighbours
     for (size_t a = 0; a < m.terminals.size(); a++) {
         for (size_t b = a + 1; b < m.terminals.size(); b++) {
@@ -94,7 +101,10 @@ void add_spacing(Model& m)
             }
         }
     }
+}
 
+void Spacing::trunks()
+{
     // trunks against the bars and landings that cross their track, and against each other
     for (auto& [net, route] : m.routes) {
         int hh = route.height;
@@ -133,7 +143,10 @@ void add_spacing(Model& m)
             }
         }
     }
+}
 
+void Spacing::poly()
+{
     // gate pads against the lines and pads of neighbouring columns
     const int poly = m.u(R.poly_space);
     const int pad_half = m.u(R.cont / 2 + R.cont_poly);
@@ -182,6 +195,18 @@ void add_spacing(Model& m)
             s.add(z3::implies(p.present && q.present && m.neighbours(p.column, q.column), apart));
         }
     }
+}
+
+}
+
+// Metal1 and poly spacing between the shapes that lie off the track grid, and
+// between those shapes and the trunks on it
+void add_spacing(Model& m)
+{
+    Spacing spacing(m);
+    spacing.terminal_pairs();
+    spacing.trunks();
+    spacing.poly();
 }
 
 }

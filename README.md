@@ -3,8 +3,9 @@
 udpixel is a radiation-hardened standard-cell library for the per-pixel logic
 of hybrid pixel detector read-out chips in IHP SG13G2. Every layout is
 generated from its hand-written schematic by the project's own C++17 generator,
-which places devices and assigns routing tracks with z3 under the kit's rule
-values, and proves the width least by showing one site less unsat.
+which places devices with one z3 model and routes each placement on the kit's
+tracks with another, blocking unroutable placements by their unsat cores, and
+proves the width least by showing the placement model unsat one site less.
 
 ## Commands
 
@@ -16,10 +17,14 @@ On a fresh machine, with `PDK_ROOT` naming the folder that holds the kit `ihp-sg
 | `make test` | installs what the tests need, builds the generator and runs its Catch2 tests (ctest) and the Python tests (pytest) |
 
 `.ci/run` calls `make test` and then builds and signs off the library as
-`make signoff` does, printing the wall time of each stage.
+`make signoff` does, with `make enable` after the extraction, printing the wall
+time of each stage. Each cell's solve time and blocked placements per width
+are the last line of its generator log, which `make gds` prints.
 
 Other targets: `make gds CELLS="udpix_ebufn_2"` generates the named cells,
-`make extract` runs `signoff extract`, and `make views` copies the built LEF
+`make extract` runs `signoff extract`, `make enable` simulates the TE_B enable
+and release arcs of `udpix_ebufn_2` beside sg13g2_ebufn_2 on their extracted
+netlists (`benches/ebufn_enable.py`), and `make views` copies the built LEF
 and solve reports to `lef/` and `reports/solve/`. Build steps write only under
 `build/`, so a committed view that is stale fails the `rebuilt` check.
 
@@ -36,10 +41,12 @@ the sign-off command itself, with the project's own check that stands in for it.
 
 | Folder | Contents |
 |---|---|
-| `gen/` | generator: geometry and orientations, kit rules and layers, stack router, cell model, GDS and LEF writers, one recipe per cell, tests |
+| `gen/` | generator: geometry and orientations, kit rules and layers, cell description, placement, routing and spacing models, two-level solve, drawing, GDS and LEF writers, one recipe per cell, tests |
 | `cells/` | schematics (`NAME.spice`) and Verilog functions (`NAME.v`) |
 | `lef/`, `reports/solve/` | committed LEF and solve reports, copied by `make views` |
+| `reports/` | short reports, each naming the command that made it |
 | `check/` | the project's own checks |
+| `benches/` | the project's own testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | cell reference and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
