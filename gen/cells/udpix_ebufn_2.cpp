@@ -15,7 +15,7 @@ udp::Recipe make()
     r.max_sites = 12;
     r.metal2_nets = {"an", "en", "pn", "nn"};
     r.rlimit = 200000000;
-    r.max_blocked = 1000;
+    r.max_blocked = 100;
     return r;
 }
 

@@ -24,12 +24,12 @@ struct Implied {
 // one placement: the order, flips and sharing that the routing model assumes
 struct Placement {
     std::vector<int> order;               // columns left to right
-    std::vector<bool> flip[2], share[2];  // per column; share is with the left neighbour
+    std::vector<bool> flip[2], share[2];  // per column, sharing with the left neighbour
 };
 
 // a diffusion contact column or a gate contact, with the Metal1 bar that takes it to a track
 struct Terminal {
-    int column = 0, row = 0, side = 0;    // side 0 left, 1 right; gates use row -1
+    int column = 0, row = 0, side = 0;    // side 0 is left, and a gate has row -1
     GatePart part = WHOLE;
     std::vector<int> nets;                // candidate nets
     std::vector<z3::expr> is;             // is[k]: the terminal is on nets[k]

@@ -151,7 +151,7 @@ void add_placement(Model& m)
             s.add(a == (m.pos[j] == m.pos[i] + 1));
         }
 
-    // stages hold contiguous positions; the recipe's stage order holds as given or mirrored
+    // contiguous stages, in the recipe order or mirrored
     const auto& stages = cell.recipe.stages;
     for (size_t st = 0; st < stages.size(); st++) {
         m.stage_start.push_back(m.var(id("stage", int(st))));
