@@ -20,7 +20,10 @@ struct Check {
     std::string kind;   // placement, routing, one-piece or metal2
     std::string result; // sat, unsat or unknown
     uint64_t rlimit_count = 0;
-    int core = 0;       // placement literals in the unsat core of a routing check
+    int core = 0;       // placement literals in the unsat core of a routing check, after shrinking
+    int core_raw = 0;   // as z3 gave it
+    int shrink_checks = 0;
+    uint64_t shrink_rlimit_count = 0;
 };
 
 struct WidthResult {

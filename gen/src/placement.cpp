@@ -75,14 +75,11 @@ std::vector<z3::expr> Model::placement_literals() const
 
 std::vector<z3::expr> Model::assume(const Placement& p) const
 {
+    // neighbours fix the order, and a core over them blocks the same neighbours anywhere in the row
     const int n = cell.columns();
-    std::vector<int> at(n);
-    for (int k = 0; k < n; k++)
-        at[p.order[k]] = k;
     std::vector<z3::expr> literals;
-    for (int i = 0; i < n; i++)
-        for (int j = i + 1; j < n; j++)
-            literals.push_back(at[i] < at[j] ? before[i][j] : !before[i][j]);
+    for (int k = 0; k + 1 < n; k++)
+        literals.push_back(adj[p.order[k]][p.order[k + 1]]);
     for (int r = 0; r < 2; r++)
         for (int i = 0; i < n; i++) {
             literals.push_back(p.flip[r][i] ? flip[r][i] : !flip[r][i]);

@@ -43,9 +43,13 @@ struct Builder {
         m2_bar_least = int((least + R.grid - 1) / R.grid);
     }
 
+    // least run of a wire of this width that meets an area rule, in grid units
+    int least_length(long area, long width) const { return int(((area + width - 1) / width + R.grid - 1) / R.grid); }
+
     z3::expr y_of(const z3::expr& track) const { return m.num(m.track_y(0)) + track * m.u(R.pitch); }
 
     void nets();
+    void roots();
     void diffusion_terminals();
     void gate_terminals();
     void poly_bars();
@@ -56,10 +60,7 @@ struct Builder {
 
 void Builder::nets()
 {
-    const int least_pin = m.u(cell.row.site);
-    auto up = [&](long area, long width) { return int(((area + width - 1) / width + R.grid - 1) / R.grid); };
-    const int island = up(R.m1_area, R.m1_width);
-    const int least_m2 = up(R.m2_area, R.m2_width);
+    const int least_m2 = least_length(R.m2_area, R.m2_width);
     const int side = m.u(R.m1_space);
     const int side2 = m.u(R.m2_space);
 
@@ -89,11 +90,6 @@ void Builder::nets()
         }
         s.add(z3::implies(route.metal2, any2));
 
-        // the root trunk carries the net's area, and a pin's is long enough for a router's via
-        int least = net.pin ? std::max(least_pin, island) : island;
-        for (int t = 0; t < tracks; t++)
-            s.add(z3::implies(!route.metal2 && route.root == t,
-                              route.m1[t].used && route.m1[t].ux - route.m1[t].lx >= least));
         m.routes.emplace(int(id), route);
     }
 }
@@ -318,6 +314,31 @@ void Builder::poly_bars()
     }
 }
 
+// a net with a drawn terminal has a root trunk, which carries the net's area, and a
+// pin's is long enough for a router's via; a net with none, such as a shared stack
+// node, draws no metal at all
+void Builder::roots()
+{
+    const int island = least_length(R.m1_area, R.m1_width);
+    const int least_pin = std::max(int(m.u(cell.row.site)), island);
+    for (auto& [net, route] : m.routes) {
+        z3::expr drawn = m.c.bool_val(false);
+        for (auto& t : m.terminals)
+            drawn = drawn || t.on(net);
+        drawn = drawn.simplify();
+        int least = cell.nets[net].pin ? least_pin : island;
+        z3::expr no_metal = !route.metal2;
+        for (int t = 0; t < tracks; t++) {
+            s.add(z3::implies(drawn && !route.metal2 && route.root == t,
+                              route.m1[t].used && route.m1[t].ux - route.m1[t].lx >= least));
+            no_metal = no_metal && !route.m1[t].used;
+            if (!route.m2.empty())
+                no_metal = no_metal && !route.m2[t].used;
+        }
+        s.add(z3::implies(!drawn, no_metal));
+    }
+}
+
 // each terminal reaches a trunk of its net on its track
 void Builder::connections()
 {
@@ -392,6 +413,7 @@ void add_routing(Model& m)
     b.diffusion_terminals();
     b.gate_terminals();
     b.poly_bars();
+    b.roots();
     b.connections();
     b.trunk_links();
     b.metal2_count();

@@ -11,6 +11,9 @@ namespace udp {
 
 namespace {
 
+// checks that shrink a core each take this share of the recipe's resource limit
+const uint64_t SHRINK_SHARE = 100;
+
 uint64_t rlimit_of(const z3::solver& solver)
 {
     auto stats = solver.statistics();
@@ -33,6 +36,7 @@ struct CellModel::Impl {
     std::optional<z3::model> solution;
     Placement placement;
     SolveReport report;
+    uint64_t routed_count = 0;
 
     Impl(const Kit& kit, const Subckt& schematic, const Recipe& recipe)
         : cell(kit, schematic, recipe), implied(Implied::all(recipe.implied)), max_blocked(recipe.max_blocked)
@@ -124,19 +128,82 @@ struct CellModel::Impl {
                 return w;
             }
             auto core_start = std::chrono::steady_clock::now();
-            z3::expr_vector core = full->solver.unsat_core();
-            w.checks.back().core = int(core.size());
-            std::cerr << cell.name << ": blocked core of " << core.size() << " literals, "
+            std::optional<z3::model> routed;
+            std::vector<z3::expr> core = shrink(*full, w.checks.back(), routed);
+            if (routed) {
+                std::cerr << cell.name << ": " << sites << " sites, routed while shrinking a core\n";
+                w.checks.push_back(Check{sites, "shrink", "sat", routed_count, 0});
+                w.result = "sat";
+                if (keep) {
+                    solution = *routed;
+                    placement = full->placement_of(*routed);
+                    kept = std::move(full);
+                }
+                return w;
+            }
+            std::cerr << cell.name << ": blocked core of " << core.size() << " literals, from "
+                      << w.checks.back().core_raw << " in " << w.checks.back().shrink_checks << " checks, "
                       << std::chrono::duration<double>(std::chrono::steady_clock::now() - core_start).count() << " s\n";
             z3::expr clause = ctx->bool_val(false);
-            for (unsigned k = 0; k < core.size(); k++)
-                clause = clause || !core[k];
+            for (auto& literal : core)
+                clause = clause || !literal;
             place.solver.add(clause);
             w.blocked++;
             if (w.blocked >= max_blocked)
                 throw SolveError(cell.name + ": " + std::to_string(w.blocked) + " placements blocked at " +
                                  std::to_string(sites) + " sites, the recipe's limit");
         }
+    }
+
+    // drop each core literal in turn and keep the drop while the rest stays unsat.
+    // a check that runs out of its smaller resource limit keeps the literal, and a
+    // sat check has routed a placement of its own, which ends the search at this width
+    std::vector<z3::expr> shrink(Model& full, Check& check, std::optional<z3::model>& routed)
+    {
+        std::vector<z3::expr> core;
+        for (auto literal : full.solver.unsat_core())
+            core.push_back(literal);
+        check.core_raw = int(core.size());
+
+        auto set_limit = [&](uint64_t value) {
+            z3::params p(*ctx);
+            p.set("rlimit", unsigned(std::min<uint64_t>(value, 0xffffffffu)));
+            full.solver.set(p);
+        };
+        set_limit(std::max<uint64_t>(1, cell.recipe.rlimit / SHRINK_SHARE));
+        size_t k = 0;
+        while (k < core.size()) {
+            z3::expr_vector rest(*ctx);
+            for (size_t j = 0; j < core.size(); j++)
+                if (j != k)
+                    rest.push_back(core[j]);
+            uint64_t before = rlimit_of(full.solver);
+            z3::check_result r = full.solver.check(rest);
+            uint64_t used = rlimit_of(full.solver) - before;
+            check.shrink_checks++;
+            check.shrink_rlimit_count += used;
+            if (r == z3::sat) {
+                routed = full.solver.get_model();
+                routed_count = used;
+                break;
+            }
+            if (r != z3::unsat) {
+                k++;
+                continue;
+            }
+            z3::expr_vector smaller = full.solver.unsat_core();
+            std::vector<z3::expr> kept;
+            for (auto& literal : core)
+                for (unsigned j = 0; j < smaller.size(); j++)
+                    if (z3::eq(literal, smaller[j])) {
+                        kept.push_back(literal);
+                        break;
+                    }
+            core = kept;
+        }
+        set_limit(cell.recipe.rlimit);
+        check.core = int(core.size());
+        return core;
     }
 
     int lower_bound() const
@@ -329,7 +396,8 @@ std::string SolveReport::text() const
     auto line = [&](const Check& c) {
         out << "  " << c.sites << " " << c.kind << " " << c.result << " rlimit_count " << c.rlimit_count;
         if (c.kind == "routing" && c.result == "unsat")
-            out << " core " << c.core;
+            out << " core " << c.core << " of " << c.core_raw << ", shrink checks " << c.shrink_checks
+                << " rlimit_count " << c.shrink_rlimit_count;
         out << "\n";
     };
     out << "cell " << cell << "\n";

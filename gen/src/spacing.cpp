@@ -192,7 +192,9 @@ void Spacing::poly()
                              !distance_at_least(p.py, q.py, 2 * pad_half - gate + 1);
             if (p.nets[0] == q.nets[0])
                 apart = apart || touch;
-            s.add(z3::implies(p.present && q.present && m.neighbours(p.column, q.column), apart));
+            // pads two columns apart can both overhang a cut line between them
+            z3::expr near = m.pos[p.column] - m.pos[q.column] <= 2 && m.pos[q.column] - m.pos[p.column] <= 2;
+            s.add(z3::implies(p.present && q.present && near, apart));
         }
     }
 }

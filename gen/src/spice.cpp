@@ -238,6 +238,13 @@ Subckt parse_subckt(const std::string& text, const std::string& name, const std:
     const Statement& opening = statements[*header];
     Subckt subckt;
     subckt.name = opening.tokens[1].text;
+    // spice reads names without regard to case, so two spellings of one name are refused
+    std::map<std::string, std::string> spelling;
+    auto one_spelling = [&](const std::string& net, int line) {
+        auto [it, fresh] = spelling.emplace(lower(net), net);
+        if (!fresh && it->second != net)
+            reader.fail(line, "nets " + it->second + " and " + net + " differ only in case, and spice reads them as one");
+    };
     std::set<std::string> seen;
     for (size_t index = 2; index < opening.tokens.size(); ++index) {
         const Token& port = opening.tokens[index];
@@ -245,6 +252,7 @@ Subckt parse_subckt(const std::string& text, const std::string& name, const std:
             reader.fail(port.line, "subckt parameters are not supported ('" + port.text + "')");
         if (!seen.insert(port.text).second)
             reader.fail(port.line, "port " + port.text + " is listed twice");
+        one_spelling(port.text, port.line);
         subckt.ports.push_back(port.text);
     }
 
@@ -268,6 +276,8 @@ Subckt parse_subckt(const std::string& text, const std::string& name, const std:
         Mos device = read_device(reader, statement);
         if (!names.insert(lower(device.name)).second)
             reader.fail(statement.line, "instance " + device.name + " appears twice");
+        for (const std::string& net : {device.drain, device.gate, device.source, device.bulk})
+            one_spelling(net, statement.line);
         subckt.devices.push_back(device);
     }
 

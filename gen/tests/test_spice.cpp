@@ -65,6 +65,7 @@ TEST_CASE("a garbled netlist names its file and line", "[spice]") {
         {"unknown_model.spice", ":2:", "sg13_hv_nmos"},
         {"no_ends.spice", ":1:", ".ends"},
         {"multiplier.spice", ":2:", "m=2"},
+        {"case_nets.spice", ":2:", "differ only in case"},
     }));
     CAPTURE(file);
 
@@ -82,6 +83,7 @@ TEST_CASE("other garbled text is refused", "[spice]") {
         std::string(".subckt cell A\nXN0 A A A A sg13_lv_nmos w=1u l=130n ng=1.5\n.ends\n"),
         std::string(".subckt cell A\nXN0 A A A A sg13_lv_nmos w=1u stray l=130n\n.ends\n"),
         std::string(".subckt cell A A\n.ends\n"),
+        std::string(".subckt cell A a\n.ends\n"),
         std::string(".subckt\n.ends\n"),
         std::string("+ w=1u\n.subckt cell A\n.ends\n"),
         std::string(".subckt cell A\nXN0 A A A A sg13_lv_nmos w=1u l=130n\nXN0 A A A A sg13_lv_nmos w=1u l=130n\n.ends\n"));

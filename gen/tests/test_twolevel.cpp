@@ -219,3 +219,24 @@ TEST_CASE("bad recipe rules stop the generator with a message that names them")
     r.max_blocked = 0;
     REQUIRE_THROWS_WITH(CellModel(kit(), toy("toy_inv2"), r), ContainsSubstring("blocked"));
 }
+
+// listed misses: a hand layout routes both, and the model does not yet
+
+TEST_CASE("a transmission gate with its select inverter routes", "[!mayfail]")
+{
+    Recipe r = one_stage("toy_tgate", {{"XP0", "XN0"}, {"XP1", "XN1"}});
+    r.metal2_nets = {"sb"};
+    CellModel model(kit(), toy("toy_tgate"), r);
+    CHECK(model.solve().sites <= 8);
+}
+
+TEST_CASE("a transmission-gate latch routes within 12 sites", "[!mayfail]")
+{
+    Recipe r = one_stage("toy_latch", {{"XP0", "XN0"}, {"XP1", "XN1"}, {"XP2", "XN2"},
+                                       {"XP3", "XN3"}, {"XP4", "XN4"}, {"XP5", "XN5"}});
+    r.max_sites = 12;
+    r.max_blocked = 4;
+    r.metal2_nets = {"gb", "m", "qb", "f"};
+    CellModel model(kit(), toy("toy_latch"), r);
+    CHECK(model.solve().sites <= 12);
+}
