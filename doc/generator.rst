@@ -7,7 +7,9 @@ and the solve report ``build/solve/NAME.txt``. Rule values are read by name
 from the kit's rule table (``sg13g2_tech_default.json``), layer numbers from
 the kit's KLayout layer table (``sg13g2.lyp``) and the Metal1 routing pitch
 from the kit's technology LEF (``sg13g2_tech.lef``), so a rule, layer or pitch
-that the kit lacks stops the build with its name. Inside the solver every
+that the kit lacks stops the build with its name. The schematic reader refuses
+two net names that differ only in case, because SPICE reads them as one net.
+Inside the solver every
 coordinate is an integer in units of the kit's 5 nm grid, so no shape can fall
 off the grid.
 
@@ -93,8 +95,9 @@ of every gate, with every rule that depends on those alone. Rules on gate x
 are written once in ``add_x_rules`` (``gen/src/placement.cpp``), which both
 models call. The routing model is the full model: the placement model's
 constraints with the routing and spacing constraints added. It is built once
-per width and checked under assumptions that fix the order, flip and sharing
-literals of one placement, so gate x stays free in it.
+per width and checked under assumptions that fix one placement: the adjacency
+literal of each pair of neighbouring columns, which fixes the order, and the
+flip and sharing literals. Gate x stays free in it.
 
 At each width W the placement model proposes a placement and the routing
 model routes it. When routing is unsat, the unsat core of that check over the
@@ -112,11 +115,20 @@ the placement model's unsat result at W - 1. The number of Metal2 nets is then
 lowered on the kept routing model, with the placement's literals and a count
 literal as assumptions.
 
+Before a core is blocked it is shrunk. Each literal is dropped in turn, and
+the drop is kept while the routing model stays unsat without it. These checks
+each have a hundredth of the recipe's resource limit, and one that runs out
+keeps its literal. A shrinking check that is sat has routed a placement of its
+own, which ends the search at that width. A core of z3's own usually holds 20
+or more literals, and a shrunk one holds one to three, so one block covers
+many placements. z3's built-in core minimisation is not used, because it runs
+outside the resource count.
+
 Every check has the recipe's resource limit (``rlimit``, z3's resource count)
 and fixed seeds, and each width may block at most ``max_blocked`` placements.
 A result of unknown, the blocked limit, or no routed width up to the bound
-stops the build with an error. Cores are taken as z3 returns them, without
-z3's core minimisation, because that step runs outside the resource count.
+stops the build with an error. A net draws metal only when one of its
+terminals is drawn, so a stack node inside shared diffusion has no trunk.
 
 Implied constraints
 -------------------
@@ -157,7 +169,14 @@ missed, and never the other way round.
   on either side.
 * Poly bars join neighbouring gates only, and a gate without a contact must sit
   next to one with a contact.
-* A net lies on Metal1 or on one Metal2 trunk, never both.
+* A net lies on Metal1 or on one Metal2 trunk, never both. A via landing sits
+  on its terminal's bar, so a gate contact, which moves at most 85 nm off its
+  gate, seldom finds room for one beside the column's own contact columns.
+* Two cells that a hand layout routes have no layout yet, and each is a
+  ``[!mayfail]`` test in ``gen/tests/test_twolevel.cpp`` with a row in
+  ``signoff/pending``: a transmission gate whose pins wall off its select
+  nets (``toy_tgate``), and a 12-device transmission-gate latch
+  (``toy_latch``).
 * Notches inside one net's merged polygon are not modelled beyond the merge
   rules above. The kit's DRC deck judges every cell in ``signoff run``.
 
@@ -177,8 +196,10 @@ Solve report
    * - ``widths tried``
      - every width with its result and blocked placements
    * - ``checks``
-     - every placement, routing and Metal2 check with its resource count, and
-       the core size of each unroutable placement
+     - every placement, routing and Metal2 check with its resource count, the
+       core of each unroutable placement before and after shrinking with the
+       shrinking checks' count and resource count, and a shrinking check that
+       routed
    * - ``metal2``
      - the checks that lowered the Metal2 nets, and the nets used
    * - ``model``
