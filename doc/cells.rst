@@ -79,6 +79,11 @@ the command that made it. An enable delay runs from TE_B at half VDD to Z at
 half VDD, with Z starting at the other rail. A release delay runs from TE_B at
 half VDD until the current into a Z held at the other rail has fallen to 10% of
 its value before the edge. Each arc should be within 1.10 times the kit's.
+In the run that made the committed report every arc is, and the closest is
+the release of a high Z at the slow corner, at 1.098 times the kit's (32.3 ps
+against 29.4 ps). The current into Z falls only as ``pn`` discharges through
+the output fingers, so that arc moves with the wiring capacitance of ``pn``
+from one layout to the next.
 
 Rules for cells not built yet
 -----------------------------
