@@ -89,8 +89,9 @@ struct Model {
     z3::expr num(int units) const { return c.int_val(int64_t(units)); }
     z3::expr var(const std::string& name) const { return c.int_const(name.c_str()); }
     z3::expr flag(const std::string& name) const { return c.bool_const(name.c_str()); }
-    z3::expr left_net(int row, int column, int net) const;
-    z3::expr right_net(int row, int column, int net) const;
+    z3::expr side_net(int row, int column, int side, int net) const;  // side 0 is left
+    z3::expr left_net(int row, int column, int net) const { return side_net(row, column, 0, net); }
+    z3::expr right_net(int row, int column, int net) const { return side_net(row, column, 1, net); }
     z3::expr neighbours(int i, int j) const;
     std::vector<z3::expr> placement_literals() const;
     std::vector<z3::expr> assume(const Placement& placement) const;

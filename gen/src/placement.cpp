@@ -32,26 +32,17 @@ int Model::u(long nm) const
 
 int Model::track_y(int track) const { return int(u(cell.tracks[track])); }
 
-z3::expr Model::left_net(int row, int column, int net) const
+// the drain lies left of the gate unless the finger is flipped
+z3::expr Model::side_net(int row, int column, int side, int net) const
 {
     const Finger& f = cell.at(row, column);
-    if (f.drain == net && f.source == net)
+    int unflipped = side == 0 ? f.drain : f.source;
+    int flipped = side == 0 ? f.source : f.drain;
+    if (unflipped == net && flipped == net)
         return c.bool_val(true);
-    if (f.drain == net)
+    if (unflipped == net)
         return !flip[row][column];
-    if (f.source == net)
-        return flip[row][column];
-    return c.bool_val(false);
-}
-
-z3::expr Model::right_net(int row, int column, int net) const
-{
-    const Finger& f = cell.at(row, column);
-    if (f.drain == net && f.source == net)
-        return c.bool_val(true);
-    if (f.source == net)
-        return !flip[row][column];
-    if (f.drain == net)
+    if (flipped == net)
         return flip[row][column];
     return c.bool_val(false);
 }

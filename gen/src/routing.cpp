@@ -113,7 +113,7 @@ void Builder::diffusion_terminals()
                 if (f.drain != f.source)
                     t.nets.push_back(side == 0 ? f.source : f.drain);
                 for (int net : t.nets)
-                    t.is.push_back(side == 0 ? m.left_net(r, i, net) : m.right_net(r, i, net));
+                    t.is.push_back(m.side_net(r, i, side, net));
 
                 z3::expr height = m.var(base + ".h");
                 if (side == 0) {

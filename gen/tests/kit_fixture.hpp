@@ -5,6 +5,7 @@
 #include <string>
 
 #include "kit.hpp"
+#include "spice.hpp"
 
 // the tests read the kit that PDK_ROOT names, and stop when it is not set
 inline std::string pdk_root()
@@ -20,3 +21,10 @@ inline const udp::Kit& test_kit()
     static udp::Kit kit = udp::Kit::load(pdk_root(), "ihp-sg13g2");
     return kit;
 }
+
+// a toy cell of tests/cases/gen, whose file and subckt share the name
+inline udp::Subckt toy_cell(const std::string& cell)
+{
+    return udp::read_subckt(std::string(UDP_CASES_DIR) + "/gen/" + cell + ".spice", cell);
+}
+

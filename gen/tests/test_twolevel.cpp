@@ -17,10 +17,7 @@ namespace {
 
 const Kit& kit() { return test_kit(); }
 
-Subckt toy(const std::string& cell)
-{
-    return read_subckt(std::string(UDP_CASES_DIR) + "/gen/" + cell + ".spice", cell);
-}
+Subckt toy(const std::string& cell) { return toy_cell(cell); }
 
 Recipe one_stage(const std::string& cell, std::vector<Column> columns)
 {
