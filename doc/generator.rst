@@ -119,10 +119,11 @@ Before a core is blocked it is shrunk. Each literal is dropped in turn, and
 the drop is kept while the routing model stays unsat without it. These checks
 each have a hundredth of the recipe's resource limit, and one that runs out
 keeps its literal. A shrinking check that is sat has routed a placement of its
-own, which ends the search at that width. A core of z3's own usually holds 20
-or more literals, and a shrunk one holds one to three, so one block covers
-many placements. z3's built-in core minimisation is not used, because it runs
-outside the resource count.
+own, which ends the search at that width. In
+``reports/solve/udpix_ebufn_2.txt`` the core at 8 sites shrinks from 22
+literals to none, which blocks every placement at that width at once. z3's
+built-in core minimisation is not used, because it runs outside the resource
+count.
 
 Every check has the recipe's resource limit (``rlimit``, z3's resource count)
 and fixed seeds, and each width may block at most ``max_blocked`` placements.
