@@ -173,6 +173,11 @@ missed, and never the other way round.
 * A net lies on Metal1 or on one Metal2 trunk, never both. A via landing sits
   on its terminal's bar, so a gate contact, which moves at most 85 nm off its
   gate, seldom finds room for one beside the column's own contact columns.
+* The only vertical connection is a Metal1 bar. A net with contact columns in
+  both rows at one boundary is joined through the channel there, and so walls
+  it off, unless another of its terminals joins trunks on both sides of the
+  channel (``toy_dogleg``). A clocked-inverter latch whose storage node sits
+  between the two cut columns of its clocked inverters is such a case.
 * Two cells that a hand layout routes have no layout yet, and each is a
   ``[!mayfail]`` test in ``gen/tests/test_twolevel.cpp`` with a row in
   ``signoff/pending``: a transmission gate whose pins wall off its select
