@@ -1,0 +1,2 @@
+def write_report(path, figures, kit_figures, specs, areas, command):
+    raise NotImplementedError
