@@ -6,10 +6,11 @@ endif
 JOBS ?= $(shell nproc)
 LIBRARY := udpix_ebufn_2
 CELLS ?= $(LIBRARY)
+KIT_TWINS := sg13g2_ebufn_2
 GEN := build/gen/udpixgen
 CONFIG := signoff/udpixel.toml
 
-.PHONY: all deps generator gds cells views extract enable test signoff signoff-run clean
+.PHONY: all deps generator gds cells views extract char enable test signoff signoff-run clean
 
 all: cells
 
@@ -32,12 +33,19 @@ cells:
 
 # copies the built views to their committed places, on purpose only
 views:
-	@mkdir -p lef reports/solve
+	@mkdir -p lef reports/solve lib verilog
 	@for cell in $(LIBRARY); do \
-	  cp build/lef/$$cell.lef lef/ && cp build/solve/$$cell.txt reports/solve/; done
+	  cp build/lef/$$cell.lef lef/ && cp build/solve/$$cell.txt reports/solve/ \
+	  && cp build/verilog/$$cell.v verilog/; done
+	@cp build/lib/udpixel_*.lib lib/
 
 extract:
 	@signoff extract $(CONFIG) $(LIBRARY)
+
+# Liberty and Verilog timing of every cell, and each beside its nearest kit cell
+char:
+	@signoff extract $(CONFIG) $(KIT_TWINS) >/dev/null
+	@python3 -m char --jobs $(JOBS) --compare build/char/kit_comparison.md
 
 # TE_B enable and release beside sg13g2_ebufn_2, on both extracted netlists
 enable:
@@ -57,7 +65,7 @@ signoff-run:
 	@echo "stand-in for the area rows, which signoff takes from the bounding box:"
 	@python3 check/area.py $(LIBRARY)
 
-signoff: cells extract signoff-run
+signoff: cells extract char signoff-run
 
 clean:
 	rm -rf build

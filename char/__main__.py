@@ -84,8 +84,11 @@ def main(argv=None):
                 write_model(args.functions / f"{name}.v", typical, path, command)
                 print(f"wrote {shown(path)}")
         if args.compare:
-            compare.write_report(args.compare, figures, kit_figures, specs, areas, command)
+            over = compare.write_report(args.compare, figures, kit_figures, specs, areas, command)
             print(f"wrote {shown(args.compare)}")
+            for ratio in over:
+                print(f"over {compare.LIMIT:.2f} times the kit: {ratio.figure} at {ratio.corner}, {ratio.where}, "
+                      f"ratio {ratio.ratio:.3f}")
     except SpiceError as error:
         print(f"char: {error}")
         return 2
