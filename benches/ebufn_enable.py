@@ -5,36 +5,26 @@ import argparse
 import concurrent.futures
 import dataclasses
 import hashlib
-import math
 import os
-import re
 import shlex
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from char import library, spice  # noqa: E402
+from char.measure import crossing  # noqa: E402
+from char.spice import SpiceError as BenchError, kit_folder, model_lines, simulate  # noqa: E402
+
 SCRIPT = "benches/ebufn_enable.py"
 
 CELL = "udpix_ebufn_2"
 KIT_CELL = "sg13g2_ebufn_2"
 PORTS = ("Z", "A", "TE_B", "VDD", "VSS")
 LIMIT = 1.10
-NGSPICE = "ngspice"
-
-
-class BenchError(Exception):
-    pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -58,10 +48,7 @@ class Row:
         return self.cell_ps / self.kit_ps
 
 
-CORNERS = (
-    Corner("typ_1p20V_25C", "tt", 1.20, 25),
-    Corner("slow_1p08V_125C", "ss", 1.08, 125),
-)
+CORNERS = tuple(library.CORNERS.values())
 ARCS = (
     Arc("enable_rise", True, True, "TE_B falls with A high, Z rises from VSS"),
     Arc("enable_fall", True, False, "TE_B falls with A low, Z falls from VDD"),
@@ -79,15 +66,6 @@ STEP_PS = 1.0
 RELEASE_SHARE = 0.1
 START_SHARE = 0.1
 LEAST_CURRENT = 1e-6
-TIMEOUT_S = 600
-
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[fpnumkgt])?[a-z]*", re.I)
-LOG_ERROR = re.compile(
-    r"^\s*(?:error|fatal)\b|\berror:|simulation\(s\) aborted|timestep too small|no such vector|"
-    r"unable to (?:open|find)|could not find|cannot open|undefined parameter|too (?:few|many) parameters|"
-    r"is not a valid|unknown (?:model|subckt|device)|singular matrix",
-    re.I,
-)
 
 
 def window_ps(load_ff):
@@ -104,91 +82,18 @@ def vectors(arc):
 
 # netlists
 
-def is_number(text):
-    return NUMBER.fullmatch(text) is not None
-
-
-def logical_lines(text):
-    lines = []
-    for number, line in enumerate(text.split("\n"), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {stripped[1:].strip()}")
-        else:
-            lines.append((number, stripped))
-    return lines
-
-
 def check_netlist(path, cell):
-    if not path.is_file():
-        raise BenchError(f"{path}: no netlist of {cell}; run signoff extract signoff/udpixel.toml {cell}")
-    text = path.read_text(errors="replace")
-    inside = False
-    seen = False
-    devices = 0
-    for number, line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        where = f"{path}:{number}"
-        if head == ".subckt":
-            if seen or inside:
-                raise BenchError(f"{where}: a second .subckt")
-            if words[1:2] != [cell] or [word.upper() for word in words[2:]] != list(PORTS):
-                raise BenchError(f"{where}: expected '.subckt {cell} {' '.join(PORTS)}', read '{line}'")
-            inside = seen = True
-        elif head == ".ends":
-            if not inside or words[1:] not in ([], [cell]):
-                raise BenchError(f"{where}: '{line}' closes no .subckt of {cell}")
-            inside = False
-        elif not inside:
-            raise BenchError(f"{where}: '{line}' stands outside the .subckt")
-        elif head[0] == "x":
-            positional = [word for word in words[1:] if "=" not in word]
-            settings = [word.split("=", 1) for word in words[1:] if "=" in word]
-            if len(positional) < 3 or words[1:len(positional) + 1] != positional \
-                    or any(not key or not is_number(value) for key, value in settings):
-                raise BenchError(f"{where}: unreadable device line '{line}'")
-            devices += 1
-        elif head[0] in "cr":
-            if len(words) < 4 or not is_number(words[3]) or any("=" not in word for word in words[4:]):
-                raise BenchError(f"{where}: unreadable element line '{line}'")
-        else:
-            raise BenchError(f"{where}: unexpected line '{line}'")
-    if not seen:
-        raise BenchError(f"{path}: no .subckt {cell}")
-    if inside:
-        raise BenchError(f"{path}: .subckt {cell} has no .ends")
-    if devices == 0:
-        raise BenchError(f"{path}: .subckt {cell} holds no device")
-    return text
+    return spice.check_netlist(path, cell, PORTS, ordered=True)
 
 
 # decks
-
-def kit_folder(pdk_root):
-    folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (folder / ".spiceinit").is_file():
-        raise BenchError(f"no ihp-sg13g2 ngspice set-up under {pdk_root}")
-    return folder
-
-
-def model_lines(corner, pdk_root):
-    folder = kit_folder(pdk_root) / "models"
-    diode = corner.process if corner.process in ("ss", "ff") else "tt"
-    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": "res_typ",
-                "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": f"dio_{diode}"}
-    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
-    return lines + [f".include {folder}/sg13g2_bondpad.lib"]
-
 
 def bench_circuit(cell, arc, corner, load_ff, pdk_root):
     vdd = corner.vdd
     first, last = (vdd, 0.0) if arc.enable else (0.0, vdd)
     lines = [
         f"* {cell} {arc.name} at {corner.name}, {load_text(load_ff)}",
-        *model_lines(corner, pdk_root),
+        *model_lines(corner.process, pdk_root),
         f".temp {corner.temp:g}",
         f".param vdd={vdd:g}",
         f".include {cell}.spice",
@@ -205,72 +110,7 @@ def bench_circuit(cell, arc, corner, load_ff, pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def log_errors(text):
-    return [line.strip()[:200] for line in text.split("\n") if LOG_ERROR.search(line)]
-
-
-def simulate(folder, circuit, stop_ps, pdk_root, names=("v(te_b)", "v(z)")):
-    folder.mkdir(parents=True, exist_ok=True)
-    setup = (kit_folder(pdk_root) / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(f"{setup}\nset num_threads=1\n")
-    deck = (f"{circuit}.tran {STEP_PS:g}p {stop_ps:.4f}p\n"
-            f".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata wave.txt {' '.join(names)}\n.endc\n.end\n")
-    (folder / "deck.sp").write_text(deck)
-    (folder / "wave.txt").unlink(missing_ok=True)
-
-    # the kit's .spiceinit finds its OSDI models through PDK_ROOT and PDK, which may name another kit here
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{folder}: ngspice ran over {TIMEOUT_S} s") from None
-    except OSError as error:
-        raise BenchError(f"{folder}: ngspice did not start ({error})") from None
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-
-    problems = log_errors(log)
-    if done.returncode != 0:
-        problems.append(f"exit code {done.returncode}")
-    if problems:
-        raise BenchError(f"{folder}: ngspice failed: {'; '.join(problems[:3])}")
-    return read_waveform(folder / "wave.txt")
-
-
-def read_waveform(path):
-    if not path.is_file():
-        raise BenchError(f"{path}: ngspice wrote no waveform")
-    rows = [row.split() for row in path.read_text().split("\n") if row.strip()]
-    if not rows or rows[0][:1] != ["time"]:
-        raise BenchError(f"{path}: no header line starting with time")
-    names = rows[0]
-    columns = {name: [] for name in names}
-    for number, row in enumerate(rows[1:], 2):
-        try:
-            values = [float(value) for value in row]
-        except ValueError:
-            values = []
-        if len(values) != len(names) or not all(map(math.isfinite, values)):
-            raise BenchError(f"{path}:{number}: unreadable row")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    times = columns["time"]
-    if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise BenchError(f"{path}: time does not run forward over two points or more")
-    return columns
-
-
 # measurement
-
-def crossing(times, values, level, rising):
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            share = (level - before) / (after - before)
-            return times[index - 1] + share * (times[index] - times[index - 1])
-    raise BenchError(f"never {'rises' if rising else 'falls'} to {level:.4g}")
-
 
 def measure(arc, wave, vdd):
     for name in vectors(arc):
@@ -328,7 +168,7 @@ def run_one(job, out, pdk_root):
     folder.mkdir(parents=True)
     shutil.copyfile(out / "netlists" / f"{cell}.spice", folder / f"{cell}.spice")
     circuit = bench_circuit(cell, arc, corner, load_ff, pdk_root)
-    wave = simulate(folder, circuit, START_PS + RAMP_PS + window_ps(load_ff), pdk_root, vectors(arc))
+    wave = simulate(folder, circuit, START_PS + RAMP_PS + window_ps(load_ff), pdk_root, vectors(arc), STEP_PS)
     return measure(arc, wave, corner.vdd)
 
 
@@ -414,8 +254,9 @@ def main(argv=None):
         if not pdk_root:
             raise BenchError("PDK_ROOT is not set")
         kit_folder(pdk_root)
-        if shutil.which(NGSPICE) is None:
-            raise BenchError(f"{NGSPICE} is not on PATH")
+        # NGSPICE is read from char.spice, where simulate reads it, so that one setting covers both
+        if shutil.which(spice.NGSPICE) is None:
+            raise BenchError(f"{spice.NGSPICE} is not on PATH")
         netlists = {}
         for cell in (CELL, KIT_CELL):
             source = args.netlists / f"{cell}.spice"

@@ -50,6 +50,8 @@ def read_cells(path=CELLS):
     cells = {}
     keys = {"kit", "inputs", "output", "function", "three_state", "slews_ns", "loads_pf"}
     for name, entry in table.items():
+        if not isinstance(entry, dict):
+            raise SpiceError(f"{path}: {name} is not a [cell] table")
         unknown = set(entry) - keys
         missing = keys - {"three_state"} - set(entry)
         if unknown or missing:

@@ -15,10 +15,15 @@ def crossing(times, values, level, rising, after=None):
     for index in range(1, len(times)):
         if after is not None and times[index] <= after:
             continue
-        before, later = values[index - 1], values[index]
+        left, before, later = times[index - 1], values[index - 1], values[index]
+
+        # the interval that holds `after` is searched from `after` on
+        if after is not None and left < after:
+            before += (after - left) / (times[index] - left) * (later - before)
+            left = after
         if (before < level <= later) if rising else (before > level >= later):
             share = (level - before) / (later - before)
-            return times[index - 1] + share * (times[index] - times[index - 1])
+            return left + share * (times[index] - left)
     raise MeasureError(f"never {'rises' if rising else 'falls'} to {level:.4g}")
 
 

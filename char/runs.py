@@ -111,14 +111,19 @@ def run(job, spec, out, netlist_path, pdk_root, core=None):
         raise SpiceError(f"{job.folder}: {error}") from None
 
 
-def run_table(job, spec, folder, pdk_root, core):
-    vdd = job.corner.vdd
+def loaded_circuit(job, spec, pdk_root):
+    """The edge into a capacitive load on the output, which starts at the preset level when one is given."""
     output = spec.output.lower()
     lines = input_lines(job, spec) + [f"cload {output} 0 {job.load_pf * 1e3:g}f"]
     if job.preset is not None:
-        lines.append(f".ic v({output})={job.preset * vdd:g}")
+        lines.append(f".ic v({output})={job.preset * job.corner.vdd:g}")
     text = circuit(job, spec.ports, "cell.spice", pdk_root, lines)
-    names = (f"v({job.pin.lower()})", f"v({output})", "i(vvdd)")
+    return text, (f"v({job.pin.lower()})", f"v({output})", "i(vvdd)")
+
+
+def run_table(job, spec, folder, pdk_root, core):
+    vdd = job.corner.vdd
+    text, names = loaded_circuit(job, spec, pdk_root)
     window = first_window_ps(job)
     for _ in range(TRIES):
         stop = START_PS + ramp_ps(job.slew_ns) + window
@@ -128,7 +133,8 @@ def run_table(job, spec, folder, pdk_root, core):
             break
         window *= 2
     else:
-        raise SpiceError(f"the output has not settled {stop:.0f} ps after the edge, in {TRIES} runs")
+        raise SpiceError(f"the output has not settled {stop - START_PS:.0f} ps after the edge starts, "
+                         f"in {TRIES} runs")
     delay, slew = measure.delay_and_slew(times, wave[names[0]], out, vdd, job.input_rising,
                                          job.output_rising, START_PS * 1e-12)
     supply = -measure.integral(times, wave["i(vvdd)"])
@@ -173,12 +179,7 @@ def run_disable(job, spec, folder, pdk_root, core):
 
 def run_passive(job, spec, folder, pdk_root, core):
     vdd = job.corner.vdd
-    output = spec.output.lower()
-    lines = input_lines(job, spec) + [f"cload {output} 0 {job.load_pf * 1e3:g}f"]
-    if job.preset is not None:
-        lines.append(f".ic v({output})={job.preset * vdd:g}")
-    text = circuit(job, spec.ports, "cell.spice", pdk_root, lines)
-    names = (f"v({job.pin.lower()})", f"v({output})", "i(vvdd)")
+    text, names = loaded_circuit(job, spec, pdk_root)
     stop = START_PS + ramp_ps(job.slew_ns) + 1000.0
     wave = simulate(folder, text, stop, pdk_root, names, STEP_PS, core)
     times, out = wave["time"], wave[names[1]]

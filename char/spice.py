@@ -39,7 +39,7 @@ def logical_lines(text):
     return lines
 
 
-def check_netlist(path, cell, ports):
+def check_netlist(path, cell, ports, ordered=False):
     """Return the text of a one-subcircuit netlist as signoff extract writes it, or raise."""
     path = Path(path)
     if not path.is_file():
@@ -55,7 +55,10 @@ def check_netlist(path, cell, ports):
         if head == ".subckt":
             if seen or inside:
                 raise SpiceError(f"{where}: a second .subckt")
-            if words[1:2] != [cell] or sorted(word.upper() for word in words[2:]) != sorted(ports):
+            found = [word.upper() for word in words[2:]]
+            if ordered and (words[1:2] != [cell] or found != list(ports)):
+                raise SpiceError(f"{where}: expected '.subckt {cell} {' '.join(ports)}', read '{line}'")
+            if words[1:2] != [cell] or sorted(found) != sorted(ports):
                 raise SpiceError(f"{where}: expected '.subckt {cell}' with ports {' '.join(ports)}, read '{line}'")
             inside = seen = True
         elif head == ".ends":

@@ -85,6 +85,60 @@ against 29.4 ps). The current into Z falls only as ``pn`` discharges through
 the output fingers, so that arc moves with the wiring capacitance of ``pn``
 from one layout to the next.
 
+Timing
+~~~~~~
+
+``make char`` characterises the cell and sg13g2_ebufn_2 on the same benches
+(``doc/characterisation.rst``), and ``reports/kit_comparison.md`` holds every
+arc's ratio at every grid point. At the middle grid point (slew 329.4 ps, load
+134.1 fF) the characterisation of commit ecfbb6b gave these delays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Typical (ps)
+     - Kit, typical (ps)
+     - Slow (ps)
+     - Kit, slow (ps)
+   * - A to Z, rise
+     - 549.7
+     - 541.8
+     - 829.9
+     - 819.2
+   * - A to Z, fall
+     - 442.8
+     - 432.6
+     - 682.2
+     - 669.6
+   * - TE_B enable, Z rises
+     - 514.7
+     - 512.6
+     - 760.6
+     - 757.4
+   * - TE_B enable, Z falls
+     - 410.4
+     - 407.7
+     - 646.3
+     - 642.2
+   * - TE_B disable, 0 to Z
+     - 106.7
+     - 105.8
+     - 149.1
+     - 148.0
+   * - TE_B disable, 1 to Z
+     - 28.8
+     - 27.6
+     - 28.8
+     - 26.8
+
+Over every grid point the greatest delay ratio is 1.100, the 1 to Z disable at
+the slow corner and a slew of 96.6 ps, which is the release of a high Z that
+the enable bench also finds closest to the limit. A, TE_B and Z (driver off)
+load 2.64, 5.31 and 5.53 fF at the typical corner, against 2.90, 5.39 and
+5.16 fF for the kit cell, and the mean leakage over the four input states is
+208.7 pW against 216.6 pW.
+
 Rules for cells not built yet
 -----------------------------
 

@@ -49,8 +49,8 @@ part that will carry the cover, and every such part has a row in
        file with itself.
      - Build steps write only under ``build/``, ``make views`` copies on purpose,
        and ``[[rebuilt]]`` pairs each committed view with its built twin.
-     - The ``rebuilt`` check on ``lef/`` and ``reports/solve/``. Liberty and
-       Verilog pairs are not built yet.
+     - The ``rebuilt`` check on ``lef/``, ``reports/solve/``, ``lib/`` and
+       ``verilog/``.
    * - O5
      - high
      - The characterisation count of B1, found from the block's side.
@@ -97,7 +97,10 @@ part that will carry the cover, and every such part has a row in
        minutes on 2 cores against 15.
      - 5x5 delay tables, at least 2x2 constraint tables, log-scale bisection
        from the neighbour, event windows, typical and slow corners in release 1.
-     - Not built yet: the characteriser and its run counts.
+     - The run count and wall time that ``make char`` prints in every CI log
+       (153 runs for each cell and corner of ``udpix_ebufn_2``, the same again
+       for its kit cell). Constraint tables and the bisection are not built
+       yet.
    * - B2
      - high
      - Critical-charge bisection from 1000 fC to 0.1 fC takes 950 to 1,600 runs.

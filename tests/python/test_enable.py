@@ -112,7 +112,7 @@ def test_rc_delay_is_rc_ln2(tmp_path):
     wave = run_case(tmp_path / "rc", "rc_fall.sp")
     delay = bench.measure(ARCS["enable_fall"], wave, VDD)
     # the 1 ps edge adds well under 0.01 ps to R C ln 2
-    assert delay == pytest.approx(10e3 * 10e-15 * math.log(2), rel=0.005)
+    assert delay * 1e12 == pytest.approx(10e3 * 10e-15 * math.log(2) * 1e12, rel=0.005)
 
 
 def test_output_that_never_crosses_fails(tmp_path):
@@ -131,7 +131,7 @@ def test_failed_ngspice_run_fails(tmp_path, name, message):
 
 
 def test_main_fails_when_every_run_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "NGSPICE", "false")
+    monkeypatch.setattr(bench.spice, "NGSPICE", "false")
     netlists = toy_netlists(tmp_path)
     assert bench.main(["--out", str(tmp_path / "out"), "--report", str(tmp_path / "report.md"),
                        "--netlists", str(netlists)]) == 2

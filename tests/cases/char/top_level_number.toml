@@ -1,0 +1,4 @@
+drive = 2
+
+[udpix_ebufn_2]
+kit = "sg13g2_ebufn_2"

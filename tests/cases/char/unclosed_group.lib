@@ -1,0 +1,5 @@
+library (toy) {
+  time_unit : "1ns";
+  cell (toy_inv) {
+    area : 1.8144;
+  }

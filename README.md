@@ -13,19 +13,23 @@ On a fresh machine, with `PDK_ROOT` naming the folder that holds the kit `ihp-sg
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs what the build needs, builds the generator, generates every cell, extracts it and runs `signoff run signoff/udpixel.toml` |
+| `make signoff` | installs what the build needs, builds the generator, generates every cell, extracts and characterises it and runs `signoff run signoff/udpixel.toml` |
 | `make test` | installs what the tests need, builds the generator and runs its Catch2 tests (ctest) and the Python tests (pytest) |
 
 `.ci/run` calls `make test` and then builds and signs off the library as
-`make signoff` does, with `make enable` after the extraction, printing the wall
-time of each stage. Each cell's solve time and blocked placements per width
+`make signoff` does, with `make enable` after the characterisation, printing the
+wall time of each stage. Each cell's solve time and blocked placements per width
 are the last line of its generator log, which `make gds` prints.
 
 Other targets: `make gds CELLS="udpix_ebufn_2"` generates the named cells,
-`make extract` runs `signoff extract`, `make enable` simulates the TE_B enable
+`make extract` runs `signoff extract`, `make char` characterises every cell and
+its nearest kit cell on their extracted netlists into `build/lib/`,
+`build/verilog/` and `build/char/kit_comparison.md` (doc/characterisation.rst),
+`make enable` simulates the TE_B enable
 and release arcs of `udpix_ebufn_2` beside sg13g2_ebufn_2 on their extracted
-netlists (`benches/ebufn_enable.py`), and `make views` copies the built LEF
-and solve reports to `lef/` and `reports/solve/`. Build steps write only under
+netlists (`benches/ebufn_enable.py`), and `make views` copies the built LEF,
+solve reports, Liberty files and Verilog models to `lef/`, `reports/solve/`,
+`lib/` and `verilog/`. Build steps write only under
 `build/`, so a committed view that is stale fails the `rebuilt` check.
 
 ## Sign-off
@@ -43,7 +47,8 @@ the sign-off command itself, with the project's own check that stands in for it.
 |---|---|
 | `gen/` | generator: geometry and orientations, kit rules and layers, cell description, placement, routing and spacing models, two-level solve, drawing, GDS and LEF writers, one recipe per cell, tests |
 | `cells/` | schematics (`NAME.spice`) and Verilog functions (`NAME.v`) |
-| `lef/`, `reports/solve/` | committed LEF and solve reports, copied by `make views` |
+| `char/` | characteriser: cell descriptions, ngspice runs, measurements, Liberty and Verilog writers, kit comparison |
+| `lef/`, `lib/`, `verilog/`, `reports/solve/` | committed LEF, Liberty, Verilog models and solve reports, copied by `make views` |
 | `reports/` | short reports, each naming the command that made it |
 | `check/` | the project's own checks |
 | `benches/` | the project's own testbenches |
