@@ -115,7 +115,7 @@ the rest with a hand calculation or a second simulation.
    * - three-state disable delay, both edges
      - release of ``benches/ebufn_enable.py`` on the same netlist
      - ``tests/python/test_char_sim.py``
-   * - TE_B input energy
+   * - TE_B input energy, and the energy of a TE_B enable
      - ngspice's own ``.meas`` integral over the same window
      - ``tests/python/test_char_sim.py``
    * - Z capacitance with the driver off

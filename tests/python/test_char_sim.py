@@ -168,6 +168,23 @@ def test_te_b_passive_energy_matches_ngspice_integ(tmp_path, pdk_root, ebufn, de
     assert energy_fj == pytest.approx(-VDD * drawn * 1e15, rel=0.02)
 
 
+def test_enable_energy_matches_ngspice_integ(tmp_path, pdk_root, ebufn):
+    [job] = [job for job in characterise.table_jobs(ebufn, TYPICAL) if job.pin == "TE_B" and job.output_rising
+             and job.preset == 0 and job.slew_ns == PASSIVE_SLEW_NS and job.load_pf == LEAST_LOAD_PF]
+    result = runs.run(job, ebufn, tmp_path / "char", SCHEMATIC, pdk_root)
+    energy_fj = runs.internal_energy(result, VDD, job.load_pf, True, 0.0) * 1e15
+
+    text = string.Template((CASES / "te_b_enable.sp").read_text()).substitute(
+        models=spice.kit_folder(pdk_root) / "models", netlist=SCHEMATIC, stop=f"{result['window'] * 1e12:.4f}",
+        tail=f"{result['window'] * 1e12 + 1:.4f}")
+    found = spice.read_prints(spice.run_deck(tmp_path / "hand", text, pdk_root), ["drawn", "zend"])
+
+    # supply energy less what stays on the 5.4993 fF load
+    hand_fj = (-VDD * found["drawn"] - VDD * LEAST_LOAD_PF * 1e-12 * found["zend"]) * 1e15
+    assert found["zend"] > 0.98 * VDD
+    assert energy_fj == pytest.approx(hand_fj, rel=0.02)
+
+
 # failing runs
 
 @pytest.mark.parametrize("name, message", [

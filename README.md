@@ -56,10 +56,12 @@ the sign-off command itself, with the project's own check that stands in for it.
 | `doc/` | cell reference and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
-In the clean-clone `.ci/run` of commit 1bdbb47 on this 8-core machine, the
-stages took 52 s (test), 21 s (cells), 3 s (extract), 8 s (enable) and 18 s
-(signoff), 103 s in all. The solve of `udpix_ebufn_2` took 19.9 s on one core:
-9 sites, the placement model unsat at 8 sites after 1 blocked placement, and
-none blocked at 9, where a core-shrinking check routed a placement. Its checks
-and their resource counts are in `reports/solve/udpix_ebufn_2.txt`, and each
-check may use at most 200,000,000 resource units.
+In the clean-clone `.ci/run` of commit eabc3c7 on this 8-core machine, the
+stages took 73 s (test), 21 s (cells), 2 s (extract), 68 s (char), 8 s (enable)
+and 20 s (signoff), 193 s in all. The solve of `udpix_ebufn_2` took 19.7 s on
+one core: 9 sites, the placement model unsat at 8 sites after 1 blocked
+placement, and none blocked at 9, where a core-shrinking check routed a
+placement. Its checks and their resource counts are in
+`reports/solve/udpix_ebufn_2.txt`, and each check may use at most 200,000,000
+resource units. The characterisation made 612 ngspice runs on 8 workers in
+65.1 s, 153 for each cell and corner, half of them for sg13g2_ebufn_2.
