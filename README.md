@@ -53,7 +53,7 @@ the sign-off command itself, with the project's own check that stands in for it.
 | `check/` | the project's own checks |
 | `benches/` | the project's own testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | cell reference and the design review table |
+| `doc/` | cell, generator and characterisation reference, and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
 In the clean-clone `.ci/run` of commit eabc3c7 on this 8-core machine, the
