@@ -13,6 +13,11 @@ def side(state):
     return tuple(sorted(state.items()))
 
 
+def enable_preset(arc):
+    """An enabled output starts at the other rail; other arcs start from the operating point."""
+    return (0 if arc.output_rising else 1) if arc.kind == "enable" else None
+
+
 def table_jobs(spec, corner):
     jobs = []
     for arc in spec.logic.arcs():
@@ -21,9 +26,8 @@ def table_jobs(spec, corner):
                 jobs += [Job("disable", spec.name, corner, arc.pin, arc.input_rising, side(state), slew,
                              output_rising=arc.output_rising) for slew in spec.slews_ns]
                 continue
-            preset = (0 if arc.output_rising else 1) if arc.kind == "enable" else None
             jobs += [Job("table", spec.name, corner, arc.pin, arc.input_rising, side(state), slew, load,
-                         arc.output_rising, preset)
+                         arc.output_rising, enable_preset(arc))
                      for slew in spec.slews_ns for load in spec.loads_pf]
     return jobs
 
@@ -178,7 +182,7 @@ def collect(spec, corner, results, leakage):
                     found, energy = [], []
                     for state in arc.states:
                         job = Job("table", spec.name, corner, arc.pin, arc.input_rising, side(state), slew, load,
-                                  arc.output_rising, (0 if arc.output_rising else 1) if arc.kind == "enable" else None)
+                                  arc.output_rising, enable_preset(arc))
                         result = mine[job]
                         found.append((state, result["delay"], result["slew"]))
                         leak = statistics.mean((state_leakage(leakage, spec, job, True),

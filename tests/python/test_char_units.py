@@ -568,8 +568,11 @@ def test_liberty_without_a_disable_table_fails(tmp_path):
 
 
 def test_function_with_two_endmodule_lines_fails(tmp_path):
+    function = tmp_path / "function" / f"{CELL}.v"
+    function.parent.mkdir()
+    function.write_text((ROOT / "cells" / f"{CELL}.v").read_text().replace("endmodule", "endmodule\nendmodule"))
     with pytest.raises(LibertyError, match="expected one endmodule, read 2"):
-        specify_delays(tmp_path, function=CASES / "two_endmodule" / f"{CELL}.v")
+        specify_delays(tmp_path, function=function)
 
 
 # kit comparison
