@@ -10,7 +10,7 @@ KIT_TWINS := sg13g2_ebufn_2
 GEN := build/gen/udpixgen
 CONFIG := signoff/udpixel.toml
 
-.PHONY: all deps generator gds cells views extract char enable test signoff signoff-run clean
+.PHONY: all deps generator gds cells views extract char enable block block-sim test signoff signoff-run clean
 
 all: cells
 
@@ -52,6 +52,29 @@ enable:
 	@signoff extract $(CONFIG) sg13g2_ebufn_2 >/dev/null
 	@python3 benches/ebufn_enable.py --out build/enable --report build/enable/ebufn_enable.md
 
+# the counter block, placed and routed by OpenROAD-flow-scripts into build/block
+BLOCK_DIR := $(CURDIR)/build/block
+BLOCK_FILL := $(shell sed -n 's/^export FILL_CELLS = //p' block/counter/config.mk)
+block:
+	@[ -n "$(FLOW_HOME)" ] || { echo "block: FLOW_HOME is not set; it names the flow folder of OpenROAD-flow-scripts"; exit 1; }
+	@rm -rf $(BLOCK_DIR) && mkdir -p $(BLOCK_DIR)
+	@start=$$(date +%s); \
+	  $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/counter/config.mk PROJECT=$(CURDIR) \
+	    WORK_HOME=$(BLOCK_DIR) RESULTS_DIR=$(BLOCK_DIR) LOG_DIR=$(BLOCK_DIR)/logs \
+	    REPORTS_DIR=$(BLOCK_DIR)/reports OBJECTS_DIR=$(BLOCK_DIR)/objects \
+	    NUM_CORES=$(JOBS) > $(BLOCK_DIR)/flow.log 2>&1 \
+	    || { tail -n 40 $(BLOCK_DIR)/flow.log; exit 1; }; \
+	  echo "block: flow wall time $$(( $$(date +%s) - start )) s on $(JOBS) cores"
+	@python3 check/instances.py block/counter/counter.v $(BLOCK_DIR)/6_final.v --top counter \
+	  --liberty $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	  --liberty build/lib/udpixel_typ_1p20V_25C.lib --physical $(BLOCK_FILL)
+
+# the routed netlist counts hits and reads them out, with the library's Verilog models
+block-sim:
+	@python3 block/counter/sim.py $(BLOCK_DIR)/6_final.v --out $(BLOCK_DIR)/sim \
+	  --model build/verilog/udpix_ebufn_2.v
+
 test: generator
 	@ctest --test-dir build/gen -j $(JOBS) --output-on-failure --no-tests=error
 	@python3 -m pytest -q tests/python
@@ -65,7 +88,7 @@ signoff-run:
 	@echo "stand-in for the area rows, which signoff takes from the bounding box:"
 	@python3 check/area.py $(LIBRARY)
 
-signoff: cells extract char signoff-run
+signoff: cells extract char block block-sim signoff-run
 
 clean:
 	rm -rf build

@@ -26,14 +26,20 @@ part that will carry the cover, and every such part has a row in
      - Latch group with ``enable : "HIT"``, ``data_in : "1"`` and
        ``clear : "!RESET_B"``. The block netlist enters through
        ``SYNTH_NETLIST_FILES``.
-     - Not built yet: the Liberty of ``udpix_hitlatch_1`` and the block flow.
+     - Not built yet: the Liberty of ``udpix_hitlatch_1``. The block netlist
+       enters through ``SYNTH_NETLIST_FILES`` (``block/counter/config.mk``),
+       with a kit latch standing in for the hit latch.
    * - O2
      - medium
      - The resizer can remove a filter as a buffer or swap ``udpix_dicefr_1``
        for ``sg13g2_dfrbp_1``.
      - Every block instance is dont-touch before the first repair, and the flow
        fails when the final instance list differs from the source netlist.
-     - Not built yet: the block flow's instance comparison.
+     - ``block/counter/dont_touch.tcl`` (``PRE_FLOORPLAN_TCL``) and
+       ``check/instances.py``, which ``make block`` runs on ``6_final.v``
+       (22 instances equal in the run of doc/block.rst), with
+       ``tests/python/test_instances.py``. No filter or DICE flip-flop is in
+       the block yet.
    * - O3
      - high
      - An N-well from mid-height lets NMOS diffusion reach 0.17 um from the
