@@ -157,6 +157,11 @@ source netlist, not of the routed one, and the simulation fails at
 Results
 -------
 
+The figures come from the clean-clone ``.ci/run`` of commit 8b236d2 on an
+8-core machine, and the 2-core time from ``taskset -c 0,1 make block JOBS=2``
+in a clean clone of the same commit. Detailed routing takes most of the time
+(69 s of the 2-core run), then global routing with its pin access (25 s).
+
 .. list-table::
    :header-rows: 1
 
@@ -170,4 +175,4 @@ Results
    * - simulation of ``6_final.v``
      - 14 of 14 checks pass
    * - flow wall time
-     - RUN_2CORE
+     - 118 s on 8 cores, 162 s on 2 cores

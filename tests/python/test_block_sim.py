@@ -16,6 +16,19 @@ PATCH = ROOT / "tests" / "faults" / "swap_bus_bits.patch"
 FINISH = re.compile(r"\$finish called at (\d+) \(1ps\)")
 
 
+def garbled(folder):
+    text = NETLIST.read_text()
+    path = folder / "garbled.v"
+    path.write_text(text[:text.index("rdo7 (") + len("rdo7 (.A(cnt_q[7]), .TE_B(")])
+    return path
+
+
+def renamed_top(folder):
+    path = folder / "renamed_top.v"
+    path.write_text(NETLIST.read_text().replace("module counter (", "module counter_block ("))
+    return path
+
+
 def passing_lines():
     lines = [f"check {name}: ok" for name in sim.CHECKS]
     return lines + [f"counter: PASS, {len(sim.CHECKS)} checks"]
@@ -46,8 +59,8 @@ def test_swapped_bus_bits_fail_at_read_37(tmp_path):
 
 
 def test_command_line_fails_with_exit_1(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "block" / "counter" / "sim.py"), str(CASES / "garbled.v"),
-                           "--out", str(tmp_path)], capture_output=True, text=True, timeout=120)
+    done = subprocess.run([sys.executable, str(ROOT / "block" / "counter" / "sim.py"), str(garbled(tmp_path)),
+                           "--out", str(tmp_path / "run")], capture_output=True, text=True, timeout=120)
     assert done.returncode == 1
     assert done.stdout.splitlines()[-1].startswith("sim: iverilog failed on")
 
@@ -79,12 +92,12 @@ def test_unset_pdk_root_fails(tmp_path, monkeypatch):
 
 def test_truncated_instance_fails_to_compile(tmp_path):
     with pytest.raises(sim.SimError, match=r"iverilog failed on .*garbled\.v:\d+"):
-        sim.simulate(CASES / "garbled.v", tmp_path, sim.MODEL)
+        sim.simulate(garbled(tmp_path), tmp_path / "run", sim.MODEL)
 
 
 def test_other_top_name_fails_to_compile(tmp_path):
     with pytest.raises(sim.SimError, match="iverilog failed on .*Unknown module type: counter"):
-        sim.simulate(CASES / "renamed_top.v", tmp_path, sim.MODEL)
+        sim.simulate(renamed_top(tmp_path), tmp_path / "run", sim.MODEL)
 
 
 # time limits

@@ -13,19 +13,22 @@ On a fresh machine, with `PDK_ROOT` naming the folder that holds the kit `ihp-sg
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs what the build needs, builds the generator, generates every cell, extracts and characterises it and runs `signoff run signoff/udpixel.toml` |
+| `make signoff` | installs what the build needs, builds the generator, generates every cell, extracts and characterises it, places and routes the counter block and simulates its routed netlist, and runs `signoff run signoff/udpixel.toml` |
 | `make test` | installs what the tests need, builds the generator and runs its Catch2 tests (ctest) and the Python tests (pytest) |
 
 `.ci/run` calls `make test` and then builds and signs off the library as
 `make signoff` does, with `make enable` after the characterisation, printing the
-wall time of each stage. Each cell's solve time and blocked placements per width
+wall time of each stage and of the block's flow. Each cell's solve time and blocked placements per width
 are the last line of its generator log, which `make gds` prints.
 
 Other targets: `make gds CELLS="udpix_ebufn_2"` generates the named cells,
 `make extract` runs `signoff extract`, `make char` characterises every cell and
 its nearest kit cell on their extracted netlists into `build/lib/`,
 `build/verilog/` and `build/char/kit_comparison.md` (doc/characterisation.rst),
-`make enable` simulates the TE_B enable
+`make block` places and routes the counter block with
+OpenROAD-flow-scripts into `build/block/` and compares its final instances with
+the source netlist, `make block-sim` simulates the routed netlist in Icarus
+Verilog (doc/block.rst), `make enable` simulates the TE_B enable
 and release arcs of `udpix_ebufn_2` beside sg13g2_ebufn_2 on their extracted
 netlists (`benches/ebufn_enable.py`), and `make views` copies the built LEF,
 solve reports, Liberty files and Verilog models to `lef/`, `reports/solve/`,
@@ -35,7 +38,8 @@ solve reports, Liberty files and Verilog models to `lef/`, `reports/solve/`,
 ## Sign-off
 
 The project needs the machine's sign-off command `signoff`, besides KLayout,
-Magic, Netgen and ngspice. Its last line is the verdict, and only
+Magic, Netgen, ngspice, Yosys, OpenROAD, Icarus Verilog and
+OpenROAD-flow-scripts, whose flow folder `FLOW_HOME` names. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending` with its reason, and no release is cut while
 that list holds a row. A row whose reason starts with `tool:` is a fault of
@@ -52,16 +56,20 @@ the sign-off command itself, with the project's own check that stands in for it.
 | `reports/` | short reports, each naming the command that made it |
 | `check/` | the project's own checks |
 | `benches/` | the project's own testbenches |
+| `block/counter/` | counter block: netlist, flow configuration, testbench and its runner |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | cell, generator and characterisation reference, and the design review table |
+| `doc/` | cell, generator, characterisation and block reference, and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
-In the clean-clone `.ci/run` of commit eabc3c7 on this 8-core machine, the
-stages took 73 s (test), 21 s (cells), 2 s (extract), 68 s (char), 8 s (enable)
-and 20 s (signoff), 193 s in all. The solve of `udpix_ebufn_2` took 19.7 s on
-one core: 9 sites, the placement model unsat at 8 sites after 1 blocked
-placement, and none blocked at 9, where a core-shrinking check routed a
-placement. Its checks and their resource counts are in
-`reports/solve/udpix_ebufn_2.txt`, and each check may use at most 200,000,000
-resource units. The characterisation made 612 ngspice runs on 8 workers in
-65.1 s, 153 for each cell and corner, half of them for sg13g2_ebufn_2.
+In the clean-clone `.ci/run` of commit 8b236d2 on this 8-core machine, the
+stages took 66 s (test), 16 s (cells), 2 s (extract), 57 s (char), 8 s (enable),
+118 s (block), under 1 s (block-sim) and 30 s (signoff), 297 s in all. The
+solve of `udpix_ebufn_2` took 14.9 s on one core: 9 sites, the placement model
+unsat at 8 sites after 1 blocked placement, and none blocked at 9, where a
+core-shrinking check routed a placement. Its checks and their resource counts
+are in `reports/solve/udpix_ebufn_2.txt`, and each check may use at most
+200,000,000 resource units. The characterisation made 612 ngspice runs on 8
+workers in 55.1 s, 153 for each cell and corner, half of them for
+sg13g2_ebufn_2. The block's flow took 118 s on 8 cores there, and 162 s on 2
+cores (`taskset -c 0,1 make block JOBS=2` in a clean clone of the same
+commit).
