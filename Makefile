@@ -4,7 +4,9 @@ $(error PDK_ROOT is not set; it names the folder that holds ihp-sg13g2)
 endif
 
 JOBS ?= $(shell nproc)
-LIBRARY := udpix_ebufn_2
+LIBRARY := udpix_ebufn_2 udpix_hitlatch_1
+# cells with Liberty and a Verilog model so far
+CHARACTERISED := udpix_ebufn_2
 CELLS ?= $(LIBRARY)
 KIT_TWINS := sg13g2_ebufn_2
 GEN := build/gen/udpixgen
@@ -35,8 +37,8 @@ cells:
 views:
 	@mkdir -p lef reports/solve lib verilog
 	@for cell in $(LIBRARY); do \
-	  cp build/lef/$$cell.lef lef/ && cp build/solve/$$cell.txt reports/solve/ \
-	  && cp build/verilog/$$cell.v verilog/; done
+	  cp build/lef/$$cell.lef lef/ && cp build/solve/$$cell.txt reports/solve/; done
+	@for cell in $(CHARACTERISED); do cp build/verilog/$$cell.v verilog/; done
 	@cp build/lib/udpixel_*.lib lib/
 
 extract:

@@ -65,9 +65,12 @@ The enable columns cut their poly between the rows, with TE_B on the PMOS half
 and ``en`` on the NMOS half. The layout is 9 sites (4.32 um by 3.78 um,
 16.330 um2), one site narrower than sg13g2_ebufn_2, with the placement model
 unsat at 8 sites, as ``reports/solve/udpix_ebufn_2.txt`` records from
-``make cells``. ``pn`` and ``nn`` take Metal2 across the output and the
-enable fingers, and that Metal2 is an obstruction in the LEF. Every diffusion
-contact column carries as many contacts as its width holds.
+``make cells``. ``pn`` takes a Metal2 trunk across the output and the enable
+fingers, and vertical Metal2 straps join the two rows of Z and of ``an``. All
+of that Metal2 and its Via1 are obstructions in the LEF. Three contact runs of
+the stack nodes are short (two of ``nn`` and one of ``pn``, one contact where
+their diffusion holds two or three), because with every run of ``pn`` and
+``nn`` full and the pin corridors kept the cell needs 10 sites.
 
 Enable and release
 ~~~~~~~~~~~~~~~~~~
@@ -80,10 +83,8 @@ half VDD, with Z starting at the other rail. A release delay runs from TE_B at
 half VDD until the current into a Z held at the other rail has fallen to 10% of
 its value before the edge. Each arc should be within 1.10 times the kit's.
 In the run that made the committed report every arc is, and the closest is
-the release of a high Z at the slow corner, at 1.098 times the kit's (32.3 ps
-against 29.4 ps). The current into Z falls only as ``pn`` discharges through
-the output fingers, so that arc moves with the wiring capacitance of ``pn``
-from one layout to the next.
+the enable of a rising Z into 5 fF at both corners, at 1.042 times the kit's
+(69.9 ps against 67.0 ps at the typical corner).
 
 Timing
 ~~~~~~
@@ -91,7 +92,8 @@ Timing
 ``make char`` characterises the cell and sg13g2_ebufn_2 on the same benches
 (``doc/characterisation.rst``), and ``reports/kit_comparison.md`` holds every
 arc's ratio at every grid point. At the middle grid point (slew 329.4 ps, load
-134.1 fF) the characterisation of commit ecfbb6b gave these delays.
+134.1 fF) the characterisation of the committed Liberty files gave these
+delays.
 
 .. list-table::
    :header-rows: 1
@@ -102,42 +104,44 @@ arc's ratio at every grid point. At the middle grid point (slew 329.4 ps, load
      - Slow (ps)
      - Kit, slow (ps)
    * - A to Z, rise
-     - 549.7
+     - 553.7
      - 541.8
-     - 829.9
+     - 835.4
      - 819.2
    * - A to Z, fall
-     - 442.8
+     - 446.4
      - 432.6
-     - 682.2
+     - 687.0
      - 669.6
    * - TE_B enable, Z rises
-     - 514.7
+     - 515.2
      - 512.6
-     - 760.6
+     - 761.6
      - 757.4
    * - TE_B enable, Z falls
-     - 410.4
+     - 411.8
      - 407.7
-     - 646.3
+     - 648.4
      - 642.2
    * - TE_B disable, 0 to Z
-     - 106.7
+     - 107.3
      - 105.8
-     - 149.1
+     - 150.4
      - 148.0
    * - TE_B disable, 1 to Z
-     - 28.8
+     - 28.0
      - 27.6
-     - 28.8
+     - 27.5
      - 26.8
 
-Over every grid point the greatest delay ratio is 1.100, the 1 to Z disable at
-the slow corner and a slew of 96.6 ps, which is the release of a high Z that
-the enable bench also finds closest to the limit. A, TE_B and Z (driver off)
-load 2.64, 5.31 and 5.53 fF at the typical corner, against 2.90, 5.39 and
-5.16 fF for the kit cell, and the mean leakage over the four input states is
-208.7 pW against 216.6 pW.
+Five delays at the smallest load of 5.5 fF exceed 1.10 times the kit's, the
+greatest the enable of a rising Z at a 2507.4 ps slew at the slow corner
+(1.123), and each is listed in ``reports/kit_comparison.md`` and in
+``signoff/pending``. Z loads 5.77 fF with the driver off against 5.16 fF for
+the kit cell, from the strap of Z and the longer Metal1 that its pin stretch
+needs, so the light-load arcs are slower. A and TE_B load 2.88 and 5.44 fF at
+the typical corner, against 2.90 and 5.39 fF for the kit cell, and the mean
+leakage over the four input states is 208.7 pW against 216.6 pW.
 
 Rules for cells not built yet
 -----------------------------

@@ -5,7 +5,9 @@ Before design work, three reviewers who had only the requirements and the plan
 worked failing cases against it, and a second set of cases was later found by
 reading the plan and the specification. When the solve was changed to two
 levels, one reviewer with only the requirements and the plan worked cases
-against the change (rows S1 to S5). Each row gives the failing case, the fix
+against the change (rows S1 to S5). When the routing model gained contact
+runs, Metal2 straps and pin corridors, one reviewer with only the requirements
+and the plan worked cases against that change (rows C1 to C5). Each row gives the failing case, the fix
 that the plan took and the test or run that now covers it. "Not built yet" names the
 part that will carry the cover, and every such part has a row in
 ``signoff/pending``.
@@ -205,3 +207,56 @@ part that will carry the cover, and every such part has a row in
        the least width without HR-1, and the fault's blocked count is in the
        solver budget.
      - Not built yet: ``udpix_dicefr_1`` and its ``[[fault]]`` run.
+   * - C1
+     - high
+     - A strap of Z in ``udpix_ebufn_2`` from the NMOS to the PMOS drain
+       crosses the horizontal Metal2 trunk of a stack node, because straps
+       were bounded only against other straps and Metal2 spacing came from
+       track ownership, which a strap lacks.
+     - Each strap and its landings keep Mn.b from every Metal2 shape of
+       another net, horizontal trunks included, and V1.b from every other
+       Via1.
+     - ``a strap keeps Mn.b from a Metal2 trunk that its span crosses`` in
+       ``gen/tests/test_resources.cpp``, and the ``drc`` check of
+       ``signoff run`` on ``udpix_ebufn_2``, which has straps of Z and
+       ``an`` beside the Metal2 trunk of ``pn``.
+   * - C2
+     - medium
+     - The earlier one-piece model has no straps or short runs, so an
+       equal-width test against it either fails or leaves the new resources
+       untested.
+     - The reference is the one-piece solve of the current full model on toy
+       cells of three and four columns. The earlier model is an upper bound.
+     - ``on toy cells the two-level search gives the one-piece model's least
+       width``, ``on one fixed placement the one-piece and routing models
+       agree`` and ``a strap or a short contact run reaches a width that
+       routing without it misses`` in ``gen/tests/test_twolevel.cpp``.
+   * - C3
+     - medium
+     - Nothing sets how many contacts a run keeps, so a run may hold one
+       contact where three fit, and which runs are short changes with
+       unrelated edits.
+     - After the proof the count of short runs is lowered on the kept routing
+       model under assumptions, and the solve report lists every short run.
+     - ``a diffusion with room for every contact gets them all`` in
+       ``gen/tests/test_resources.cpp``, and the ``short runs`` lines of
+       ``reports/solve/``.
+   * - C4
+     - low
+     - A pin between two internal Metal2 trunks has every Metal2 track over it
+       cut above and below, so the block's router must stack a Via2 or jog.
+     - Each pin keeps a stretch of its Metal1 with a corridor free of cell
+       Metal2 from the stretch to the top or bottom cell edge.
+     - ``a pin between two Metal2 trunks keeps its corridor free`` and ``the
+       pin corridor check finds Metal2 past its margin`` in
+       ``gen/tests/test_resources.cpp``, and the ``routed`` check of the
+       counter block.
+   * - C5
+     - low
+     - The plan named M2.b, which the kit's rule table lacks, and M2.c1 is in
+       no table entry, so the first build with a strap stops on a missing rule.
+     - Metal2 reads the Mn entries, and M2.c1 is read by name from the kit's
+       KLayout rule deck.
+     - ``a kit deck without M2.c1 names the rule`` and ``the kit's Metal2
+       endcap rule comes from the KLayout rule deck`` in
+       ``gen/tests/test_kit.cpp``.

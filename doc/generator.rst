@@ -28,7 +28,7 @@ Horizontal Metal1 and Metal2 run on tracks at the kit's Metal1 pitch of
 clear of both rails by M1.e for a trunk as high as a Via1 landing. A net holds
 at most one trunk on each track. Every other shape is off the grid: the
 vertical Metal1 bar of each diffusion contact column and of each gate contact,
-the gate contact pads and the poly bars.
+the gate contact pads, the poly bars and the vertical Metal2 straps.
 
 .. list-table::
    :header-rows: 1
@@ -52,14 +52,18 @@ the gate contact pads and the poly bars.
    * - shared contact column
      - x between its gates
      - Cnt.f from both
+   * - contact run
+     - y extent of the Metal1 over a diffusion, which holds every contact
+       that fits under it
+     - at least one contact, every contact that the diffusion holds on a
+       full net
    * - trunks of a net
      - which tracks, and the x extent on each
-     - the root trunk carries M1.d, a pin's root is one site long and as high
-       as a Via1 landing, every other trunk is joined to the root by a bar
-       that crosses both
+     - the root trunk carries M1.d and is at least a site long, every other
+       trunk is joined to the root by a bar or a strap that reaches both
    * - bar of a terminal
      - its track and y extent
-     - over its contacts, reaching its track, clear of the rails by M1.e
+     - over its contact run, reaching its track, clear of the rails by M1.e
    * - gate contact
      - present, y, and x offset up to the pad's overhang
      - pad clear of every diffusion it overhangs, at the PMOS or NMOS half of
@@ -67,16 +71,37 @@ the gate contact pads and the poly bars.
    * - poly bar between neighbouring gates of one net
      - present, y
      - clear of both columns' diffusions by Gat.d
-   * - Metal2 for a net
+   * - Metal2 trunk for a net
      - all of its terminals land on one Metal2 trunk
      - internal nets that the recipe names only
+   * - Metal2 strap
+     - used, x, and the tracks of its two ends
+     - at most the recipe's count per net, ends at least two tracks apart
+       (Mn.d), each end landing on a trunk or bar of its own net
+   * - pin stretch
+     - track, x, and whether its corridor runs up or down
+     - on a Metal1 trunk of the pin, 0.77 um long
 
 A diffusion whose net only joins two diffusions (a stack node) carries no
-contact when it is shared. Every other diffusion has a contact column with as
-many contacts as its height holds, and its bar runs to its net's track, or to
-the rail for a supply. A gate without a contact must be joined by a poly bar
-to a neighbouring gate that has one. A terminal on a Metal2 net drops a Via1 at
-its track, and its Metal1 bar with the landing carries M1.d on its own.
+contact when it is shared. Every other diffusion has a contact column whose
+bar runs to its net's track, or to the rail for a supply. A contact run covers
+part of its diffusion, so a trunk of another net can pass over the rest at
+M1.b. A run is full when it holds as many contacts as its diffusion, and the
+runs of supplies, of pins with diffusions (driver outputs) and of the nets in
+the recipe's ``full_nets`` are always full. A gate without a contact must be
+joined by a poly bar to a neighbouring gate that has one. A terminal on a
+Metal2 net drops a Via1 at its track, and its Metal1 bar with the landing
+carries M1.d on its own.
+
+A strap is a vertical Metal2 wire, 0.20 um wide, from one track to another at
+least two tracks above, with a Via1 and a Metal1 landing (0.29 um by 0.21 um)
+at each end. Each end lands on a trunk of its net on that track or on a bar of
+its net that crosses the track at the strap's x, and where that bar is a
+contact column the Via1 sits over the contacts. A terminal is joined to its net
+when its bar reaches a trunk on its own track, or when a strap lands on its bar
+and the strap's other end lands on a trunk or on a bar that reaches one. A
+strapped bar has no trunk, so with its landing it carries M1.d alone. A strap
+lets a net join its two rows without crossing the channel on Metal1.
 
 Spacing between different nets follows from track ownership on the grid. Off
 the grid, each pair of bars and landings at one column or at neighbouring
@@ -85,7 +110,33 @@ because a corner contact or a sliver between shapes of one net breaks M1.a or
 M1.b. Each trunk is spaced from every bar of another net that crosses its
 track, and merges with a bar of its own net only by covering the bar's whole
 width. Poly pads keep Gat.b from neighbouring lines and pads of other nets, and
-merge with those of their own net by at least a gate length.
+merge with those of their own net by at least a gate length. A strap's
+landings keep M1.b from every bar, trunk and landing of another net, and two
+landings on one track keep the Via1 spacing V1.b. The strap's Metal2 keeps
+Mn.b from every Metal2 shape of another net, horizontal Metal2 trunks included
+(design review C1). Metal2 rules come from the rule table's shared entries for
+Metal2 to Metal5 (Mn.a, Mn.b, Mn.c, Mn.d), and the Metal2 endcap enclosure of
+Via1, M2.c1 (0.05 um), which the rule table lacks, is read by its name from
+the kit's KLayout rule deck (``sg13g2_maximal.drc``). A rule missing from
+either stops the build with its name (C5).
+
+Cell Metal2 and the pins
+------------------------
+
+Every Metal2 shape and Via1 of a cell is an obstruction in its LEF. Strap
+Metal2 keeps half of Mn.b from each side edge and Via1 half of V1.b, and the
+Metal1 landings keep M1.b, as trunks do, so abutted cells are clean in any
+flip.
+
+Each pin keeps a stretch of one of its Metal1 trunks 0.77 um long, the kit's
+Metal2 pitch of 0.48 um plus one Via1 landing, and a corridor from that
+stretch to the top or bottom cell edge that holds no cell Metal2 (C4). The
+corridor is as wide as the stretch plus Mn.b and half a Metal2 width on each
+side, and it begins 0.355 um beyond the pin's track on the far side, where the
+Metal2 endcap of a block via (0.145 um) ends plus Mn.b. A vertical Metal2 wire
+of the block can then reach the pin from outside the cell wherever the cell is
+placed. Whether the router takes that access is judged by the block's
+``routed`` check.
 
 Two-level solve
 ---------------
@@ -94,10 +145,11 @@ The placement model holds the column order, the flips, the sharing and the x
 of every gate, with every rule that depends on those alone. Rules on gate x
 are written once in ``add_x_rules`` (``gen/src/placement.cpp``), which both
 models call. The routing model is the full model: the placement model's
-constraints with the routing and spacing constraints added. It is built once
-per width and checked under assumptions that fix one placement: the adjacency
-literal of each pair of neighbouring columns, which fixes the order, and the
-flip and sharing literals. Gate x stays free in it.
+constraints with the routing and spacing constraints added, contact runs,
+straps and pin corridors included. It is built once per width and checked
+under assumptions that fix one placement: the adjacency literal of each pair
+of neighbouring columns, which fixes the order, and the flip and sharing
+literals. Gate x stays free in it.
 
 At each width W the placement model proposes a placement and the routing
 model routes it. When routing is unsat, the unsat core of that check over the
@@ -105,25 +157,28 @@ assumed placement literals is negated and added to the placement model, which
 blocks every placement that repeats the core. W is infeasible when the
 placement model with its blocking clauses is unsat, so the proof is exact for
 the model. The one-piece solve, the same full model without assumptions, is
-kept for tests, and so is the earlier one-piece model that first solved
-``udpix_ebufn_2`` (``gen/tests/reference/``), as the reference for least widths
-on toy cells.
+the reference for least widths on toy cells of three and four columns, and
+the two-level search must agree with it there. The earlier one-piece model
+that first solved ``udpix_ebufn_2`` (``gen/tests/reference/``) has no contact
+runs or straps, so it is kept only as an upper bound on the least width.
 
 The width is searched upwards from the bound that the columns and least gaps
 give, up to the recipe's ``max_sites``, and the first routed W is reported with
-the placement model's unsat result at W - 1. The number of Metal2 nets is then
-lowered on the kept routing model, with the placement's literals and a count
-literal as assumptions.
+the placement model's unsat result at W - 1. Three counts are then lowered in
+turn on the kept routing model, with the placement's literals, a count
+literal and the counts already reached as assumptions: the straps, the Metal2
+nets and the contact runs left short. A run is therefore short only where
+routing needs it (C3), and the solve report lists each one with its net, its
+finger side and its contacts against those that its diffusion holds.
 
-Before a core is blocked it is shrunk. Each literal is dropped in turn, and
-the drop is kept while the routing model stays unsat without it. These checks
-each have a hundredth of the recipe's resource limit, and one that runs out
-keeps its literal. A shrinking check that is sat has routed a placement of its
-own, which ends the search at that width. In
-``reports/solve/udpix_ebufn_2.txt`` the core at 8 sites shrinks from 22
-literals to none, which blocks every placement at that width at once. z3's
-built-in core minimisation is not used, because it runs outside the resource
-count.
+Before a core is blocked it is shrunk. Chunks of half the core are dropped
+first, then chunks of a quarter, and so on down to single literals, and a
+drop is kept while the routing model stays unsat without it. Each unsat check
+also narrows the core to the one that z3 returns. These checks each have a
+hundredth of the recipe's resource limit, and one that runs out keeps its
+chunk. A shrinking check that is sat has routed a placement of its own, which
+ends the search at that width. z3's built-in core minimisation is not used,
+because it runs outside the resource count.
 
 Every check has the recipe's resource limit (``rlimit``, z3's resource count)
 and fixed seeds, and each width may block at most ``max_blocked`` placements.
@@ -164,25 +219,21 @@ Limits of the model
 The model is narrower than the rules, so a layout that the kit allows may be
 missed, and never the other way round.
 
-* Contact columns span their whole diffusion, so no net runs over a contacted
-  diffusion of another net.
+* A contact run is one piece of Metal1 from its contacts to its track, so a
+  trunk can pass over only one end of a contacted diffusion, never between two
+  groups of its contacts.
 * A gate contact pad keeps clear of the widest diffusion that it can overhang
   on either side.
 * Poly bars join neighbouring gates only, and a gate without a contact must sit
   next to one with a contact.
-* A net lies on Metal1 or on one Metal2 trunk, never both. A via landing sits
-  on its terminal's bar, so a gate contact, which moves at most 85 nm off its
-  gate, seldom finds room for one beside the column's own contact columns.
-* The only vertical connection is a Metal1 bar. A net with contact columns in
-  both rows at one boundary is joined through the channel there, and so walls
-  it off, unless another of its terminals joins trunks on both sides of the
-  channel (``toy_dogleg``). A clocked-inverter latch whose storage node sits
-  between the two cut columns of its clocked inverters is such a case.
-* Two cells that a hand layout routes have no layout yet, and each is a
-  ``[!mayfail]`` test in ``gen/tests/test_twolevel.cpp`` with a row in
-  ``signoff/pending``: a transmission gate whose pins wall off its select
-  nets (``toy_tgate``), and a 12-device transmission-gate latch
-  (``toy_latch``).
+* A net lies on Metal1 with its straps or on one Metal2 trunk, never both, and
+  a net on a Metal2 trunk takes no straps.
+* Straps end on tracks, and a strapped terminal hangs from a trunk or from a
+  bar that reaches a trunk, so a chain of two straps is not modelled. A
+  non-root trunk joins the root trunk directly, by one bar or one strap.
+* A transmission-gate latch of 12 devices (``toy_latch``) has no layout within
+  its test's limits, and stays a ``[!mayfail]`` test in
+  ``gen/tests/test_twolevel.cpp`` with a row in ``signoff/pending``.
 * Notches inside one net's merged polygon are not modelled beyond the merge
   rules above. The kit's DRC deck judges every cell in ``signoff run``.
 
@@ -202,12 +253,16 @@ Solve report
    * - ``widths tried``
      - every width with its result and blocked placements
    * - ``checks``
-     - every placement, routing and Metal2 check with its resource count, the
-       core of each unroutable placement before and after shrinking with the
-       shrinking checks' count and resource count, and a shrinking check that
-       routed
-   * - ``metal2``
-     - the checks that lowered the Metal2 nets, and the nets used
+     - every placement and routing check with its resource count, the core of
+       each unroutable placement before and after shrinking with the shrinking
+       checks' count and resource count, and a shrinking check that routed
+   * - ``lowered``
+     - the checks that lowered the straps, the Metal2 nets and the short runs,
+       each with the count assumed
+   * - ``metal2 nets``, ``straps``, ``short runs``
+     - the Metal2 trunks used, each strap with its net, x and tracks, and each
+       short run with its net, finger side and contacts against those that its
+       diffusion holds
    * - ``model``
      - size of the routing model at the last width
    * - ``freedoms``, ``order``

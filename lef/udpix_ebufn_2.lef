@@ -13,13 +13,16 @@ MACRO udpix_ebufn_2
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.7347 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.7533 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.795 1.995 0.955 3.28 ;
-        RECT 0.795 0.44 0.955 3.255 ;
-        RECT 0.395 1.785 0.96 1.995 ;
-        RECT 0.795 2.625 0.955 2.835 ;
+        RECT 0.805 1.785 0.965 3.34 ;
+        RECT 0.81 0.5 0.97 1.155 ;
+        RECT 0.18 0.525 0.47 0.735 ;
+        RECT 0.18 1.785 0.47 1.995 ;
+        RECT 0.18 0.525 1.505 0.735 ;
+        RECT 0.18 1.785 0.97 1.995 ;
+        RECT 0.62 2.205 0.975 2.415 ;
     END
   END Z
   PIN A
@@ -29,8 +32,8 @@ MACRO udpix_ebufn_2
       ANTENNAGATEAREA 0.1807 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.165 1.725 2.325 2.075 ;
-        RECT 2.165 1.785 2.73 1.995 ;
+        RECT 2.175 1.755 2.335 2.415 ;
+        RECT 2.175 2.205 3.095 2.415 ;
     END
   END A
   PIN TE_B
@@ -40,8 +43,9 @@ MACRO udpix_ebufn_2
       ANTENNAGATEAREA 0.5044 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.195 1.75 3.355 2.025 ;
-        RECT 2.91 1.785 3.475 1.995 ;
+        RECT 3.54 1.73 3.7 2.05 ;
+        RECT 3.03 1.765 3.19 2.025 ;
+        RECT 2.93 1.785 3.7 1.995 ;
     END
   END TE_B
   PIN VDD
@@ -50,8 +54,8 @@ MACRO udpix_ebufn_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.34 2.48 2.5 3.78 ;
-        RECT 3.37 2.205 3.53 3.78 ;
+        RECT 2.345 2.68 2.505 3.78 ;
+        RECT 3.37 2.34 3.53 3.78 ;
         RECT 0 3.56 4.32 4 ;
     END
   END VDD
@@ -61,48 +65,51 @@ MACRO udpix_ebufn_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.34 0 2.5 1.01 ;
+        RECT 2.345 0 2.505 0.76 ;
         RECT 3.37 0 3.53 1.1 ;
         RECT 0 -0.22 4.32 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.825 0.525 1.985 3.28 ;
-      RECT 1.825 0.44 1.985 3.23 ;
-      RECT 1.145 1.39 1.305 2.02 ;
-      RECT 1.825 0.55 2.16 0.71 ;
-      RECT 1.145 1.39 1.985 1.55 ;
-      RECT 1.14 1.81 1.985 1.97 ;
-      RECT 1.825 2.23 1.985 2.39 ;
-      RECT 1.825 3.07 1.985 3.23 ;
-      RECT 3.88 1.13 4.04 3.34 ;
-      RECT 3.88 0.44 4.04 2.81 ;
-      RECT 2.51 1.335 2.67 1.605 ;
-      RECT 2.505 1.39 4.04 1.55 ;
-      RECT 3.71 2.23 4.04 2.39 ;
-      RECT 3.71 2.65 4.04 2.81 ;
-      RECT 2.855 2.2 3.015 3.28 ;
-      RECT 2.79 2.205 3.08 2.415 ;
-      RECT 0.28 2.2 0.44 3.28 ;
-      RECT 0.215 2.205 0.505 2.415 ;
-      RECT 1.315 2.2 1.475 3.28 ;
-      RECT 1.25 2.205 1.54 2.415 ;
-      RECT 2.85 0.44 3.01 1.2 ;
-      RECT 2.785 0.945 3.075 1.155 ;
-      RECT 0.28 0.44 0.44 1.2 ;
-      RECT 0.215 0.945 0.505 1.155 ;
-      RECT 1.315 0.44 1.475 1.2 ;
-      RECT 1.25 0.945 1.54 1.155 ;
+      RECT 1.835 1.365 1.995 3.23 ;
+      RECT 1.835 0.44 1.995 0.76 ;
+      RECT 1.155 1.73 1.315 2.025 ;
+      RECT 1.77 0.525 2.06 0.735 ;
+      RECT 1.77 1.365 2.06 1.575 ;
+      RECT 1.77 0.55 2.165 0.71 ;
+      RECT 1.765 1.39 2.33 1.55 ;
+      RECT 1.15 1.81 1.995 1.97 ;
+      RECT 3.88 0.55 4.04 3.26 ;
+      RECT 3.88 0.44 4.04 3.23 ;
+      RECT 2.52 1.335 2.68 1.605 ;
+      RECT 2.52 1.39 4.045 1.55 ;
+      RECT 2.86 2.945 3.02 3.34 ;
+      RECT 2.795 3.045 3.085 3.255 ;
+      RECT 0.28 2.34 0.44 3.34 ;
+      RECT 0.215 3.045 0.505 3.255 ;
+      RECT 1.325 2.34 1.485 3.34 ;
+      RECT 1.26 3.045 1.55 3.255 ;
+      RECT 2.86 0.44 3.02 1.21 ;
+      RECT 0.28 0.915 0.44 1.575 ;
+      RECT 1.325 0.915 1.485 1.55 ;
+      RECT 1.15 0.97 3.02 1.13 ;
+      RECT 0.18 1.39 1.585 1.55 ;
+    LAYER Via1 ;
+      RECT 2.845 3.055 3.035 3.245 ;
+      RECT 0.265 3.055 0.455 3.245 ;
+      RECT 1.31 3.055 1.5 3.245 ;
+      RECT 0.23 0.535 0.42 0.725 ;
+      RECT 0.23 1.795 0.42 1.985 ;
+      RECT 1.82 0.535 2.01 0.725 ;
+      RECT 1.82 1.375 2.01 1.565 ;
     LAYER Metal2 ;
-      RECT 2.79 2.21 3.08 2.41 ;
-      RECT 2.785 0.95 3.075 1.15 ;
-      RECT 0.215 2.21 0.505 2.41 ;
-      RECT 0.215 0.95 0.505 1.15 ;
-      RECT 1.25 2.21 1.54 2.41 ;
-      RECT 1.25 0.95 1.54 1.15 ;
-      RECT 0.21 2.21 3.08 2.41 ;
-      RECT 0.21 0.95 3.075 1.15 ;
+      RECT 2.795 3.05 3.085 3.25 ;
+      RECT 0.215 3.05 0.505 3.25 ;
+      RECT 1.26 3.05 1.55 3.25 ;
+      RECT 0.225 0.485 0.425 2.035 ;
+      RECT 1.815 0.485 2.015 1.615 ;
+      RECT 0.215 3.05 3.085 3.25 ;
   END
 END udpix_ebufn_2
 

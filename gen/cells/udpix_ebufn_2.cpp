@@ -13,7 +13,8 @@ udp::Recipe make()
                     {"XP2#0", "XN3#0"}, {"XP2#1", "XN3#1"}, {"XP3#0", "XN2#0"}, {"XP3#1", "XN2#1"}}},
     };
     r.max_sites = 12;
-    r.metal2_nets = {"an", "en", "pn", "nn"};
+    r.metal2_nets = {"pn", "nn"};
+    r.straps = {{"an", 1}, {"Z", 1}};
     r.rlimit = 200000000;
     r.max_blocked = 100;
     return r;

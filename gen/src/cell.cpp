@@ -30,6 +30,7 @@ Rules::Rules(const Kit& kit)
     m2_width = kit.rule_nm("Mn_a");
     m2_space = kit.rule_nm("Mn_b");
     m2_area = std::lround(kit.rule_um("Mn_d") * 1e6);
+    m2_end = kit.deck_rule_nm("M2.c1");
     via1 = kit.rule_nm("V1_a");
     via1_space = kit.rule_nm("V1_b");
     via1_end = kit.rule_nm("V1_c1");
@@ -71,6 +72,7 @@ CellNetlist::CellNetlist(const Kit& kit_, const Subckt& schematic, const Recipe&
     pad_keep = std::max(rules.cont_poly_act + rules.cont / 2, rules.poly_act + pad_half) - pad_half;
     edge = rules.act_space + rules.cont_act + rules.cont + rules.cont_gate;
     pin_height = rules.via1 + 2 * rules.via1_side;
+    pin_stretch = std::max(row.site, kit.pitch_nm("Metal2")) + rules.via1 + 2 * rules.via1_end;
 
     find_break_bounds();
     find_twins();
@@ -196,6 +198,27 @@ void CellNetlist::read_recipe()
             throw SolveError(name + ": Metal2 is for internal nets, and " + net_name + " is a port");
         nets[it->second].metal2 = true;
     }
+    for (auto& [net_name, count] : recipe.straps) {
+        auto it = net_index.find(net_name);
+        if (it == net_index.end())
+            throw SolveError(name + ": recipe allows straps on " + net_name + ", which is not a net");
+        if (nets[it->second].supply)
+            throw SolveError(name + ": " + net_name + " is a supply, and supplies take no straps");
+        if (nets[it->second].metal2)
+            throw SolveError(name + ": " + net_name + " may take a Metal2 trunk, and such a net takes no straps");
+        if (count < 0)
+            throw SolveError(name + ": recipe allows a negative strap count on " + net_name);
+        nets[it->second].straps = count;
+    }
+    for (auto& net_name : recipe.full_nets) {
+        auto it = net_index.find(net_name);
+        if (it == net_index.end())
+            throw SolveError(name + ": recipe keeps full runs on " + net_name + ", which is not a net");
+        nets[it->second].full = true;
+    }
+    for (auto& net : nets)
+        if (net.supply || (net.pin && net.diffusions > 0) || !recipe.short_runs)
+            net.full = true;
     if (recipe.max_sites <= 0)
         throw SolveError(name + ": recipe gives no upper bound on the width");
     if (recipe.max_blocked <= 0)

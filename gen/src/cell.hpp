@@ -35,7 +35,7 @@ struct Rules {
     int act_space = 0, poly_space = 0, poly_act = 0, endcap = 0;
     int m1_width = 0, m1_space = 0, m1_wide_space = 0, m1_end = 0;
     long m1_area = 0, m2_area = 0;
-    int m2_width = 0, m2_space = 0;
+    int m2_width = 0, m2_space = 0, m2_end = 0;
     int via1 = 0, via1_space = 0, via1_end = 0, via1_side = 0, via1_m2 = 0;
     int nwell_nact = 0, nwell_pact = 0, psd_inside = 0, psd_tie = 0;
     int pitch = 0;
@@ -53,6 +53,8 @@ struct Finger {
 struct Net {
     std::string name;
     bool pin = false, supply = false, metal2 = false;
+    bool full = false;               // every contact column keeps its whole run
+    int straps = 0;
     int gates = 0, diffusions = 0;
 
     // a net that only joins two diffusions can stay inside shared diffusion
@@ -84,6 +86,7 @@ struct CellNetlist {
     int break_bound[2] = {0, 0};
     std::vector<int> tracks;         // y of each horizontal track
     int pin_height = 0;              // a pin trunk holds a Via1 landing
+    int pin_stretch = 0;             // pin length kept free for a block via, with its Metal2 corridor
 
     CellNetlist(const Kit& kit, const Subckt& schematic, const Recipe& recipe);
 

@@ -17,7 +17,7 @@ namespace udp {
 
 struct Check {
     int sites = 0;
-    std::string kind;   // placement, routing, one-piece or metal2
+    std::string kind;   // placement, routing, shrink, one-piece, straps, metal2 or contacts
     std::string result; // sat, unsat or unknown
     uint64_t rlimit_count = 0;
     int core = 0;       // placement literals in the unsat core of a routing check, after shrinking
@@ -41,8 +41,10 @@ struct SolveReport {
     int sites = 0;
     std::vector<WidthResult> widths; // every width tried, in order
     WidthResult at_width, below_width;
-    std::vector<Check> metal2_checks;
+    std::vector<Check> lowering;          // checks that lowered straps, Metal2 nets and short runs
     std::vector<std::string> metal2_nets;
+    std::vector<std::string> straps;      // net, x and tracks of each strap
+    std::vector<std::string> short_runs;  // net, finger side and contacts of each short run
     std::map<std::string, int> size;
     std::vector<std::string> freedoms;
     std::vector<std::string> order;

@@ -100,7 +100,7 @@ CellView draw(const Model& m, const z3::model& solution)
 
     // metal by net
     std::map<int, std::vector<Box>> m1_by_net;
-    std::vector<Box> m2;
+    std::vector<Box> m2, vias;
     auto metal1 = [&](int net, long lx, long ly, long ux, long uy) {
         Box b{layer("Metal1"), lx, ly, ux, uy};
         d.boxes.push_back(b);
@@ -129,7 +129,7 @@ CellView draw(const Model& m, const z3::model& solution)
             box("Cont", cx - R.cont / 2, py - R.cont / 2, cx + R.cont / 2, py + R.cont / 2);
         } else {
             // contacts spread over the diffusion under the bar
-            long clo = read.nm(t.zone_lo) + R.m1_end, chi = read.nm(t.zone_hi) - R.m1_end;
+            long clo = read.nm(t.run_lo) + R.m1_end, chi = read.nm(t.run_hi) - R.m1_end;
             long count = (chi - clo - R.cont) / contact_pitch + 1;
             long spread = count > 1 ? (chi - clo - R.cont) / (count - 1) : 0;
             spread -= spread % R.grid;
@@ -143,8 +143,22 @@ CellView draw(const Model& m, const z3::model& solution)
         if (!cell.nets[net].supply && cell.nets[net].metal2 && read.truth(m.routes.at(net).metal2)) {
             long y = cell.tracks[read.units(t.track)];
             metal1(net, cx - landing_x, y - landing_y, cx + landing_x, y + landing_y);
-            box("Via1", cx - R.via1 / 2, y - R.via1 / 2, cx + R.via1 / 2, y + R.via1 / 2);
+            vias.push_back({layer("Via1"), cx - R.via1 / 2, y - R.via1 / 2, cx + R.via1 / 2, y + R.via1 / 2});
             m2.push_back({layer("Metal2"), cx - landing_x, y - m2_half, cx + landing_x, y + m2_half});
+        }
+    }
+
+    // straps, with a via and its Metal1 landing at each end
+    const long strap_half = R.m2_width / 2, strap_end = R.via1 / 2 + R.m2_end;
+    for (auto& strap : m.straps) {
+        if (!read.truth(strap.used))
+            continue;
+        long x = read.nm(strap.x);
+        long lo = cell.tracks[read.units(strap.lo)], hi = cell.tracks[read.units(strap.hi)];
+        m2.push_back({layer("Metal2"), x - strap_half, lo - strap_end, x + strap_half, hi + strap_end});
+        for (long y : {lo, hi}) {
+            metal1(strap.net, x - landing_x, y - landing_y, x + landing_x, y + landing_y);
+            vias.push_back({layer("Via1"), x - R.via1 / 2, y - R.via1 / 2, x + R.via1 / 2, y + R.via1 / 2});
         }
     }
 
@@ -188,6 +202,10 @@ CellView draw(const Model& m, const z3::model& solution)
     for (auto& b : m2) {
         d.boxes.push_back(b);
         v.obstructions.push_back({"Metal2", b});
+    }
+    for (auto& b : vias) {
+        d.boxes.push_back(b);
+        v.obstructions.push_back({"Via1", b});
     }
 
     // pins and antenna areas

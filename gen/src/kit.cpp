@@ -19,6 +19,7 @@ namespace fs = std::filesystem;
 const char* const rule_file = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
 const char* const layer_file = "libs.tech/klayout/tech/sg13g2.lyp";
 const char* const tech_lef_file = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef";
+const char* const rule_deck_file = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc";
 
 std::string read_text(const fs::path& path, const std::string& kit_name, const char* what) {
     std::ifstream in(path, std::ios::binary);
@@ -156,6 +157,88 @@ std::map<std::string, double> parse_pitches(const std::string& text, const std::
     return pitches;
 }
 
+// a single or double quoted ruby string literal, escapes kept as the plain character
+bool read_literal(const std::string& text, size_t& at, std::string& value) {
+    while (at < text.size() && std::isspace(static_cast<unsigned char>(text[at])))
+        ++at;
+    if (at == text.size() || (text[at] != '"' && text[at] != '\''))
+        return false;
+    char quote = text[at++];
+    value.clear();
+    for (; at < text.size(); ++at) {
+        if (text[at] == quote) {
+            ++at;
+            return true;
+        }
+        if (text[at] == '\\' && at + 1 < text.size())
+            ++at;
+        value += text[at];
+    }
+    return false;
+}
+
+bool parse_deck_value(const std::string& description, double& value) {
+    size_t equals = description.rfind('=');
+    if (equals == std::string::npos)
+        return false;
+    std::string number = trim(description.substr(equals + 1));
+    try {
+        size_t used = 0;
+        value = std::stod(number, &used);
+        return used == number.size() && std::isfinite(value);
+    } catch (const std::exception&) {
+        return false;
+    }
+}
+
+struct DeckRules {
+    std::map<std::string, double> values;
+    std::map<std::string, std::string> faults;
+};
+
+// .output("NAME", "... = VALUE") calls of the klayout rule deck. Faults are kept per rule and raised only when
+// the rule is asked for, because the deck also names checks that have no value (Cnt.g, Gat.f).
+DeckRules parse_deck(const std::string& text) {
+    DeckRules deck;
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line)) {
+        size_t first = line.find_first_not_of(" \t");
+        if (first != std::string::npos && line[first] == '#')
+            continue;
+
+        size_t at = 0;
+        while ((at = line.find(".output(", at)) != std::string::npos) {
+            at += 8;
+            std::string name, description;
+            if (!read_literal(line, at, name))
+                continue;
+            size_t comma = line.find_first_not_of(" \t", at);
+            if (comma != std::string::npos && line[comma] == ',') {
+                at = comma + 1;
+                read_literal(line, at, description);
+            }
+
+            double value = 0;
+            auto known = deck.values.find(name);
+            if (!parse_deck_value(description, value))
+                deck.faults.emplace(name, "has no readable '= value'");
+            else if (known != deck.values.end() && known->second != value)
+                deck.faults.emplace(name, "is named twice with different values");
+            else
+                deck.values[name] = value;
+        }
+    }
+    return deck;
+}
+
+int to_nm(const std::string& rule, double um) {
+    double nm = std::round(um * 1000.0);
+    if (!(std::fabs(nm) <= INT_MAX))
+        throw KitError("rule '" + rule + "' is out of range in nm");
+    return static_cast<int>(nm);
+}
+
 }
 
 Kit Kit::load(const std::string& pdk_root, const std::string& kit_name) {
@@ -168,16 +251,20 @@ Kit Kit::load(const std::string& pdk_root, const std::string& kit_name) {
     std::string rules = read_text(folder / rule_file, kit_name, "rule table");
     std::string layers = read_text(folder / layer_file, kit_name, "layer table");
     std::string tech = read_text(folder / tech_lef_file, kit_name, "technology LEF");
-    return from_text(kit_name, rules, layers, tech);
+    std::string deck = read_text(folder / rule_deck_file, kit_name, "KLayout rule deck");
+    return from_text(kit_name, rules, layers, tech, deck);
 }
 
 Kit Kit::from_text(const std::string& kit_name, const std::string& rules_json, const std::string& layer_table,
-                   const std::string& tech_lef) {
+                   const std::string& tech_lef, const std::string& rule_deck) {
     Kit kit;
     kit.name_ = kit_name;
     kit.rules_ = parse_rules(rules_json, kit_name);
     kit.layers_ = parse_layers(layer_table, kit_name);
     kit.pitches_ = parse_pitches(tech_lef, kit_name);
+    DeckRules deck = parse_deck(rule_deck);
+    kit.deck_rules_ = std::move(deck.values);
+    kit.deck_faults_ = std::move(deck.faults);
     return kit;
 }
 
@@ -196,10 +283,21 @@ double Kit::rule_um(const std::string& rule) const {
 }
 
 int Kit::rule_nm(const std::string& rule) const {
-    double nm = std::round(rule_um(rule) * 1000.0);
-    if (!(std::fabs(nm) <= INT_MAX))
-        throw KitError("rule '" + rule + "' is out of range in nm");
-    return static_cast<int>(nm);
+    return to_nm(rule, rule_um(rule));
+}
+
+double Kit::deck_rule_um(const std::string& rule) const {
+    auto fault = deck_faults_.find(rule);
+    if (fault != deck_faults_.end())
+        throw KitError("rule '" + rule + "' " + fault->second + " in the kit's KLayout rule deck");
+    auto found = deck_rules_.find(rule);
+    if (found == deck_rules_.end())
+        throw KitError("rule '" + rule + "' not in the kit's KLayout rule deck");
+    return found->second;
+}
+
+int Kit::deck_rule_nm(const std::string& rule) const {
+    return to_nm(rule, deck_rule_um(rule));
 }
 
 LayerKey Kit::layer(const std::string& layer, const std::string& purpose) const {

@@ -66,7 +66,7 @@ std::string lef_text(const CellView& view, const std::string& cell, const std::s
     }
     if (!view.obstructions.empty()) {
         out << "  OBS\n";
-        for (const char* layer : {"Metal1", "Metal2"}) {
+        for (const char* layer : {"Metal1", "Via1", "Metal2"}) {
             bool any = false;
             for (auto& [name, b] : view.obstructions) {
                 if (name != layer)

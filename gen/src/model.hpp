@@ -29,12 +29,20 @@ struct Placement {
 
 // a diffusion contact column or a gate contact, with the Metal1 bar that takes it to a track
 struct Terminal {
+    explicit Terminal(z3::context& c)
+        : present(c.bool_val(false)), cx(c.int_val(0)), ylo(cx), yhi(cx), track(cx), zone_lo(cx), zone_hi(cx),
+          run_lo(cx), run_hi(cx), full(present), grounded(present), py(cx), offset(cx)
+    {
+    }
     int column = 0, row = 0, side = 0;    // side 0 is left, and a gate has row -1
     GatePart part = WHOLE;
     std::vector<int> nets;                // candidate nets
     std::vector<z3::expr> is;             // is[k]: the terminal is on nets[k]
     z3::expr present, cx, ylo, yhi, track;
-    z3::expr zone_lo, zone_hi;            // diffusion: Metal1 over the contacts
+    z3::expr zone_lo, zone_hi;            // diffusion: Metal1 over every contact that fits
+    z3::expr run_lo, run_hi;              // diffusion: Metal1 over the contacts drawn
+    z3::expr full;                        // diffusion: the run holds every contact that the zone holds
+    z3::expr grounded;                    // reaches a trunk of its net on its own track
     z3::expr py, offset;                  // gate: contact centre, offset from the gate centre
     bool gate() const { return row < 0; }
     z3::expr on(int net) const;           // the terminal is present on this net
@@ -42,6 +50,18 @@ struct Terminal {
 
 struct Trunk {
     z3::expr used, lx, ux;
+};
+
+// a vertical Metal2 strap between two tracks, with a Via1 and its Metal1 landing at each end
+struct Strap {
+    int net = -1;
+    z3::expr used, x, lo, hi;
+};
+
+// a stretch of a pin's root trunk kept free for a block via, and the Metal2 corridor above or below it
+struct Corridor {
+    int net = -1;
+    z3::expr track, lx, up;
 };
 
 struct NetRoute {
@@ -80,7 +100,11 @@ struct Model {
     std::map<int, NetRoute> routes;
     std::vector<PolyBar> bars;
     std::vector<z3::expr> preach, nreach;  // cut lines: low end of the pmos part, high end of the nmos part
+    std::vector<Strap> straps;
+    std::vector<Corridor> corridors;
     std::vector<z3::expr> metal2_limit;    // metal2_limit[k]: at most k nets on Metal2
+    std::vector<z3::expr> strap_limit;     // strap_limit[k]: at most k straps
+    std::vector<z3::expr> short_limit;     // short_limit[k]: at most k contact runs left short
     int pairs = 0;
 
     Model(const CellNetlist& cell, z3::context& c, int sites, Implied implied, bool routed);
@@ -98,6 +122,9 @@ struct Model {
     Placement placement_of(const z3::model& model) const;
     int track_y(int track) const;          // grid units
 };
+
+// contacts that a Metal1 run of this length holds over a diffusion, nm
+int contacts_under(const Rules& rules, long run_nm);
 
 void add_placement(Model& m);
 void add_x_rules(Model& m);

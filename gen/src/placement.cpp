@@ -12,6 +12,12 @@ z3::expr Terminal::on(int net) const
     return present.ctx().bool_val(false);
 }
 
+int contacts_under(const Rules& rules, long run_nm)
+{
+    long room = run_nm - 2 * rules.m1_end - rules.cont;
+    return room < 0 ? 0 : int(room / (rules.cont + rules.cont_space)) + 1;
+}
+
 Model::Model(const CellNetlist& cell_, z3::context& c_, int sites_, Implied implied_, bool routed_)
     : cell(cell_), c(c_), solver(c_), sites(sites_), implied(implied_), routed(routed_)
 {

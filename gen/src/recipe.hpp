@@ -30,7 +30,10 @@ struct Recipe {
     std::vector<Stage> stages;
     std::vector<std::pair<std::string, std::string>> left_of; // stage a lies left of stage b
     int max_sites = 0;                                        // width search stops here
-    std::vector<std::string> metal2_nets;                     // internal nets that may take Metal2
+    std::vector<std::string> metal2_nets;                     // internal nets that may take a Metal2 trunk
+    std::map<std::string, int> straps;                        // vertical Metal2 straps allowed per net
+    std::vector<std::string> full_nets;                       // contact runs kept full, besides outputs and supplies
+    bool short_runs = true;                                   // contact runs may leave part of a diffusion bare
     std::vector<Apart> apart;
     uint64_t rlimit = 0;                                      // per solver check
     int max_blocked = 64;                                     // unroutable placements blocked per width

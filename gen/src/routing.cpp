@@ -25,6 +25,7 @@ struct Builder {
     int n, tracks;
     int rail_keep_low, rail_keep_high, landing_half, bar_half, pin_half;
     int m2_bar_least;
+    int strap_edge, strap_tracks;
 
     explicit Builder(Model& model)
         : m(model), cell(model.cell), R(model.cell.rules), s(model.solver), n(model.cell.columns()),
@@ -41,6 +42,13 @@ struct Builder {
         long rest = R.m1_area - (landing_x - R.m1_width) * long(cell.pin_height);
         long least = (rest + R.m1_width - 1) / R.m1_width;
         m2_bar_least = int((least + R.grid - 1) / R.grid);
+
+        // a strap keeps its landings M1.b and its Metal2 and Via1 half their spacing from the side edges,
+        // and spans enough tracks for the Metal2 area rule
+        strap_edge = m.u(std::max({long(R.m1_space) + landing_x / 2, long(R.m2_space / 2 + R.m2_width / 2),
+                                   long(R.via1_space / 2 + R.via1 / 2)}));
+        long strap_least = (R.m2_area + R.m2_width - 1) / R.m2_width - (R.via1 + 2 * R.m2_end);
+        strap_tracks = std::max(1, int((strap_least + R.pitch - 1) / R.pitch));
     }
 
     // least run of a wire of this width that meets an area rule, in grid units
@@ -55,8 +63,35 @@ struct Builder {
     void poly_bars();
     void connections();
     void trunk_links();
-    void metal2_count();
+    void straps();
+    void straps_land();
+    void corridors();
+    void counts();
+
+    z3::expr trunk_covers(int net, const z3::expr& track, const z3::expr& x) const;
+    z3::expr bar_covers(const Terminal& t, int net, const z3::expr& track, const z3::expr& x) const;
 };
+
+// the net's Metal1 trunk on this track holds a via landing at x
+z3::expr Builder::trunk_covers(int net, const z3::expr& track, const z3::expr& x) const
+{
+    const NetRoute& route = m.routes.at(net);
+    z3::expr any = m.c.bool_val(false);
+    for (int t = 0; t < tracks; t++)
+        any = any || (track == t && route.m1[t].used && route.m1[t].lx <= x - landing_half &&
+                      route.m1[t].ux >= x + landing_half);
+    return any;
+}
+
+// the terminal's bar is on the net at x and crosses the track with a via landing's height
+z3::expr Builder::bar_covers(const Terminal& t, int net, const z3::expr& track, const z3::expr& x) const
+{
+    z3::expr on = t.on(net);
+    if (on.is_false())
+        return on;
+    z3::expr y = y_of(track);
+    return on && t.cx == x && t.ylo <= y - pin_half && t.yhi >= y + pin_half;
+}
 
 void Builder::nets()
 {
@@ -101,13 +136,16 @@ void Builder::diffusion_terminals()
     const int edge_lo = m.u(R.cont_act - R.m1_end);
     const int nbase = m.u(cell.nbase), ptop = m.u(cell.ptop);
     const int top = m.u(cell.row.height);
+    const int least_run = m.u(R.cont + 2 * R.m1_end);
 
     for (int i = 0; i < n; i++) {
         for (int r = 0; r < 2; r++) {
             const Finger& f = cell.at(r, i);
             for (int side = 0; side < 2; side++) {
-                Terminal t{i, r, side, WHOLE, {}, {}, m.c.bool_val(false), m.num(0), m.num(0), m.num(0), m.num(0),
-                           m.num(0), m.num(0), m.num(0), m.num(0)};
+                Terminal t(m.c);
+                t.column = i;
+                t.row = r;
+                t.side = side;
                 std::string base = name_of(r == PROW ? "pterm" : "nterm", i, side);
                 t.nets.push_back(side == 0 ? f.drain : f.source);
                 if (f.drain != f.source)
@@ -145,11 +183,30 @@ void Builder::diffusion_terminals()
                     t.zone_hi = m.num(ptop - edge_lo);
                 }
 
+                // the bar covers a run of at least one contact, and the whole zone on a net kept full
+                t.run_lo = m.var(base + ".rlo");
+                t.run_hi = m.var(base + ".rhi");
+                s.add(t.run_lo >= t.zone_lo && t.run_hi <= t.zone_hi && t.run_hi - t.run_lo >= least_run);
+                std::set<int> heights = {f.width};
+                if (side == 1)
+                    for (int j = 0; j < n; j++)
+                        if (j != i)
+                            heights.insert(std::min(f.width, cell.at(r, j).width));
+                t.full = m.c.bool_val(false);
+                for (int h : heights) {
+                    int holds = contacts_under(R, h - 2 * (R.cont_act - R.m1_end));
+                    int run = m.u((holds - 1) * (R.cont + R.cont_space) + R.cont + 2 * R.m1_end);
+                    t.full = t.full || (height == m.u(h) && t.run_hi - t.run_lo >= run);
+                }
+                for (size_t k = 0; k < t.nets.size(); k++)
+                    if (cell.nets[t.nets[k]].full)
+                        s.add(z3::implies(t.is[k], t.full));
+
                 t.ylo = m.var(base + ".ylo");
                 t.yhi = m.var(base + ".yhi");
                 t.track = m.var(base + ".track");
                 s.add(t.track >= 0 && t.track < tracks);
-                s.add(t.ylo <= t.zone_lo && t.yhi >= t.zone_hi);
+                s.add(t.ylo <= t.run_lo && t.yhi >= t.run_hi);
 
                 int supply = r == PROW ? cell.vdd : cell.vss;
                 z3::expr on_supply = m.c.bool_val(false);
@@ -189,8 +246,12 @@ void Builder::gate_terminals()
             s.add(m.preach[i] - m.nreach[i] >= space);
         }
         for (auto& [part, net] : parts) {
-            Terminal t{i, -1, 0, part, {net}, {m.c.bool_val(true)}, m.c.bool_val(false), m.num(0), m.num(0), m.num(0),
-                       m.num(0), m.num(0), m.num(0), m.num(0), m.num(0)};
+            Terminal t(m.c);
+            t.column = i;
+            t.row = -1;
+            t.part = part;
+            t.nets.push_back(net);
+            t.is = {m.c.bool_val(true)};
             std::string base = name_of("gate", i, int(part));
             t.present = m.flag(base + ".pad");
             t.py = m.var(base + ".py");
@@ -339,14 +400,18 @@ void Builder::roots()
     }
 }
 
-// each terminal reaches a trunk of its net on its track
+// each terminal reaches a trunk of its net on its track, or a strap lands on its bar
+// whose other end lands on a trunk or on a bar that reaches a trunk
 void Builder::connections()
 {
     for (auto& t : m.terminals) {
+        z3::expr grounded = m.c.bool_val(false);
         for (size_t k = 0; k < t.nets.size(); k++) {
             int net = t.nets[k];
-            if (cell.nets[net].supply)
+            if (cell.nets[net].supply) {
+                grounded = grounded || t.is[k];
                 continue;
+            }
             const NetRoute& route = m.routes.at(net);
             for (int tr = 0; tr < tracks; tr++) {
                 z3::expr m1 = route.m1[tr].used && route.m1[tr].lx <= t.cx - bar_half && route.m1[tr].ux >= t.cx + bar_half;
@@ -355,8 +420,32 @@ void Builder::connections()
                     reach = reach || (route.m2[tr].used && route.m2[tr].lx <= t.cx - landing_half &&
                                       route.m2[tr].ux >= t.cx + landing_half && t.yhi - t.ylo >= m2_bar_least);
                 }
-                s.add(z3::implies(t.present && t.is[k] && t.track == tr, reach));
+                grounded = grounded || (t.is[k] && t.track == tr && reach);
             }
+        }
+        t.grounded = grounded.simplify();
+    }
+
+    for (auto& t : m.terminals) {
+        for (size_t k = 0; k < t.nets.size(); k++) {
+            int net = t.nets[k];
+            if (cell.nets[net].supply)
+                continue;
+            z3::expr strapped = m.c.bool_val(false);
+            for (auto& strap : m.straps) {
+                if (strap.net != net)
+                    continue;
+                for (auto [here, there] : {std::pair{strap.lo, strap.hi}, std::pair{strap.hi, strap.lo}}) {
+                    z3::expr anchored = trunk_covers(net, there, strap.x);
+                    for (auto& other : m.terminals)
+                        if (&other != &t)
+                            anchored = anchored || (bar_covers(other, net, there, strap.x) && other.grounded);
+                    strapped = strapped || (strap.used && bar_covers(t, net, here, strap.x) && anchored);
+                }
+            }
+            // a strapped bar has no trunk, so with its landing it carries the Metal1 area rule alone
+            strapped = strapped && t.yhi - t.ylo >= m2_bar_least;
+            s.add(z3::implies(t.present && t.is[k], t.grounded || strapped));
         }
     }
 }
@@ -383,27 +472,95 @@ void Builder::trunk_links()
                                     route.m1[t].ux >= term.cx + bar_half && rlx <= term.cx - bar_half &&
                                     rux >= term.cx + bar_half);
             }
+            for (auto& strap : m.straps) {
+                if (strap.net != net)
+                    continue;
+                z3::expr ends = (strap.lo == t && strap.hi == route.root) || (strap.hi == t && strap.lo == route.root);
+                joined = joined || (strap.used && ends && route.m1[t].lx <= strap.x - landing_half &&
+                                    route.m1[t].ux >= strap.x + landing_half && rlx <= strap.x - landing_half &&
+                                    rux >= strap.x + landing_half);
+            }
             s.add(z3::implies(route.m1[t].used && route.root != t, joined));
         }
     }
 }
 
-void Builder::metal2_count()
+// vertical Metal2 straps; each end lands on a trunk or a bar of its own net
+void Builder::straps()
 {
-    std::vector<z3::expr> flags;
-    for (auto& [net, route] : m.routes)
-        if (cell.nets[net].metal2)
-            flags.push_back(route.metal2);
-    z3::expr count = m.num(0);
-    for (auto& f : flags)
-        count = count + z3::ite(f, m.num(1), m.num(0));
-    for (size_t k = 0; k < flags.size(); k++) {
-        z3::expr limit = m.flag("metal2.at_most." + std::to_string(k));
-        s.add(z3::implies(limit, count <= int(k)));
-        m.metal2_limit.push_back(limit);
+    for (auto& [net, route] : m.routes) {
+        int count = cell.nets[net].straps;
+        for (int k = 0; k < count; k++) {
+            std::string base = name_of("strap", net, k);
+            Strap strap{net, m.flag(base), m.var(base + ".x"), m.var(base + ".lo"), m.var(base + ".hi")};
+            s.add(z3::implies(strap.used, strap.lo >= 0 && strap.hi < tracks && strap.hi - strap.lo >= strap_tracks &&
+                                              strap.x >= strap_edge && strap.x <= m.width - strap_edge));
+            s.add(z3::implies(!strap.used, strap.x == 0 && strap.lo == 0 && strap.hi == 0));
+            if (k > 0) {
+                const Strap& before = m.straps.back();
+                s.add(z3::implies(strap.used, before.used && before.x <= strap.x));
+            }
+            m.straps.push_back(strap);
+        }
     }
 }
 
+void Builder::straps_land()
+{
+    for (auto& strap : m.straps) {
+        for (const z3::expr& end : {strap.lo, strap.hi}) {
+            z3::expr lands = trunk_covers(strap.net, end, strap.x);
+            for (auto& t : m.terminals)
+                lands = lands || bar_covers(t, strap.net, end, strap.x);
+            s.add(z3::implies(strap.used, lands));
+        }
+    }
+}
+
+// each pin keeps a stretch of one of its trunks for a block via, with no cell Metal2 in a corridor
+// from the stretch to the top or bottom edge
+void Builder::corridors()
+{
+    const int stretch = m.u(cell.pin_stretch);
+    for (auto& [net, route] : m.routes) {
+        if (!cell.nets[net].pin)
+            continue;
+        std::string base = "net." + std::to_string(net);
+        Corridor c{net, m.var(base + ".stretch.track"), m.var(base + ".stretch.lx"), m.flag(base + ".stretch.up")};
+        s.add(c.track >= 0 && c.track < tracks);
+        for (int t = 0; t < tracks; t++)
+            s.add(z3::implies(c.track == t, route.m1[t].used && c.lx >= route.m1[t].lx &&
+                                                c.lx + stretch <= route.m1[t].ux));
+        m.corridors.push_back(c);
+    }
+}
+
+void Builder::counts()
+{
+    auto limits = [&](const std::vector<z3::expr>& flags, const std::string& name, std::vector<z3::expr>& out) {
+        z3::expr count = m.num(0);
+        for (auto& f : flags)
+            count = count + z3::ite(f, m.num(1), m.num(0));
+        for (size_t k = 0; k < flags.size(); k++) {
+            z3::expr limit = m.flag(name + ".at_most." + std::to_string(k));
+            s.add(z3::implies(limit, count <= int(k)));
+            out.push_back(limit);
+        }
+    };
+
+    std::vector<z3::expr> metal2, straps, short_runs;
+    for (auto& [net, route] : m.routes)
+        if (cell.nets[net].metal2)
+            metal2.push_back(route.metal2);
+    for (auto& strap : m.straps)
+        straps.push_back(strap.used);
+    for (auto& t : m.terminals)
+        if (!t.gate())
+            short_runs.push_back((t.present && !t.full).simplify());
+    limits(metal2, "metal2", m.metal2_limit);
+    limits(straps, "straps", m.strap_limit);
+    limits(short_runs, "short", m.short_limit);
+}
 }
 
 void add_routing(Model& m)
@@ -413,10 +570,13 @@ void add_routing(Model& m)
     b.diffusion_terminals();
     b.gate_terminals();
     b.poly_bars();
+    b.straps();
     b.roots();
     b.connections();
     b.trunk_links();
-    b.metal2_count();
+    b.straps_land();
+    b.corridors();
+    b.counts();
 }
 
 }

@@ -91,6 +91,7 @@ struct CellModel::Impl {
         report.size["poly bar candidates"] = int(m.bars.size());
         report.size["routing assertions"] = int(m.solver.assertions().size());
         report.size["spacing pairs"] = m.pairs;
+        report.size["strap candidates"] = int(m.straps.size());
     }
 
     // placements from the placement model, each routed on the kept routing model;
@@ -155,9 +156,9 @@ struct CellModel::Impl {
         }
     }
 
-    // drop each core literal in turn and keep the drop while the rest stays unsat.
-    // a check that runs out of its smaller resource limit keeps the literal, and a
-    // sat check has routed a placement of its own, which ends the search at this width
+    // drop core literals in chunks of half the core, then of halves of that, down to one literal,
+    // and keep a drop while the rest stays unsat. a check that runs out of its smaller resource limit
+    // keeps its chunk, and a sat check has routed a placement of its own, which ends the search at this width
     std::vector<z3::expr> shrink(Model& full, Check& check, std::optional<z3::model>& routed)
     {
         std::vector<z3::expr> core;
@@ -171,35 +172,41 @@ struct CellModel::Impl {
             full.solver.set(p);
         };
         set_limit(std::max<uint64_t>(1, cell.recipe.rlimit / SHRINK_SHARE));
-        size_t k = 0;
-        while (k < core.size()) {
-            z3::expr_vector rest(*ctx);
-            for (size_t j = 0; j < core.size(); j++)
-                if (j != k)
-                    rest.push_back(core[j]);
-            uint64_t before = rlimit_of(full.solver);
-            z3::check_result r = full.solver.check(rest);
-            uint64_t used = rlimit_of(full.solver) - before;
-            check.shrink_checks++;
-            check.shrink_rlimit_count += used;
-            if (r == z3::sat) {
-                routed = full.solver.get_model();
-                routed_count = used;
+        size_t chunk = std::max<size_t>(1, core.size() / 2);
+        while (!routed) {
+            size_t k = 0;
+            while (k < core.size()) {
+                z3::expr_vector rest(*ctx);
+                for (size_t j = 0; j < core.size(); j++)
+                    if (j < k || j >= k + chunk)
+                        rest.push_back(core[j]);
+                uint64_t before = rlimit_of(full.solver);
+                z3::check_result r = full.solver.check(rest);
+                uint64_t used = rlimit_of(full.solver) - before;
+                check.shrink_checks++;
+                check.shrink_rlimit_count += used;
+                if (r == z3::sat) {
+                    routed = full.solver.get_model();
+                    routed_count = used;
+                    break;
+                }
+                if (r != z3::unsat) {
+                    k += chunk;
+                    continue;
+                }
+                z3::expr_vector smaller = full.solver.unsat_core();
+                std::vector<z3::expr> kept;
+                for (auto& literal : core)
+                    for (unsigned j = 0; j < smaller.size(); j++)
+                        if (z3::eq(literal, smaller[j])) {
+                            kept.push_back(literal);
+                            break;
+                        }
+                core = kept;
+            }
+            if (chunk == 1)
                 break;
-            }
-            if (r != z3::unsat) {
-                k++;
-                continue;
-            }
-            z3::expr_vector smaller = full.solver.unsat_core();
-            std::vector<z3::expr> kept;
-            for (auto& literal : core)
-                for (unsigned j = 0; j < smaller.size(); j++)
-                    if (z3::eq(literal, smaller[j])) {
-                        kept.push_back(literal);
-                        break;
-                    }
-            core = kept;
+            chunk = std::max<size_t>(1, chunk / 2);
         }
         set_limit(cell.recipe.rlimit);
         check.core = int(core.size());
@@ -337,26 +344,73 @@ SolveReport CellModel::solve()
     if (rep.below_width.result != "unsat")
         throw SolveError(m.cell.name + ": expected unsat at " + std::to_string(found - 1) + " sites");
 
-    // fewer Metal2 nets on the kept routing model, with the same placement
+    // fewer straps, then fewer Metal2 nets, then fewer short runs, each on the kept routing model
+    // with the same placement and the counts already reached held as assumptions
     Model& full = *m.kept;
-    auto metal2_used = [&]() {
-        std::vector<std::string> names;
-        for (auto& [net, route] : full.routes)
-            if (m.solution->eval(route.metal2, true).is_true())
-                names.push_back(m.cell.nets[net].name);
-        return names;
+    std::vector<z3::expr> held = full.assume(m.placement);
+    auto count_true = [&](const std::vector<z3::expr>& flags) {
+        int used = 0;
+        for (auto& f : flags)
+            used += m.solution->eval(f, true).is_true();
+        return used;
     };
-    rep.metal2_nets = metal2_used();
-    for (int k = int(rep.metal2_nets.size()) - 1; k >= 0; k--) {
-        std::vector<z3::expr> assumptions = full.assume(m.placement);
-        assumptions.push_back(full.metal2_limit[k]);
-        Check c = m.run(full, found, "metal2", assumptions);
-        c.sites = k;
-        rep.metal2_checks.push_back(c);
-        if (c.result == "unsat")
-            break;
-        m.solution = full.solver.get_model();
-        rep.metal2_nets = metal2_used();
+    auto lower = [&](const std::string& kind, const std::vector<z3::expr>& flags, const std::vector<z3::expr>& limits) {
+        int best = count_true(flags);
+        for (int k = best - 1; k >= 0; k--) {
+            std::vector<z3::expr> assumptions = held;
+            assumptions.push_back(limits[k]);
+            Check c = m.run(full, found, kind, assumptions);
+            c.sites = k;
+            rep.lowering.push_back(c);
+            if (c.result == "unsat")
+                break;
+            m.solution = full.solver.get_model();
+            best = count_true(flags);
+        }
+        if (best < int(limits.size()))
+            held.push_back(limits[best]);
+    };
+    std::vector<z3::expr> strap_flags, metal2_flags, short_flags;
+    for (auto& strap : full.straps)
+        strap_flags.push_back(strap.used);
+    for (auto& [net, route] : full.routes)
+        if (m.cell.nets[net].metal2)
+            metal2_flags.push_back(route.metal2);
+    std::vector<const Terminal*> diffusion;
+    for (auto& t : full.terminals)
+        if (!t.gate()) {
+            diffusion.push_back(&t);
+            short_flags.push_back(t.present && !t.full);
+        }
+    lower("straps", strap_flags, full.strap_limit);
+    lower("metal2", metal2_flags, full.metal2_limit);
+    lower("contacts", short_flags, full.short_limit);
+
+    const z3::model& sol = *m.solution;
+    auto nm = [&](const z3::expr& e) { return sol.eval(e, true).get_numeral_int64() * m.cell.rules.grid; };
+    for (auto& [net, route] : full.routes)
+        if (sol.eval(route.metal2, true).is_true())
+            rep.metal2_nets.push_back(m.cell.nets[net].name);
+    for (auto& strap : full.straps) {
+        if (!sol.eval(strap.used, true).is_true())
+            continue;
+        std::ostringstream line;
+        line << m.cell.nets[strap.net].name << " at x " << nm(strap.x) / 1000.0 << " um, tracks "
+             << sol.eval(strap.lo, true).get_numeral_int64() << " to " << sol.eval(strap.hi, true).get_numeral_int64();
+        rep.straps.push_back(line.str());
+    }
+    for (size_t k = 0; k < diffusion.size(); k++) {
+        const Terminal& t = *diffusion[k];
+        if (!sol.eval(short_flags[k], true).is_true())
+            continue;
+        const Finger& f = m.cell.at(t.row, t.column);
+        bool flipped = sol.eval(full.flip[t.row][t.column], true).is_true();
+        int net = (t.side == 0) != flipped ? f.drain : f.source;
+        std::ostringstream line;
+        line << m.cell.nets[net].name << " at " << f.name << " " << (t.side == 0 ? "left" : "right") << ", "
+             << contacts_under(m.cell.rules, nm(t.run_hi) - nm(t.run_lo)) << " of "
+             << contacts_under(m.cell.rules, nm(t.zone_hi) - nm(t.zone_lo)) << " contacts";
+        rep.short_runs.push_back(line.str());
     }
 
     for (int column : m.placement.order)
@@ -370,7 +424,10 @@ SolveReport CellModel::solve()
                     "tracks of each net's trunks, " + std::to_string(m.cell.tracks.size()) + " at a time",
                     "track and bar of each terminal, y of each gate contact",
                     "poly bar between neighbouring gates of one net",
-                    "Metal2 on " + std::to_string(metal2_allowed) + " internal nets"};
+                    "Metal2 trunks on " + std::to_string(metal2_allowed) + " internal nets",
+                    std::to_string(full.straps.size()) + " vertical Metal2 straps",
+                    "contact run of each diffusion, full on outputs, supplies and the recipe's nets",
+                    "stretch of each pin kept for a block via, with its corridor up or down"};
     return rep;
 }
 
@@ -415,13 +472,19 @@ std::string SolveReport::text() const
     for (auto& w : widths)
         for (auto& c : w.checks)
             line(c);
-    out << "\nmetal2\n";
-    for (auto& c : metal2_checks)
-        out << "  at most " << c.sites << " nets " << c.result << " rlimit_count " << c.rlimit_count << "\n";
-    out << "  used " << metal2_nets.size();
+    out << "\nlowered\n";
+    for (auto& c : lowering)
+        out << "  " << c.kind << " at most " << c.sites << " " << c.result << " rlimit_count " << c.rlimit_count << "\n";
+    out << "\nmetal2 nets " << metal2_nets.size();
     for (auto& name : metal2_nets)
         out << " " << name;
-    out << "\n\nmodel\n";
+    out << "\n\nstraps " << straps.size() << "\n";
+    for (auto& line : straps)
+        out << "  " << line << "\n";
+    out << "\nshort runs " << short_runs.size() << "\n";
+    for (auto& line : short_runs)
+        out << "  " << line << "\n";
+    out << "\nmodel\n";
     for (auto& [key, value] : size)
         out << "  " << key << " " << value << "\n";
     out << "\nfreedoms\n";

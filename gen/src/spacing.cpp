@@ -49,6 +49,8 @@ struct Spacing {
     void terminal_pairs();
     void trunks();
     void poly();
+    void straps();
+    void corridors();
 };
 
 z3::expr apart_y(const z3::expr& alo, const z3::expr& ahi, const z3::expr& blo, const z3::expr& bhi, int space)
@@ -199,6 +201,115 @@ void Spacing::poly()
     }
 }
 
+void Spacing::straps()
+{
+    const int m2_half = m.u(R.m2_width / 2);
+    const int m2_end = m.u(R.via1 / 2 + R.m2_end);
+    const int space2 = m.u(R.m2_space);
+    const int landing_gap = 2 * landing_half + space;
+
+    for (size_t a = 0; a < m.straps.size(); a++) {
+        const Strap& p = m.straps[a];
+        z3::expr plo = track_y(p.lo) - m2_end, phi = track_y(p.hi) + m2_end;
+        const std::vector<z3::expr> ends = {p.lo, p.hi};
+
+        // Metal1 landings against bars
+        for (auto& t : m.terminals) {
+            z3::expr mine = t.on(p.net);
+            for (auto& end : ends) {
+                z3::expr y = track_y(end);
+                z3::expr apart = distance_at_least(p.x, t.cx, landing_half + bar_half + space) ||
+                                 apart_y(y - pin_half, y + pin_half, t.ylo, t.yhi, space);
+                z3::expr touch = p.x == t.cx && overlap(y - pin_half, y + pin_half, t.ylo, t.yhi);
+                s.add(z3::implies(p.used && t.present, apart || (mine && touch)));
+                m.pairs++;
+            }
+        }
+
+        // Metal1 landings against trunks on their track, Metal2 against Metal2 trunks
+        for (auto& [net, route] : m.routes) {
+            for (int t = 0; t < tracks; t++) {
+                const Trunk& trunk = route.m1[t];
+                z3::expr apart = trunk.ux + space <= p.x - landing_half || trunk.lx >= p.x + landing_half + space;
+                if (net == p.net)
+                    apart = apart || (trunk.lx <= p.x + landing_half && trunk.ux >= p.x - landing_half);
+                for (auto& end : ends)
+                    s.add(z3::implies(p.used && trunk.used && end == t, apart));
+                if (route.m2.empty())
+                    continue;
+                const Trunk& wide = route.m2[t];
+                int y = m.track_y(t);
+                s.add(z3::implies(p.used && wide.used, plo >= y + m2_half + space2 || phi + space2 <= y - m2_half ||
+                                                           wide.ux + space2 <= p.x - m2_half ||
+                                                           wide.lx >= p.x + m2_half + space2));
+                m.pairs += 2;
+            }
+        }
+
+        // landings of terminals on a Metal2 trunk, which lie on their own track
+        for (size_t b = 0; b < m.terminals.size(); b++) {
+            if (landing[b].is_false())
+                continue;
+            const Terminal& t = m.terminals[b];
+            for (auto& end : ends)
+                s.add(z3::implies(p.used && landing[b] && t.track == end, distance_at_least(p.x, t.cx, landing_gap)));
+            m.pairs++;
+        }
+
+        // other straps, their Metal2 and their landings on a shared track
+        for (size_t b = a + 1; b < m.straps.size(); b++) {
+            const Strap& q = m.straps[b];
+            z3::expr qlo = track_y(q.lo) - m2_end, qhi = track_y(q.hi) + m2_end;
+            z3::expr rule = plo >= qhi + space2 || qlo >= phi + space2 || distance_at_least(p.x, q.x, 2 * m2_half + space2);
+            if (p.net == q.net)
+                rule = rule || (p.x == q.x && overlap(plo, phi, qlo, qhi));
+            s.add(z3::implies(p.used && q.used, rule));
+            for (auto& pe : ends)
+                for (const z3::expr& qe : {q.lo, q.hi}) {
+                    z3::expr level = p.used && q.used && pe == qe;
+                    z3::expr keep = distance_at_least(p.x, q.x, landing_gap);
+                    if (p.net == q.net)
+                        keep = keep || p.x == q.x;
+                    s.add(z3::implies(level, keep));
+                }
+            m.pairs++;
+        }
+    }
+}
+
+// no cell Metal2 in a pin's corridor, which runs from its stretch to the top or bottom edge
+// and is as wide as the stretch with Mn.b and half a Metal2 width on each side
+void Spacing::corridors()
+{
+    const int m2_half = m.u(R.m2_width / 2);
+    const int m2_end = m.u(R.via1 / 2 + R.m2_end);
+    const int space2 = m.u(R.m2_space);
+    const int margin = space2 + m2_half;
+    const int stretch = m.u(cell.pin_stretch);
+
+    for (auto& c : m.corridors) {
+        z3::expr yr = track_y(c.track);
+        z3::expr bottom = yr - m2_end - space2, top = yr + m2_end + space2;
+        auto clear_x = [&](const z3::expr& lx, const z3::expr& ux) {
+            return ux <= c.lx - margin || lx >= c.lx + stretch + margin;
+        };
+        for (auto& q : m.straps) {
+            z3::expr qlo = track_y(q.lo) - m2_end, qhi = track_y(q.hi) + m2_end;
+            s.add(z3::implies(q.used, clear_x(q.x - m2_half, q.x + m2_half) || z3::ite(c.up, qhi <= bottom, qlo >= top)));
+            m.pairs++;
+        }
+        for (auto& [net, route] : m.routes) {
+            for (size_t t = 0; t < route.m2.size(); t++) {
+                int y = m.track_y(int(t));
+                const Trunk& wide = route.m2[t];
+                s.add(z3::implies(wide.used, clear_x(wide.lx, wide.ux) ||
+                                                 z3::ite(c.up, y + m2_half <= bottom, y - m2_half >= top)));
+                m.pairs++;
+            }
+        }
+    }
+}
+
 }
 
 // Metal1 and poly spacing between the shapes that lie off the track grid, and
@@ -209,6 +320,8 @@ void add_spacing(Model& m)
     spacing.terminal_pairs();
     spacing.trunks();
     spacing.poly();
+    spacing.straps();
+    spacing.corridors();
 }
 
 }

@@ -54,6 +54,19 @@ const char* const small_layers = R"(<?xml version="1.0" encoding="utf-8"?>
 </layer-properties>
 )";
 
+const char* const small_deck = R"(-> do
+    Metal2.width(0.2.um)
+end.().output("M2.a", "Min. Metal2 width = 0.20")
+-> do
+    Via1.enclosed(Metal2, 0.05.um)
+end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 (For vias at Metal2 corners at least one side must be treated as an endcap and for the other sides rule M2.c can be applied.) = 0.05")
+)";
+
+Kit deck_kit(const std::string& deck)
+{
+    return Kit::from_text("smallkit", small_rules, small_layers, "", deck);
+}
+
 }
 
 TEST_CASE("kit rules come from the PDK rule table", "[kit]") {
@@ -126,4 +139,78 @@ TEST_CASE("garbled kit text is refused", "[kit]") {
     CHECK_THROWS_AS(Kit::from_text("smallkit", "{ \"drc_rules\": ", small_layers), KitError);
     CHECK_THROWS_AS(Kit::from_text("smallkit", "{ \"rules\": {} }", small_layers), KitError);
     CHECK_THROWS_WITH(Kit::from_text("smallkit", small_rules, "<layer-properties/>"), ContainsSubstring("smallkit"));
+}
+
+TEST_CASE("the kit's Metal2 endcap rule comes from the KLayout rule deck", "[kit]") {
+    Kit kit = Kit::load(pdk_root(), kit_name);
+
+    CHECK(kit.deck_rule_nm("M2.c1") == 50);
+    CHECK(kit.deck_rule_um("M2.c1") == 0.05);
+    CHECK_THROWS_AS(kit.deck_rule_nm("Cnt.g"), KitError);
+}
+
+TEST_CASE("a kit deck without M2.c1 names the rule", "[kit]") {
+    Kit kit = deck_kit(R"(end.().output("M2.a", "Min. Metal2 width = 0.20"))");
+
+    CHECK_THROWS_AS(kit.deck_rule_nm("M2.c1"), KitError);
+    CHECK_THROWS_WITH(kit.deck_rule_nm("M2.c1"), ContainsSubstring("rule 'M2.c1' not in the kit's KLayout rule deck"));
+    CHECK_THROWS_WITH(Kit::from_text("smallkit", small_rules, small_layers).deck_rule_um("M2.c1"),
+                      ContainsSubstring("M2.c1"));
+}
+
+TEST_CASE("kit deck rules are read from the output calls", "[kit]") {
+    Kit kit = deck_kit(small_deck);
+
+    CHECK(kit.deck_rule_nm("M2.a") == 200);
+    CHECK(kit.deck_rule_nm("M2.c1") == 50);
+    CHECK(kit.deck_rule_um("M2.c1") == 0.05);
+    CHECK_THROWS_AS(kit.deck_rule_nm("M2.c"), KitError);
+}
+
+TEST_CASE("a garbled kit deck value is named in the error", "[kit]") {
+    Kit kit = deck_kit(R"(end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = abc")
+end.().output("Cnt.g", "Cont must be within Activ or GatPoly")
+end.().output("M2.d", "Min. Metal2 area (µm²) = 0.144 um")
+end.().output("M2.a", "Min. Metal2 width = 0.20"))");
+
+    CHECK_THROWS_WITH(kit.deck_rule_nm("M2.c1"), ContainsSubstring("rule 'M2.c1'"));
+    CHECK_THROWS_WITH(kit.deck_rule_nm("Cnt.g"), ContainsSubstring("rule 'Cnt.g'"));
+    CHECK_THROWS_WITH(kit.deck_rule_um("M2.d"), ContainsSubstring("rule 'M2.d'"));
+    CHECK_THROWS_AS(kit.deck_rule_nm("Cnt.g"), KitError);
+    CHECK(kit.deck_rule_nm("M2.a") == 200);
+}
+
+TEST_CASE("a kit deck rule named twice with unequal values is refused", "[kit]") {
+    const char* const first = R"(end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.05"))";
+    const char* const second = R"(end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.07"))";
+
+    CHECK_THROWS_WITH(deck_kit(std::string(first) + "\n" + second).deck_rule_nm("M2.c1"), ContainsSubstring("rule 'M2.c1'"));
+    CHECK_THROWS_WITH(deck_kit(std::string(second) + "\n" + first).deck_rule_nm("M2.c1"), ContainsSubstring("rule 'M2.c1'"));
+    CHECK_THROWS_AS(deck_kit(std::string(second) + "\n" + first).deck_rule_um("M2.c1"), KitError);
+    CHECK(deck_kit(std::string(first) + "\n" + first).deck_rule_nm("M2.c1") == 50);
+}
+
+TEST_CASE("commented-out kit deck rules are not read", "[kit]") {
+    Kit kit = deck_kit(R"(    # end.().output("X.y", "Min. commented rule = 1.0")
+#end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.07")
+end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.05"))");
+
+    CHECK_THROWS_WITH(kit.deck_rule_nm("X.y"), ContainsSubstring("rule 'X.y' not in the kit's KLayout rule deck"));
+    CHECK(kit.deck_rule_nm("M2.c1") == 50);
+}
+
+TEST_CASE("a kit folder without its rule deck names the file", "[kit]") {
+    namespace fs = std::filesystem;
+    fs::path kit_folder = fs::path(pdk_root()) / kit_name;
+    fs::path root = fs::temp_directory_path() / ("udp_kit_" + std::to_string(std::random_device{}()));
+    fs::remove_all(root);
+    for (const char* file : {"libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+                             "libs.tech/klayout/tech/sg13g2.lyp", "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"}) {
+        fs::create_directories((root / "nodeck" / file).parent_path());
+        fs::copy_file(kit_folder / file, root / "nodeck" / file);
+    }
+
+    CHECK_THROWS_WITH(Kit::load(root.string(), "nodeck"), ContainsSubstring("sg13g2_maximal.drc"));
+    CHECK_THROWS_WITH(Kit::load(root.string(), "nodeck"), ContainsSubstring("kit 'nodeck'"));
+    fs::remove_all(root);
 }

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cstdlib>
 #include <string>
 
@@ -39,10 +40,16 @@ int sites_for(long nm) { return int((nm + 479) / 480); }
 
 }
 
+// the input's pin stretch (one site and a Via1 landing) lies left of the output
+// bars, which run from row to row, with M1.b on both sides
 TEST_CASE("an inverter takes its hand-computed width, and one site less is unsat")
 {
-    long least = 2 * edge_nm() + kit().rule_nm("Gat_a");
-    REQUIRE(least == 1230);
+    long stretch = 480 + kit().rule_nm("V1_a") + 2 * kit().rule_nm("V1_c1");
+    long bar_left = kit().rule_nm("Gat_a") + kit().rule_nm("Cnt_f") + kit().rule_nm("Cnt_a") / 2 - kit().rule_nm("M1_a") / 2;
+    long gate = std::max(edge_nm(), 2 * kit().rule_nm("M1_b") + stretch - bar_left);
+    long least = gate + kit().rule_nm("Gat_a") + edge_nm();
+    REQUIRE(stretch == 770);
+    REQUIRE(least == 1570);
     CellModel model(kit(), toy("toy_inv"), one_stage("toy_inv", {{"XP0", "XN0"}}));
     SolveReport report = model.solve();
     CHECK(report.sites == sites_for(least));
@@ -170,5 +177,5 @@ TEST_CASE("the LEF antenna areas of an inverter match a hand calculation")
 
     // drain: one end diffusion a row, 0.34 um long, by 0.84 and 0.55 um
     CHECK_THAT(lef, ContainsSubstring("ANTENNADIFFAREA 0.4726 LAYER Metal1"));
-    CHECK_THAT(lef, ContainsSubstring("SIZE 1.44 BY 3.78"));
+    CHECK_THAT(lef, ContainsSubstring("SIZE 1.92 BY 3.78"));
 }

@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <optional>
 #include <string>
 
 #include <catch2/catch_test_macros.hpp>
@@ -46,17 +47,19 @@ Recipe in_order(const std::string& cell, const std::vector<Column>& columns, int
 
 struct Toy {
     std::string cell;
-    std::vector<Column> columns;
+    Recipe recipe;
+    int widened = 0;  // sites the pin stretches add to the earlier model's width
 };
 
 const std::vector<Toy>& toys()
 {
+    // in three sites the input's stretch would cross the output's bars, which run from row to row
     static const std::vector<Toy> list = {
-        {"toy_inv", {{"XP0", "XN0"}}},
-        {"toy_inv2", {{"XP0", "XN0"}, {"XP1", "XN1"}}},
-        {"toy_nand2", {{"XP0", "XN0"}, {"XP1", "XN1"}}},
-        {"toy_inv_x2", {{"XP0#0", "XN0#0"}, {"XP0#1", "XN0#1"}}},
-        {"toy_wall", {{"XP0", "XN0"}, {"XP1", "XN1"}, {"XP2", "XN2"}}},
+        {"toy_inv", one_stage("toy_inv", {{"XP0", "XN0"}}), 1},
+        {"toy_inv2", one_stage("toy_inv2", {{"XP0", "XN0"}, {"XP1", "XN1"}})},
+        {"toy_nand2", one_stage("toy_nand2", {{"XP0", "XN0"}, {"XP1", "XN1"}})},
+        {"toy_inv_x2", one_stage("toy_inv_x2", {{"XP0#0", "XN0#0"}, {"XP0#1", "XN0#1"}})},
+        {"toy_wall", one_stage("toy_wall", {{"XP0", "XN0"}, {"XP1", "XN1"}, {"XP2", "XN2"}})},
     };
     return list;
 }
@@ -64,22 +67,86 @@ const std::vector<Toy>& toys()
 const std::vector<Column> dogleg_columns = {{"XP0", "XN0"}, {"XP1", "XN1"}, {"XP2", "XN2"}, {"XP3", "XN3"}};
 const std::vector<Column> wall_columns = {{"XP0", "XN0"}, {"XP1", "XN1"}, {"XP2", "XN2"}};
 
+// the or-and-invert in the orders H, Q, R and H, R, Q, and the hit latch with its output inverter last
+const std::vector<Column> oai21_hqr = {{"XP0", "XN0"}, {"XP1", "XN1"}, {"XP2", "XN2"}};
+const std::vector<Column> oai21_hrq = {{"XP0", "XN0"}, {"XP2", "XN2"}, {"XP1", "XN1"}};
+const std::vector<Column> hitlatch_columns = {{"XP0", "XN0"}, {"XP1", "XN1"}, {"XP2", "XN2"}, {"XP3", "XN3"}};
+
+Recipe strapped(Recipe r, const std::string& net)
+{
+    r.straps = {{net, 1}};
+    return r;
+}
+
+const Toy oai21_strapped{"toy_oai21", strapped(in_order("toy_oai21", oai21_hqr, 8), "qb")};
+const Toy oai21_short{"toy_oai21", in_order("toy_oai21", oai21_hrq, 8)};
+const Toy hitlatch_strapped{"toy_hitlatch", strapped(in_order("toy_hitlatch", hitlatch_columns, 8), "qb")};
+
+// toys that reach their least width only with a strap, or only with a short contact run
+struct ResourceToy {
+    Toy toy;
+    bool strap = false;
+};
+
+const std::vector<ResourceToy> resource_toys = {{oai21_strapped, true}, {oai21_short, false}, {hitlatch_strapped, true}};
+
+using ImpliedCase = std::pair<std::string, Implied>;
+
+// all rules, none, and each rule left out in turn
+std::vector<ImpliedCase> implied_cases()
+{
+    std::vector<ImpliedCase> cases = {{"all", Implied::all(true)}, {"none", Implied::all(false)}};
+    const char* names[] = {"breaks", "mirror", "twins", "tracks", "order"};
+    for (int k = 0; k < 5; k++) {
+        Implied one = Implied::all(true);
+        bool* flags[] = {&one.breaks, &one.mirror, &one.twins, &one.tracks, &one.order};
+        *flags[k] = false;
+        cases.push_back({std::string("without ") + names[k], one});
+    }
+    return cases;
+}
+
+// every case finds the width of the first
+void keeps_least_width(const Toy& t, const std::vector<ImpliedCase>& cases)
+{
+    std::optional<int> width;
+    for (auto& [name, implied] : cases) {
+        INFO(t.cell << " " << name);
+        CellModel model(kit(), toy(t.cell), t.recipe);
+        model.set_implied(implied);
+        int least = model.least_width_two_level();
+        if (!width)
+            width = least;
+        CHECK(least == *width);
+    }
+}
+
 }
 
 TEST_CASE("on toy cells the two-level search gives the one-piece model's least width")
 {
-    for (auto& t : toys()) {
+    std::vector<Toy> all = toys();
+    for (auto& r : resource_toys)
+        all.push_back(r.toy);
+    for (auto& t : all) {
         INFO(t.cell);
-        reference::CellModel old(kit(), toy(t.cell), one_stage(t.cell, t.columns));
-        int reference_width = old.solve().sites;
-
-        CellModel two(kit(), toy(t.cell), one_stage(t.cell, t.columns));
+        CellModel two(kit(), toy(t.cell), t.recipe);
         SolveReport report = two.solve();
-        CHECK(report.sites == reference_width);
         CHECK(report.below_width.result == "unsat");
 
-        CellModel one(kit(), toy(t.cell), one_stage(t.cell, t.columns));
-        CHECK(one.least_width_one_piece() == reference_width);
+        CellModel one(kit(), toy(t.cell), t.recipe);
+        CHECK(one.least_width_one_piece() == report.sites);
+
+        // the earlier model had neither straps nor short runs, and a width it finds bounds the new one
+        reference::CellModel old(kit(), toy(t.cell), t.recipe);
+        std::optional<int> earlier;
+        try {
+            earlier = old.solve().sites;
+        } catch (const SolveError& e) {
+            CHECK_THAT(e.what(), ContainsSubstring("no feasible width"));
+        }
+        if (earlier)
+            CHECK(report.sites <= *earlier + t.widened);
     }
 }
 
@@ -100,40 +167,50 @@ TEST_CASE("on one fixed placement the one-piece and routing models agree")
     };
     compare("toy_nand2", one_stage("toy_nand2", {{"XP0", "XN0"}, {"XP1", "XN1"}}), 4);
     compare("toy_wall", in_order("toy_wall", wall_columns, 10), 6);
+    compare("toy_oai21", oai21_strapped.recipe, 6);
     CHECK(sat > 0);
     CHECK(unsat > 0);
 }
 
 TEST_CASE("each implied constraint and symmetry rule keeps the least width")
 {
-    std::vector<std::pair<std::string, Implied>> cases;
-    cases.push_back({"all", Implied::all(true)});
-    cases.push_back({"none", Implied::all(false)});
-    for (int k = 0; k < 5; k++) {
-        Implied one = Implied::all(true);
-        bool* flags[] = {&one.breaks, &one.mirror, &one.twins, &one.tracks, &one.order};
-        *flags[k] = false;
-        cases.push_back({"without " + std::to_string(k), one});
-    }
-    for (auto& t : toys()) {
-        if (t.cell == "toy_wall")
-            continue;
-        CellModel base(kit(), toy(t.cell), one_stage(t.cell, t.columns));
-        int width = base.least_width_two_level();
-        for (auto& [name, implied] : cases) {
-            INFO(t.cell << " " << name);
-            CellModel model(kit(), toy(t.cell), one_stage(t.cell, t.columns));
-            model.set_implied(implied);
-            CHECK(model.least_width_two_level() == width);
-        }
-    }
-    CellModel dogleg(kit(), toy("toy_dogleg"), in_order("toy_dogleg", dogleg_columns, 12));
-    int width = dogleg.least_width_two_level();
-    for (auto& [name, implied] : cases) {
-        INFO("toy_dogleg " << name);
-        CellModel model(kit(), toy("toy_dogleg"), in_order("toy_dogleg", dogleg_columns, 12));
-        model.set_implied(implied);
-        CHECK(model.least_width_two_level() == width);
+    for (auto& t : toys())
+        if (t.cell != "toy_wall")
+            keeps_least_width(t, implied_cases());
+    keeps_least_width({"toy_dogleg", in_order("toy_dogleg", dogleg_columns, 12)}, implied_cases());
+    keeps_least_width(oai21_strapped, implied_cases());
+}
+
+// the hit latch takes two tests to keep each within a minute
+TEST_CASE("the hit latch keeps its least width with no implied rules or without one placement rule")
+{
+    auto cases = implied_cases();
+    keeps_least_width(hitlatch_strapped, {cases.begin(), cases.begin() + 5});
+}
+
+TEST_CASE("the hit latch keeps its least width without the track or order rule")
+{
+    auto cases = implied_cases();
+    keeps_least_width(hitlatch_strapped, {cases[0], cases[5], cases[6]});
+}
+
+TEST_CASE("a strap or a short contact run reaches a width that routing without it misses")
+{
+    for (auto& r : resource_toys) {
+        INFO(r.toy.cell << (r.strap ? " with a strap" : " with short runs"));
+        CellModel with(kit(), toy(r.toy.cell), r.toy.recipe);
+        SolveReport report = with.solve();
+        CHECK(report.below_width.result == "unsat");
+        CHECK(!(r.strap ? report.straps : report.short_runs).empty());
+
+        Recipe without = r.toy.recipe;
+        if (r.strap)
+            without.straps.clear();
+        else
+            without.short_runs = false;
+        without.max_sites = report.sites;
+        CellModel bare(kit(), toy(r.toy.cell), without);
+        REQUIRE_THROWS_WITH(bare.solve(), ContainsSubstring("no feasible width"));
     }
 }
 
@@ -217,15 +294,32 @@ TEST_CASE("bad recipe rules stop the generator with a message that names them")
     REQUIRE_THROWS_WITH(CellModel(kit(), toy("toy_inv2"), r), ContainsSubstring("blocked"));
 }
 
-// listed misses: a hand layout routes both, and the model does not yet
-
-TEST_CASE("a transmission gate with its select inverter routes", "[!mayfail]")
+TEST_CASE("a transmission gate with its select inverter routes with a strap on its output")
 {
     Recipe r = one_stage("toy_tgate", {{"XP0", "XN0"}, {"XP1", "XN1"}});
     r.metal2_nets = {"sb"};
+    r.straps = {{"Y", 1}};
     CellModel model(kit(), toy("toy_tgate"), r);
-    CHECK(model.solve().sites <= 8);
+    SolveReport report = model.solve();
+    CHECK(report.sites == 6);
+    CHECK(report.below_width.result == "unsat");
 }
+
+TEST_CASE("a clocked-inverter latch with its storage node between the cut columns routes")
+{
+    Recipe r = one_stage("toy_cilatch", {{"XP0", "XN0"}, {"XP1", "XN1"}, {"XP2", "XN2"},
+                                         {"XP3", "XN3"}, {"XP4", "XN4"}, {"XP5", "XN5"}});
+    r.max_sites = 12;
+    r.straps = {{"m", 1}};
+    r.rlimit = 200000000;
+    CellModel model(kit(), toy("toy_cilatch"), r);
+    SolveReport report = model.solve();
+    CHECK(report.sites == 8);
+    CHECK(report.below_width.result == "unsat");
+    CHECK(report.straps.size() == 1);
+}
+
+// listed miss: a hand layout routes it, and the search does not within the test's limits
 
 TEST_CASE("a transmission-gate latch routes within 12 sites", "[!mayfail]")
 {
@@ -233,7 +327,8 @@ TEST_CASE("a transmission-gate latch routes within 12 sites", "[!mayfail]")
                                        {"XP3", "XN3"}, {"XP4", "XN4"}, {"XP5", "XN5"}});
     r.max_sites = 12;
     r.max_blocked = 4;
-    r.metal2_nets = {"gb", "m", "qb", "f"};
+    r.straps = {{"gb", 1}, {"m", 1}, {"qb", 1}, {"f", 1}, {"Q", 1}, {"D", 1}, {"G", 1}};
+    r.rlimit = 200000000;
     CellModel model(kit(), toy("toy_latch"), r);
     CHECK(model.solve().sites <= 12);
 }

@@ -3,9 +3,12 @@
 udpixel is a radiation-hardened standard-cell library for the per-pixel logic
 of hybrid pixel detector read-out chips in IHP SG13G2. Every layout is
 generated from its hand-written schematic by the project's own C++17 generator,
-which places devices with one z3 model and routes each placement on the kit's
-tracks with another, blocking unroutable placements by their unsat cores, and
-proves the width least by showing the placement model unsat one site less.
+which places devices with one z3 model and routes each placement with another,
+on Metal1 tracks, short contact runs and vertical Metal2 straps, blocking
+unroutable placements by their unsat cores, and proves the width least by
+showing the placement model unsat one site less. The library has the
+three-state read-out driver `udpix_ebufn_2` and the layout of the hit latch
+`udpix_hitlatch_1`, whose Liberty is still open.
 
 ## Commands
 
