@@ -160,7 +160,9 @@ the model. The one-piece solve, the same full model without assumptions, is
 the reference for least widths on toy cells of three and four columns, and
 the two-level search must agree with it there. The earlier one-piece model
 that first solved ``udpix_ebufn_2`` (``gen/tests/reference/``) has no contact
-runs or straps, so it is kept only as an upper bound on the least width.
+runs or straps, so it is kept only as an upper bound on the least width. It
+has no pin corridors either, and on an inverter the corridor of the input
+costs a site, so there it is no bound (a listed miss).
 
 The width is searched upwards from the bound that the columns and least gaps
 give, up to the recipe's ``max_sites``, and the first routed W is reported with
@@ -190,9 +192,13 @@ Implied constraints
 -------------------
 
 Each implied constraint and symmetry rule can be switched off on its own, and
-the test ``each implied constraint and symmetry rule keeps the least width``
-in ``gen/tests/test_twolevel.cpp`` solves five toy cells with each one off,
-with all off and with all on.
+the tests ``each implied constraint and symmetry rule keeps the least width``
+and the two hit latch tests beside it in ``gen/tests/test_twolevel.cpp`` solve
+the toy cells with each one off, with all off and with all on. Two of those
+toys reach their least width only with a strap (an OAI21 and the hit latch of
+``toy_hitlatch``), and the test ``a strap or a short contact run reaches a
+width that routing without it misses`` shows it for them and for an OAI21
+that needs a short run.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +237,12 @@ missed, and never the other way round.
 * Straps end on tracks, and a strapped terminal hangs from a trunk or from a
   bar that reaches a trunk, so a chain of two straps is not modelled. A
   non-root trunk joins the root trunk directly, by one bar or one strap.
+* A gate contact takes a Via1 landing only on its own bar, which moves at
+  most 85 nm off its gate, so a net whose only terminals are gates seldom
+  takes a Metal2 trunk next to contact columns of other nets that run from
+  row to row. A strap that lands on a trunk of the net serves instead.
+* The straps, the Metal2 nets and the short runs are lowered on the placement
+  that routed first, so another placement at the same width may need fewer.
 * A transmission-gate latch of 12 devices (``toy_latch``) has no layout within
   its test's limits, and stays a ``[!mayfail]`` test in
   ``gen/tests/test_twolevel.cpp`` with a row in ``signoff/pending``.

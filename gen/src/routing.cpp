@@ -183,7 +183,7 @@ void Builder::diffusion_terminals()
                     t.zone_hi = m.num(ptop - edge_lo);
                 }
 
-                // the bar covers a run of at least one contact, and the whole zone on a net kept full
+                // the bar covers a run of at least one contact, and on a net kept full every contact that fits
                 t.run_lo = m.var(base + ".rlo");
                 t.run_hi = m.var(base + ".rhi");
                 s.add(t.run_lo >= t.zone_lo && t.run_hi <= t.zone_hi && t.run_hi - t.run_lo >= least_run);

@@ -48,14 +48,13 @@ Recipe in_order(const std::string& cell, const std::vector<Column>& columns, int
 struct Toy {
     std::string cell;
     Recipe recipe;
-    int widened = 0;  // sites the pin stretches add to the earlier model's width
+    bool bounded = true;  // the earlier model's width bounds this toy's, see the listed miss below
 };
 
 const std::vector<Toy>& toys()
 {
-    // in three sites the input's stretch would cross the output's bars, which run from row to row
     static const std::vector<Toy> list = {
-        {"toy_inv", one_stage("toy_inv", {{"XP0", "XN0"}}), 1},
+        {"toy_inv", one_stage("toy_inv", {{"XP0", "XN0"}}), false},
         {"toy_inv2", one_stage("toy_inv2", {{"XP0", "XN0"}, {"XP1", "XN1"}})},
         {"toy_nand2", one_stage("toy_nand2", {{"XP0", "XN0"}, {"XP1", "XN1"}})},
         {"toy_inv_x2", one_stage("toy_inv_x2", {{"XP0#0", "XN0#0"}, {"XP0#1", "XN0#1"}})},
@@ -145,8 +144,8 @@ TEST_CASE("on toy cells the two-level search gives the one-piece model's least w
         } catch (const SolveError& e) {
             CHECK_THAT(e.what(), ContainsSubstring("no feasible width"));
         }
-        if (earlier)
-            CHECK(report.sites <= *earlier + t.widened);
+        if (earlier && t.bounded)
+            CHECK(report.sites <= *earlier);
     }
 }
 
@@ -319,14 +318,26 @@ TEST_CASE("a clocked-inverter latch with its storage node between the cut column
     CHECK(report.straps.size() == 1);
 }
 
-// listed miss: a hand layout routes it, and the search does not within the test's limits
+// listed misses
+
+// in three sites the input's pin stretch would cross the output's bars, which run from row to
+// row, so the pin corridors make the inverter a site wider than the earlier model, which has none
+TEST_CASE("the earlier model's width bounds an inverter's", "[!mayfail]")
+{
+    Recipe r = one_stage("toy_inv", {{"XP0", "XN0"}});
+    reference::CellModel old(kit(), toy("toy_inv"), r);
+    CellModel model(kit(), toy("toy_inv"), r);
+    CHECK(model.solve().sites <= old.solve().sites);
+}
+
+// a hand layout routes it, and the search does not within the test's limits
 
 TEST_CASE("a transmission-gate latch routes within 12 sites", "[!mayfail]")
 {
     Recipe r = one_stage("toy_latch", {{"XP0", "XN0"}, {"XP1", "XN1"}, {"XP2", "XN2"},
                                        {"XP3", "XN3"}, {"XP4", "XN4"}, {"XP5", "XN5"}});
     r.max_sites = 12;
-    r.max_blocked = 4;
+    r.max_blocked = 1;
     r.straps = {{"gb", 1}, {"m", 1}, {"qb", 1}, {"f", 1}, {"Q", 1}, {"D", 1}, {"G", 1}};
     r.rlimit = 200000000;
     CellModel model(kit(), toy("toy_latch"), r);
