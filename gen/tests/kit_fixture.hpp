@@ -3,8 +3,10 @@
 #include <cstdlib>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "kit.hpp"
+#include "recipe.hpp"
 #include "spice.hpp"
 
 // the tests read the kit that PDK_ROOT names, and stop when it is not set
@@ -28,3 +30,14 @@ inline udp::Subckt toy_cell(const std::string& cell)
     return udp::read_subckt(std::string(UDP_CASES_DIR) + "/gen/" + cell + ".spice", cell);
 }
 
+// a toy recipe with every column in one stage
+inline udp::Recipe one_stage(const std::string& cell, std::vector<udp::Column> columns, bool implied = true)
+{
+    udp::Recipe r;
+    r.cell = cell;
+    r.stages = {{"all", std::move(columns)}};
+    r.max_sites = 8;
+    r.rlimit = 50000000;
+    r.implied = implied;
+    return r;
+}

@@ -19,17 +19,6 @@ const Kit& kit() { return test_kit(); }
 
 Subckt toy(const std::string& cell) { return toy_cell(cell); }
 
-Recipe one_stage(const std::string& cell, std::vector<Column> columns, bool implied = true)
-{
-    Recipe r;
-    r.cell = cell;
-    r.stages = {{"all", std::move(columns)}};
-    r.max_sites = 8;
-    r.rlimit = 50000000;
-    r.implied = implied;
-    return r;
-}
-
 // the end of a row holds the side spacing, one contact and its gate spacing
 long edge_nm()
 {

@@ -19,16 +19,6 @@ const Kit& kit() { return test_kit(); }
 
 Subckt toy(const std::string& cell) { return toy_cell(cell); }
 
-Recipe one_stage(const std::string& cell, std::vector<Column> columns)
-{
-    Recipe r;
-    r.cell = cell;
-    r.stages = {{"all", std::move(columns)}};
-    r.max_sites = 8;
-    r.rlimit = 50000000;
-    return r;
-}
-
 void limit(Model& m, unsigned rlimit)
 {
     z3::params p(m.c);

@@ -20,16 +20,6 @@ const Kit& kit() { return test_kit(); }
 
 Subckt toy(const std::string& cell) { return toy_cell(cell); }
 
-Recipe one_stage(const std::string& cell, std::vector<Column> columns)
-{
-    Recipe r;
-    r.cell = cell;
-    r.stages = {{"all", std::move(columns)}};
-    r.max_sites = 8;
-    r.rlimit = 50000000;
-    return r;
-}
-
 // one stage a column, kept in the order given
 Recipe in_order(const std::string& cell, const std::vector<Column>& columns, int max_sites)
 {
