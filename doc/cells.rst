@@ -67,10 +67,10 @@ and ``en`` on the NMOS half. The layout is 9 sites (4.32 um by 3.78 um,
 unsat at 8 sites, as ``reports/solve/udpix_ebufn_2.txt`` records from
 ``make cells``. ``pn`` takes a Metal2 trunk across the output and the enable
 fingers, and vertical Metal2 straps join the two rows of Z and of ``an``. All
-of that Metal2 and its Via1 are obstructions in the LEF. Three contact runs of
-the stack nodes are short (two of ``nn`` and one of ``pn``, one contact where
-their diffusion holds two or three), because with every run of ``pn`` and
-``nn`` full and the pin corridors kept the cell needs 10 sites.
+of that Metal2 and its Via1 are obstructions in the LEF. Four contact runs of
+the stack nodes are short (two of ``pn`` with two contacts of three, and two
+of ``nn`` with one of two), because with every run of ``pn`` and ``nn`` full
+and the pin corridors kept the cell needs 10 sites.
 
 Enable and release
 ~~~~~~~~~~~~~~~~~~
@@ -83,8 +83,8 @@ half VDD, with Z starting at the other rail. A release delay runs from TE_B at
 half VDD until the current into a Z held at the other rail has fallen to 10% of
 its value before the edge. Each arc should be within 1.10 times the kit's.
 In the run that made the committed report every arc is, and the closest is
-the enable of a rising Z into 5 fF at both corners, at 1.042 times the kit's
-(69.9 ps against 67.0 ps at the typical corner).
+the release of a high Z at the slow corner, at 1.043 times the kit's
+(30.7 ps against 29.4 ps).
 
 Timing
 ~~~~~~
@@ -104,42 +104,42 @@ delays.
      - Slow (ps)
      - Kit, slow (ps)
    * - A to Z, rise
-     - 553.7
+     - 553.6
      - 541.8
-     - 835.4
+     - 835.3
      - 819.2
    * - A to Z, fall
      - 446.4
      - 432.6
-     - 687.0
+     - 687.1
      - 669.6
    * - TE_B enable, Z rises
-     - 515.2
+     - 515.1
      - 512.6
-     - 761.6
+     - 761.3
      - 757.4
    * - TE_B enable, Z falls
-     - 411.8
+     - 412.5
      - 407.7
-     - 648.4
+     - 649.3
      - 642.2
    * - TE_B disable, 0 to Z
-     - 107.3
+     - 107.7
      - 105.8
-     - 150.4
+     - 150.9
      - 148.0
    * - TE_B disable, 1 to Z
-     - 28.0
+     - 28.1
      - 27.6
-     - 27.5
+     - 27.7
      - 26.8
 
-Five delays at the smallest load of 5.5 fF exceed 1.10 times the kit's, the
+Four delays at the smallest load of 5.5 fF exceed 1.10 times the kit's, the
 greatest the enable of a rising Z at a 2507.4 ps slew at the slow corner
-(1.123), and each is listed in ``reports/kit_comparison.md`` and in
-``signoff/pending``. Z loads 5.77 fF with the driver off against 5.16 fF for
+(1.115), and each is listed in ``reports/kit_comparison.md`` and in
+``signoff/pending``. Z loads 5.76 fF with the driver off against 5.16 fF for
 the kit cell, from the strap of Z and the longer Metal1 that its pin stretch
-needs, so the light-load arcs are slower. A and TE_B load 2.88 and 5.44 fF at
+needs, so the light-load arcs are slower. A and TE_B load 2.96 and 5.50 fF at
 the typical corner, against 2.90 and 5.39 fF for the kit cell, and the mean
 leakage over the four input states is 208.7 pW against 216.6 pW.
 

@@ -100,7 +100,8 @@ its net that crosses the track at the strap's x, and where that bar is a
 contact column the Via1 sits over the contacts. A terminal is joined to its net
 when its bar reaches a trunk on its own track, or when a strap lands on its bar
 and the strap's other end lands on a trunk or on a bar that reaches one. A
-strapped bar has no trunk, so with its landing it carries M1.d alone. A strap
+strapped bar has no trunk, so with its landing it carries M1.d alone, and a
+trunk that a strap alone joins to the root carries M1.d as the root does. A strap
 lets a net join its two rows without crossing the channel on Metal1.
 
 Spacing between different nets follows from track ownership on the grid. Off

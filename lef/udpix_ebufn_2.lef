@@ -16,13 +16,13 @@ MACRO udpix_ebufn_2
     ANTENNADIFFAREA 0.7533 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.805 1.785 0.965 3.34 ;
-        RECT 0.81 0.5 0.97 1.155 ;
+        RECT 0.79 1.785 0.95 3.28 ;
+        RECT 0.795 0.44 0.955 1.1 ;
         RECT 0.18 0.525 0.47 0.735 ;
         RECT 0.18 1.785 0.47 1.995 ;
-        RECT 0.18 0.525 1.505 0.735 ;
-        RECT 0.18 1.785 0.97 1.995 ;
-        RECT 0.62 2.205 0.975 2.415 ;
+        RECT 0.18 0.525 0.955 0.735 ;
+        RECT 0.18 1.785 0.96 1.995 ;
+        RECT 0.62 2.205 1.505 2.415 ;
     END
   END Z
   PIN A
@@ -43,9 +43,8 @@ MACRO udpix_ebufn_2
       ANTENNAGATEAREA 0.5044 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.54 1.73 3.7 2.05 ;
         RECT 3.03 1.765 3.19 2.025 ;
-        RECT 2.93 1.785 3.7 1.995 ;
+        RECT 2.515 1.785 3.285 1.995 ;
     END
   END TE_B
   PIN VDD
@@ -72,31 +71,33 @@ MACRO udpix_ebufn_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.835 1.365 1.995 3.23 ;
+      RECT 1.835 1.31 1.995 3.08 ;
       RECT 1.835 0.44 1.995 0.76 ;
-      RECT 1.155 1.73 1.315 2.025 ;
+      RECT 1.155 1.73 1.315 1.995 ;
       RECT 1.77 0.525 2.06 0.735 ;
       RECT 1.77 1.365 2.06 1.575 ;
-      RECT 1.77 0.55 2.165 0.71 ;
-      RECT 1.765 1.39 2.33 1.55 ;
-      RECT 1.15 1.81 1.995 1.97 ;
-      RECT 3.88 0.55 4.04 3.26 ;
-      RECT 3.88 0.44 4.04 3.23 ;
-      RECT 2.52 1.335 2.68 1.605 ;
-      RECT 2.52 1.39 4.045 1.55 ;
-      RECT 2.86 2.945 3.02 3.34 ;
-      RECT 2.795 3.045 3.085 3.255 ;
-      RECT 0.28 2.34 0.44 3.34 ;
+      RECT 1.6 0.55 2.165 0.71 ;
+      RECT 1.665 1.39 2.23 1.55 ;
+      RECT 1.155 1.81 1.995 1.97 ;
+      RECT 3.88 0.97 4.04 3.26 ;
+      RECT 3.88 0.5 4.04 3.07 ;
+      RECT 2.515 1.335 2.675 1.605 ;
+      RECT 2.41 1.39 4.04 1.55 ;
+      RECT 3.48 1.81 4.045 1.97 ;
+      RECT 3.71 3.07 4.04 3.23 ;
+      RECT 2.855 2.595 3.015 3.34 ;
+      RECT 2.79 3.045 3.08 3.255 ;
+      RECT 0.28 2.34 0.44 3.28 ;
       RECT 0.215 3.045 0.505 3.255 ;
-      RECT 1.325 2.34 1.485 3.34 ;
+      RECT 1.325 2.595 1.485 3.34 ;
       RECT 1.26 3.045 1.55 3.255 ;
-      RECT 2.86 0.44 3.02 1.21 ;
+      RECT 2.855 0.44 3.015 1.155 ;
       RECT 0.28 0.915 0.44 1.575 ;
-      RECT 1.325 0.915 1.485 1.55 ;
-      RECT 1.15 0.97 3.02 1.13 ;
-      RECT 0.18 1.39 1.585 1.55 ;
+      RECT 1.325 0.94 1.485 1.55 ;
+      RECT 1.135 0.97 3.015 1.13 ;
+      RECT 0.28 1.39 1.485 1.55 ;
     LAYER Via1 ;
-      RECT 2.845 3.055 3.035 3.245 ;
+      RECT 2.84 3.055 3.03 3.245 ;
       RECT 0.265 3.055 0.455 3.245 ;
       RECT 1.31 3.055 1.5 3.245 ;
       RECT 0.23 0.535 0.42 0.725 ;
@@ -104,12 +105,12 @@ MACRO udpix_ebufn_2
       RECT 1.82 0.535 2.01 0.725 ;
       RECT 1.82 1.375 2.01 1.565 ;
     LAYER Metal2 ;
-      RECT 2.795 3.05 3.085 3.25 ;
+      RECT 2.79 3.05 3.08 3.25 ;
       RECT 0.215 3.05 0.505 3.25 ;
       RECT 1.26 3.05 1.55 3.25 ;
       RECT 0.225 0.485 0.425 2.035 ;
       RECT 1.815 0.485 2.015 1.615 ;
-      RECT 0.215 3.05 3.085 3.25 ;
+      RECT 0.21 3.05 3.08 3.25 ;
   END
 END udpix_ebufn_2
 

@@ -110,7 +110,6 @@ CellView draw(const Model& m, const z3::model& solution)
     const long landing_x = (R.via1 + 2 * R.via1_end) / 2;
     const long landing_y = cell.pin_height / 2;
     const long m2_half = (R.via1 + 2 * R.via1_m2) / 2;
-    const int contact_pitch = R.cont + R.cont_space;
 
     for (auto& t : m.terminals) {
         if (!read.truth(t.present))
@@ -130,7 +129,7 @@ CellView draw(const Model& m, const z3::model& solution)
         } else {
             // contacts spread over the diffusion under the bar
             long clo = read.nm(t.run_lo) + R.m1_end, chi = read.nm(t.run_hi) - R.m1_end;
-            long count = (chi - clo - R.cont) / contact_pitch + 1;
+            long count = contacts_under(R, read.nm(t.run_hi) - read.nm(t.run_lo));
             long spread = count > 1 ? (chi - clo - R.cont) / (count - 1) : 0;
             spread -= spread % R.grid;
             long start = count > 1 ? clo : (clo + chi - R.cont) / 2 / R.grid * R.grid;

@@ -102,9 +102,12 @@ struct Model {
     std::vector<z3::expr> preach, nreach;  // cut lines: low end of the pmos part, high end of the nmos part
     std::vector<Strap> straps;
     std::vector<Corridor> corridors;
-    std::vector<z3::expr> metal2_limit;    // metal2_limit[k]: at most k nets on Metal2
-    std::vector<z3::expr> strap_limit;     // strap_limit[k]: at most k straps
-    std::vector<z3::expr> short_limit;     // short_limit[k]: at most k contact runs left short
+    struct Count {
+        std::vector<z3::expr> flags;       // what is counted
+        std::vector<z3::expr> limits;      // limits[k]: at most k flags hold
+    };
+    Count metal2_nets, straps_used, short_runs;
+    std::vector<int> short_terminal;       // the terminal of each short-run flag
     int pairs = 0;
 
     Model(const CellNetlist& cell, z3::context& c, int sites, Implied implied, bool routed);

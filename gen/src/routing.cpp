@@ -453,6 +453,7 @@ void Builder::connections()
 // a trunk off the root track is joined to the root by a terminal's bar that crosses both
 void Builder::trunk_links()
 {
+    const int island = least_length(R.m1_area, R.m1_width);
     for (auto& [net, route] : m.routes) {
         std::string base = "net." + std::to_string(net);
         z3::expr rlx = m.var(base + ".rootlx"), rux = m.var(base + ".rootux");
@@ -472,13 +473,14 @@ void Builder::trunk_links()
                                     route.m1[t].ux >= term.cx + bar_half && rlx <= term.cx - bar_half &&
                                     rux >= term.cx + bar_half);
             }
+            // a trunk joined only by a strap is a Metal1 island of its own, so it carries M1.d as a root does
             for (auto& strap : m.straps) {
                 if (strap.net != net)
                     continue;
                 z3::expr ends = (strap.lo == t && strap.hi == route.root) || (strap.hi == t && strap.lo == route.root);
                 joined = joined || (strap.used && ends && route.m1[t].lx <= strap.x - landing_half &&
                                     route.m1[t].ux >= strap.x + landing_half && rlx <= strap.x - landing_half &&
-                                    rux >= strap.x + landing_half);
+                                    rux >= strap.x + landing_half && route.m1[t].ux - route.m1[t].lx >= island);
             }
             s.add(z3::implies(route.m1[t].used && route.root != t, joined));
         }
@@ -537,29 +539,30 @@ void Builder::corridors()
 
 void Builder::counts()
 {
-    auto limits = [&](const std::vector<z3::expr>& flags, const std::string& name, std::vector<z3::expr>& out) {
-        z3::expr count = m.num(0);
-        for (auto& f : flags)
-            count = count + z3::ite(f, m.num(1), m.num(0));
-        for (size_t k = 0; k < flags.size(); k++) {
-            z3::expr limit = m.flag(name + ".at_most." + std::to_string(k));
-            s.add(z3::implies(limit, count <= int(k)));
-            out.push_back(limit);
-        }
-    };
-
-    std::vector<z3::expr> metal2, straps, short_runs;
     for (auto& [net, route] : m.routes)
         if (cell.nets[net].metal2)
-            metal2.push_back(route.metal2);
+            m.metal2_nets.flags.push_back(route.metal2);
     for (auto& strap : m.straps)
-        straps.push_back(strap.used);
-    for (auto& t : m.terminals)
-        if (!t.gate())
-            short_runs.push_back((t.present && !t.full).simplify());
-    limits(metal2, "metal2", m.metal2_limit);
-    limits(straps, "straps", m.strap_limit);
-    limits(short_runs, "short", m.short_limit);
+        m.straps_used.flags.push_back(strap.used);
+    for (size_t k = 0; k < m.terminals.size(); k++) {
+        const Terminal& t = m.terminals[k];
+        if (t.gate())
+            continue;
+        m.short_runs.flags.push_back((t.present && !t.full).simplify());
+        m.short_terminal.push_back(int(k));
+    }
+
+    for (auto [count, name] : {std::pair{&m.metal2_nets, "metal2"}, std::pair{&m.straps_used, "straps"},
+                               std::pair{&m.short_runs, "short"}}) {
+        z3::expr sum = m.num(0);
+        for (auto& f : count->flags)
+            sum = sum + z3::ite(f, m.num(1), m.num(0));
+        for (size_t k = 0; k < count->flags.size(); k++) {
+            z3::expr limit = m.flag(std::string(name) + ".at_most." + std::to_string(k));
+            s.add(z3::implies(limit, sum <= int(k)));
+            count->limits.push_back(limit);
+        }
+    }
 }
 }
 

@@ -354,37 +354,25 @@ SolveReport CellModel::solve()
             used += m.solution->eval(f, true).is_true();
         return used;
     };
-    auto lower = [&](const std::string& kind, const std::vector<z3::expr>& flags, const std::vector<z3::expr>& limits) {
-        int best = count_true(flags);
+    auto lower = [&](const std::string& kind, const Model::Count& count) {
+        int best = count_true(count.flags);
         for (int k = best - 1; k >= 0; k--) {
             std::vector<z3::expr> assumptions = held;
-            assumptions.push_back(limits[k]);
+            assumptions.push_back(count.limits[k]);
             Check c = m.run(full, found, kind, assumptions);
             c.sites = k;
             rep.lowering.push_back(c);
             if (c.result == "unsat")
                 break;
             m.solution = full.solver.get_model();
-            best = count_true(flags);
+            best = count_true(count.flags);
         }
-        if (best < int(limits.size()))
-            held.push_back(limits[best]);
+        if (best < int(count.limits.size()))
+            held.push_back(count.limits[best]);
     };
-    std::vector<z3::expr> strap_flags, metal2_flags, short_flags;
-    for (auto& strap : full.straps)
-        strap_flags.push_back(strap.used);
-    for (auto& [net, route] : full.routes)
-        if (m.cell.nets[net].metal2)
-            metal2_flags.push_back(route.metal2);
-    std::vector<const Terminal*> diffusion;
-    for (auto& t : full.terminals)
-        if (!t.gate()) {
-            diffusion.push_back(&t);
-            short_flags.push_back(t.present && !t.full);
-        }
-    lower("straps", strap_flags, full.strap_limit);
-    lower("metal2", metal2_flags, full.metal2_limit);
-    lower("contacts", short_flags, full.short_limit);
+    lower("straps", full.straps_used);
+    lower("metal2", full.metal2_nets);
+    lower("contacts", full.short_runs);
 
     const z3::model& sol = *m.solution;
     auto nm = [&](const z3::expr& e) { return sol.eval(e, true).get_numeral_int64() * m.cell.rules.grid; };
@@ -399,9 +387,9 @@ SolveReport CellModel::solve()
              << sol.eval(strap.lo, true).get_numeral_int64() << " to " << sol.eval(strap.hi, true).get_numeral_int64();
         rep.straps.push_back(line.str());
     }
-    for (size_t k = 0; k < diffusion.size(); k++) {
-        const Terminal& t = *diffusion[k];
-        if (!sol.eval(short_flags[k], true).is_true())
+    for (size_t k = 0; k < full.short_runs.flags.size(); k++) {
+        const Terminal& t = full.terminals[full.short_terminal[k]];
+        if (!sol.eval(full.short_runs.flags[k], true).is_true())
             continue;
         const Finger& f = m.cell.at(t.row, t.column);
         bool flipped = sol.eval(full.flip[t.row][t.column], true).is_true();

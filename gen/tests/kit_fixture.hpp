@@ -41,3 +41,18 @@ inline udp::Recipe one_stage(const std::string& cell, std::vector<udp::Column> c
     r.implied = implied;
     return r;
 }
+
+// one stage a column, kept in the order given
+inline udp::Recipe in_order(const std::string& cell, const std::vector<udp::Column>& columns, int max_sites)
+{
+    udp::Recipe r;
+    r.cell = cell;
+    for (size_t i = 0; i < columns.size(); i++) {
+        r.stages.push_back({"s" + std::to_string(i), {columns[i]}});
+        if (i > 0)
+            r.left_of.push_back({"s" + std::to_string(i - 1), "s" + std::to_string(i)});
+    }
+    r.max_sites = max_sites;
+    r.rlimit = 100000000;
+    return r;
+}

@@ -1,4 +1,6 @@
 #include <algorithm>
+#include <cmath>
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -9,6 +11,7 @@
 #include "kit.hpp"
 #include "kit_fixture.hpp"
 #include "model.hpp"
+#include "recipe.hpp"
 #include "spice.hpp"
 
 using namespace udp;
@@ -297,4 +300,82 @@ TEST_CASE("a pin between two Metal2 trunks keeps its corridor free")
             CHECK(listed);
         }
     }
+}
+
+namespace {
+
+// area of the union of boxes, by a grid of their own edges
+double union_area_um2(const std::vector<Box>& boxes)
+{
+    std::vector<long> xs, ys;
+    for (auto& b : boxes) {
+        xs.insert(xs.end(), {b.lx, b.ux});
+        ys.insert(ys.end(), {b.ly, b.uy});
+    }
+    std::sort(xs.begin(), xs.end());
+    std::sort(ys.begin(), ys.end());
+    double area = 0;
+    for (size_t i = 0; i + 1 < xs.size(); i++)
+        for (size_t j = 0; j + 1 < ys.size(); j++) {
+            long cx = (xs[i] + xs[i + 1]) / 2, cy = (ys[j] + ys[j + 1]) / 2;
+            bool in = std::any_of(boxes.begin(), boxes.end(),
+                                  [&](const Box& b) { return b.lx <= cx && cx < b.ux && b.ly <= cy && cy < b.uy; });
+            if (in && xs[i + 1] > xs[i] && ys[j + 1] > ys[j])
+                area += double(xs[i + 1] - xs[i]) * double(ys[j + 1] - ys[j]) * 1e-6;
+        }
+    return area;
+}
+
+// Metal1 shapes that overlap or touch, grouped into islands, each with its union area
+std::vector<double> metal1_islands_um2(const CellView& view)
+{
+    std::vector<Box> metal1;
+    for (auto& b : view.drawing.boxes)
+        if (b.layer == kit().layer("Metal1"))
+            metal1.push_back(b);
+    std::vector<int> group(metal1.size());
+    for (size_t i = 0; i < group.size(); i++)
+        group[i] = int(i);
+    std::function<int(int)> root = [&](int a) { return group[a] == a ? a : group[a] = root(group[a]); };
+    for (size_t i = 0; i < metal1.size(); i++)
+        for (size_t j = i + 1; j < metal1.size(); j++) {
+            const Box& a = metal1[i];
+            const Box& b = metal1[j];
+            if (a.lx <= b.ux && b.lx <= a.ux && a.ly <= b.uy && b.ly <= a.uy)
+                group[root(int(i))] = root(int(j));
+        }
+    std::map<int, std::vector<Box>> islands;
+    for (size_t i = 0; i < metal1.size(); i++)
+        islands[root(int(i))].push_back(metal1[i]);
+    std::vector<double> areas;
+    for (auto& [id, boxes] : islands)
+        areas.push_back(union_area_um2(boxes));
+    return areas;
+}
+
+}
+
+TEST_CASE("the island area counts overlaps once and a lone landing is below M1.d")
+{
+    LayerKey m1 = kit().layer("Metal1");
+    CellView view;
+    view.drawing.boxes = {{m1, 0, 0, 1000, 160}, {m1, 500, 0, 660, 1000}, {m1, 3000, 0, 3290, 210}};
+    auto areas = metal1_islands_um2(view);
+    REQUIRE(areas.size() == 2);
+    std::sort(areas.begin(), areas.end());
+    CHECK(std::abs(areas[0] - 0.0609) < 1e-9);
+    CHECK(std::abs(areas[1] - (0.16 + 0.16 * 0.84)) < 1e-9);
+    CHECK(areas[0] < kit().rule_um("M1_d"));
+}
+
+// a trunk joined to its root only by a strap is an island of its own, which once came out
+// 0.079 um2 in the hit latch's layout
+TEST_CASE("every Metal1 island of the hit latch carries M1.d")
+{
+    Recipe r = recipes().at("udpix_hitlatch_1")();
+    Subckt schematic = read_subckt(std::string(UDP_CELLS_DIR) + "/udpix_hitlatch_1.spice", "udpix_hitlatch_1");
+    CellModel model(kit(), schematic, r);
+    model.solve();
+    for (double area : metal1_islands_um2(model.view()))
+        CHECK(area >= kit().rule_um("M1_d") - 1e-9);
 }

@@ -20,21 +20,6 @@ const Kit& kit() { return test_kit(); }
 
 Subckt toy(const std::string& cell) { return toy_cell(cell); }
 
-// one stage a column, kept in the order given
-Recipe in_order(const std::string& cell, const std::vector<Column>& columns, int max_sites)
-{
-    Recipe r;
-    r.cell = cell;
-    for (size_t i = 0; i < columns.size(); i++) {
-        r.stages.push_back({"s" + std::to_string(i), {columns[i]}});
-        if (i > 0)
-            r.left_of.push_back({"s" + std::to_string(i - 1), "s" + std::to_string(i)});
-    }
-    r.max_sites = max_sites;
-    r.rlimit = 100000000;
-    return r;
-}
-
 struct Toy {
     std::string cell;
     Recipe recipe;
