@@ -64,21 +64,20 @@ the sign-off command itself, with the project's own check that stands in for it.
 | `doc/` | cell, generator, characterisation and block reference, and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
-In the clean-clone `.ci/run` of commit 5a808b1 on this 8-core machine, the
-stages took 65 s (test), 46 s (cells), 1 s (extract), 20 s (char), 3 s (enable),
-34 s (block), under 1 s (block-sim) and 11 s (signoff), 180 s in all.
+In the clean-clone `.ci/run` of commit c11672d on this 8-core machine, the
+stages took 61 s (test), 44 s (cells), 1 s (extract), 24 s (char), 2 s (enable),
+43 s (block), under 1 s (block-sim) and 12 s (signoff), 187 s in all.
 
 | Cell | Sites | Unsat at | Blocked (width: count) | Solve, median of 3 (s) |
 |---|---|---|---|---|
-| udpix_ebufn_2 | 9 | 8 | 8: 1, 9: 5 | 42.9 |
-| udpix_hitlatch_1 | 7 | 6 | 6: 1, 7: 3 | 50.5 |
+| udpix_ebufn_2 | 9 | 8 | 8: 1, 9: 3 | 39.2 |
+| udpix_hitlatch_1 | 7 | 6 | 6: 1, 7: 4 | 29.2 |
 
 Each solve time is the median of 3 runs of
-`build/gen/udpixgen --cell NAME --out DIR`, pinned to one core after one
-warm-up run, on the generator of commit ef167db, whose sources differ from 5a808b1
-only in one comment line. The cells' checks and their resource counts are in
+`build/gen/udpixgen --cell NAME --out DIR` built from c11672d, pinned to one
+core after one warm-up run. The cells' checks and their resource counts are in
 `reports/solve/`, and each check may use at most 200,000,000 resource units.
-The characterisation made 612 ngspice runs on 8 workers in 19.9 s, 153 for
+The characterisation made 612 ngspice runs on 8 workers in 22.9 s, 153 for
 each cell and corner, half of them for sg13g2_ebufn_2. The block's flow took
-34 s on 8 cores there, and 162 s on 2 cores in a clean clone of 8b236d2
+43 s on 8 cores there, and 162 s on 2 cores in a clean clone of 8b236d2
 (`taskset -c 0,1 make block JOBS=2`), before this change.
