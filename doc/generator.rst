@@ -145,7 +145,19 @@ Two-level solve
 The placement model holds the column order, the flips, the sharing and the x
 of every gate, with every rule that depends on those alone. Rules on gate x
 are written once in ``add_x_rules`` (``gen/src/placement.cpp``), which both
-models call. The routing model is the full model: the placement model's
+models call. Those rules tie each gate's x to its neighbour's through an
+integer difference, and z3 proves a width infeasible from them only by trying
+orders one by one, about four times slower a site. The placement model
+therefore also states the same facts without x, as implied constraints (see
+below). Each column but the first keeps a gap from its left neighbour that its
+own flips and sharing fix: broken when either row breaks, contacted when both
+rows share and one of the shared nets needs a contact, plain otherwise. These
+gaps and the gates, summed, must fit between the edges, which is one
+pseudo-boolean constraint over the sharing and flip literals. Each column has
+at most one left and one right neighbour, exactly one unless it is first or
+last, which z3 otherwise learns only through the position integers. With both,
+the placement model proves its least width of an 8 to 13 column cell in under
+a second a width (see the README's table). The routing model is the full model: the placement model's
 constraints with the routing and spacing constraints added, contact runs,
 straps and pin corridors included. It is built once per width and checked
 under assumptions that fix one placement: the adjacency literal of each pair
@@ -177,17 +189,29 @@ finger side and its contacts against those that its diffusion holds.
 Before a core is blocked it is shrunk. Chunks of half the core are dropped
 first, then chunks of a quarter, and so on down to single literals, and a
 drop is kept while the routing model stays unsat without it. Each unsat check
-also narrows the core to the one that z3 returns. These checks each have a
-hundredth of the recipe's resource limit, and one that runs out keeps its
-chunk. A shrinking check that is sat has routed a placement of its own, which
-ends the search at that width. z3's built-in core minimisation is not used,
-because it runs outside the resource count.
+also narrows the core to the one that z3 returns. With part of the placement
+free, the routing model searches placements too, so a shrinking check often
+costs far more than the routing check that gave the core. The checks that
+shrink one core therefore share a budget of that routing check's resource
+count, or 1,000,000 units when that is less, and each may take half of what is
+left. A check that runs out keeps its chunk, and shrinking stops when less
+than 10,000 units are left. Past the floor, shrinking thus costs at most as
+much as routing, and the solve report shows both per width. A shrinking check that is
+sat has routed a placement of its own, which ends the search at that width.
+z3's built-in core minimisation is not used, because it runs outside the
+resource count.
+
+The placement model picks the phase of each literal at random, from its fixed
+seed (z3's ``phase_selection`` 5). With saved phases, the placement after a
+blocked one was usually its neighbour, which failed for the same reason and
+was blocked by a core of its own.
 
 Every check has the recipe's resource limit (``rlimit``, z3's resource count)
 and fixed seeds, and each width may block at most ``max_blocked`` placements.
 A result of unknown, the blocked limit, or no routed width up to the bound
 stops the build with an error. A net draws metal only when one of its
-terminals is drawn, so a stack node inside shared diffusion has no trunk.
+terminals is drawn, so a stack node inside shared diffusion has no trunk, and
+its boundary keeps the plain gap of the x rules in the routing model too.
 
 Implied constraints
 -------------------
@@ -219,6 +243,20 @@ that needs a short run.
        that may use it)
    * - order
      - a gate lies at least one gate and Gat.b right of every gate before it
+   * - gaps
+     - the gates and each column's gap from its left neighbour, which its
+       own flips and sharing fix, summed, fit between the edges
+   * - neighbours
+     - each column has at most one left and one right neighbour, exactly one
+       unless it is first or last, and a left neighbour lies before it
+
+The gap sum and the neighbour rule are also tested on the scratch cells of
+``gen/tests/test_scratch.cpp``: the placement model's least width with and
+without the neighbour rule on all three, without the gap sum on the latch,
+and the routed least width of the latch with either left out. Without the gap
+sum, the x rules alone took 106 s to prove the toggle flip-flop unsat at
+17 sites and 113 s for the DICE latch at 14 sites, so those two are not in
+the test.
 
 Limits of the model
 -------------------
@@ -247,6 +285,23 @@ missed, and never the other way round.
 * A transmission-gate latch of 12 devices (``toy_latch``) has no layout within
   its test's limits, and stays a ``[!mayfail]`` test in
   ``gen/tests/test_twolevel.cpp`` with a row in ``signoff/pending``.
+* At flip-flop size the routing check, not the placement model, bounds the
+  solve. A routing check of the scratch DICE latch or toggle flip-flop costs
+  millions to tens of millions of resource units (seconds to a minute), and
+  cores shrunk within their budget keep 20 to 50 of the placement's literals,
+  so each blocks few placements. Neither cell routes within 20 blocked
+  placements (the README's table), and both are ``[!mayfail]`` tests in
+  ``gen/tests/test_scratch.cpp`` with rows in ``signoff/pending``. For the
+  toggle flip-flop, the routing model without its spacing rules and pin
+  corridors routes at
+  18 sites, the placement model's width, and the full model blocked every
+  placement it tried there. The first of them routed at no width up to
+  24 sites either, so what the placement model misses is the spacing
+  of the shapes among themselves, which no single rule of it decides. A check
+  with the placement asserted as facts in a fresh solver, which z3 simplifies
+  before its search, ran 2.2 to 6.3 times faster on five placements of these
+  cells, but gives no core, and on ``udpix_ebufn_2`` such checks took 1.5 to
+  4.5 s each where the checks under assumptions took 0.06 to 3.4 s.
 * Notches inside one net's merged polygon are not modelled beyond the merge
   rules above. The kit's DRC deck judges every cell in ``signoff run``.
 
@@ -263,8 +318,14 @@ Solve report
    * - ``proof``
      - the routed width, and the width below with its placement model unsat
        and the placements blocked there
+   * - ``placement_only_sites``
+     - least width of the placement model alone, the first width at which
+       its first check is sat
    * - ``widths tried``
      - every width with its result and blocked placements
+   * - ``spent per width``
+     - checks, resource count and seconds of the placement, routing and
+       shrinking checks at each width
    * - ``checks``
      - every placement and routing check with its resource count, the core of
        each unroutable placement before and after shrinking with the shrinking
@@ -281,6 +342,7 @@ Solve report
    * - ``freedoms``, ``order``
      - what the recipe left free, and the column order found
 
-The report holds only what the same sources reproduce exactly. Wall times of
-every check and the solve time go to ``build/log/NAME.gen.log``, whose last
-line ``make gds`` prints.
+Apart from the seconds of ``spent per width``, the report holds only what the
+same sources reproduce exactly, so a rebuilt report differs from the committed
+one in those seconds alone. Wall times of every check and the solve time go to
+``build/log/NAME.gen.log``, whose last line ``make gds`` prints.

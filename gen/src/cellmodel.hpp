@@ -24,6 +24,15 @@ struct Check {
     int core_raw = 0;   // as z3 gave it
     int shrink_checks = 0;
     uint64_t shrink_rlimit_count = 0;
+    double seconds = 0, shrink_seconds = 0;
+};
+
+// what one kind of check cost at a width
+struct Spent {
+    int checks = 0;
+    uint64_t rlimit_count = 0;
+    double seconds = 0;
+    void add(int count, uint64_t units, double time) { checks += count, rlimit_count += units, seconds += time; }
 };
 
 struct WidthResult {
@@ -31,11 +40,13 @@ struct WidthResult {
     std::string result;
     int blocked = 0;
     std::vector<Check> checks;
+    Spent placement, routing, shrink;
 };
 
 struct SolveReport {
     std::string cell;
     int lower_bound = 0;
+    int placement_sites = 0;              // least width of the placement model alone
     int max_sites = 0;
     int max_blocked = 0;
     int sites = 0;

@@ -100,7 +100,8 @@ int main(int argc, char** argv)
             write_text(fs::path(out) / "solve" / (cell + ".txt"), "# " + made + "\n" + report.text());
 
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-            std::cerr << cell << ": " << report.sites << " sites, unsat at " << report.below_width.sites
+            std::cerr << cell << ": " << report.sites << " sites, placement alone " << report.placement_sites
+                      << ", unsat at " << report.below_width.sites
                       << ", blocked " << report.blocked_total() << " (";
             for (size_t k = 0; k < report.widths.size(); k++)
                 std::cerr << (k ? ", " : "") << report.widths[k].sites << ": " << report.widths[k].blocked;

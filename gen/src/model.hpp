@@ -17,8 +17,10 @@ struct Implied {
     bool twins = true;    // identical columns keep their recipe order
     bool tracks = true;   // nets crossing a column against the tracks there
     bool order = true;    // gates keep their least pitch across columns
+    bool gaps = true;     // the gaps that flips and sharing give, summed, fit the width
+    bool neighbours = true; // one left and one right neighbour a column, as boolean constraints
 
-    static Implied all(bool on) { return on ? Implied{} : Implied{false, false, false, false, false}; }
+    static Implied all(bool on) { return on ? Implied{} : Implied{false, false, false, false, false, false, false}; }
 };
 
 // one placement: the order, flips and sharing that the routing model assumes
@@ -132,6 +134,7 @@ int contacts_under(const Rules& rules, long run_nm);
 void add_placement(Model& m);
 void add_x_rules(Model& m);
 void add_track_bound(Model& m);
+void add_gap_sum(Model& m);
 void add_routing(Model& m);
 void add_spacing(Model& m);
 

@@ -218,6 +218,23 @@ void add_placement(Model& m)
     }
     if (m.implied.tracks)
         add_track_bound(m);
+    if (m.implied.gaps)
+        add_gap_sum(m);
+    if (m.implied.neighbours && n > 1) {
+        for (int i = 0; i < n; i++) {
+            z3::expr_vector left(m.c), right(m.c);
+            for (int j = 0; j < n; j++)
+                if (j != i) {
+                    left.push_back(m.adj[j][i]);
+                    right.push_back(m.adj[i][j]);
+                    s.add(z3::implies(m.adj[j][i], m.before[j][i]));
+                }
+            s.add(z3::atmost(left, 1));
+            s.add(z3::atmost(right, 1));
+            s.add(m.first[i] || z3::mk_or(left));
+            s.add(m.last[i] || z3::mk_or(right));
+        }
+    }
 }
 
 // every rule on gate x; the placement and routing models both take it from here
@@ -315,6 +332,45 @@ void add_track_bound(Model& m)
         m.solver.add(plain <= tracks);
         m.solver.add(all <= (any_metal2 ? 2 * tracks : tracks));
     }
+}
+
+// each column but the first keeps a gap from its left neighbour that its own flips and sharing fix,
+// so the gates and these gaps, summed, fit between the edges. the x rules give the same sum along
+// the row; here it is one pseudo-boolean constraint without x
+void add_gap_sum(Model& m)
+{
+    const CellNetlist& cell = m.cell;
+    const Rules& R = cell.rules;
+    const int n = cell.columns();
+    if (n < 2)
+        return;
+    const int plain = m.u(R.poly_space);
+    const int contacted = m.u(2 * R.cont_gate + R.cont);
+    const int broken = m.u(2 * (R.cont_gate + R.cont + R.cont_act) + R.act_space);
+    const int room = m.width - 2 * m.u(cell.edge) - n * m.u(R.gate) - (n - 1) * plain;
+
+    // a shared boundary keeps a contact when the net on the column's left needs one
+    auto left_needs = [&](int r, int i) {
+        const Finger& f = cell.at(r, i);
+        bool drain = cell.nets[f.drain].needs_contact(), source = cell.nets[f.source].needs_contact();
+        if (drain && source)
+            return m.c.bool_val(true);
+        if (drain)
+            return !m.flip[r][i];
+        if (source)
+            return z3::expr(m.flip[r][i]);
+        return m.c.bool_val(false);
+    };
+    z3::expr_vector terms(m.c);
+    std::vector<int> weights;
+    for (int i = 0; i < n; i++) {
+        z3::expr both = m.share[PROW][i] && m.share[NROW][i];
+        terms.push_back(!m.first[i] && !both);
+        weights.push_back(broken - plain);
+        terms.push_back(both && (left_needs(PROW, i) || left_needs(NROW, i)));
+        weights.push_back(std::min(contacted, broken) - plain);
+    }
+    m.solver.add(z3::pble(terms, weights.data(), room));
 }
 
 }

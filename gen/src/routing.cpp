@@ -165,14 +165,16 @@ void Builder::diffusion_terminals()
                             needs = needs || t.is[k];
                     t.present = !m.rshare[r][i] || needs.simplify();
                     t.cx = m.var(base + ".cx");
-                    s.add(t.cx >= m.x[i] + gate + inner);
+
+                    // a shared stack node without a contact keeps only the plain gap of the x rules
+                    s.add(z3::implies(t.present, t.cx >= m.x[i] + gate + inner));
                     s.add(z3::implies(!m.rshare[r][i], t.cx == m.x[i] + gate + inner && height == m.u(f.width)));
                     for (int j = 0; j < n; j++) {
                         if (j == i)
                             continue;
                         int narrow = std::min(f.width, cell.at(r, j).width);
-                        s.add(z3::implies(m.adj[i][j] && m.share[r][j],
-                                          t.cx + inner <= m.x[j] && height == m.u(narrow)));
+                        s.add(z3::implies(m.adj[i][j] && m.share[r][j], height == m.u(narrow)));
+                        s.add(z3::implies(t.present && m.adj[i][j] && m.share[r][j], t.cx + inner <= m.x[j]));
                     }
                 }
                 if (r == NROW) {

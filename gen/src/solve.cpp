@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cstdlib>
+#include <iomanip>
 #include <iostream>
 #include <optional>
 #include <sstream>
@@ -11,8 +12,16 @@ namespace udp {
 
 namespace {
 
-// checks that shrink a core each take this share of the recipe's resource limit
-const uint64_t SHRINK_SHARE = 100;
+// the checks that shrink one core share the resource count of the routing check that gave it, or the
+// floor when that is less. the routing model with part of a placement left free searches placements
+// too, so shrinking could otherwise cost far more than the routing it saves
+const uint64_t SHRINK_FLOOR = 1000000;
+const uint64_t SHRINK_LEAST = 10000;
+
+double since(std::chrono::steady_clock::time_point start)
+{
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
 
 uint64_t rlimit_of(const z3::solver& solver)
 {
@@ -60,6 +69,16 @@ struct CellModel::Impl {
         m.solver.set(p);
     }
 
+    // the placement model picks each literal's phase at random, from its fixed seed, so that the
+    // placement after a blocked one seldom repeats its neighbours; with saved phases it tried
+    // placements next to each other that failed for the same reason
+    void diversify(Model& m) const
+    {
+        z3::params p(*ctx);
+        p.set("phase_selection", 5u);
+        m.solver.set(p);
+    }
+
     Check run(Model& m, int sites, const std::string& kind, const std::vector<z3::expr>& assumptions)
     {
         uint64_t before = rlimit_of(m.solver);
@@ -74,9 +93,9 @@ struct CellModel::Impl {
             r = m.solver.check(v);
         }
         Check check{sites, kind, verdict(r), rlimit_of(m.solver) - before, 0};
-        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        check.seconds = since(start);
         std::cerr << cell.name << ": " << sites << " sites, " << kind << " " << check.result << ", rlimit count "
-                  << check.rlimit_count << ", " << seconds << " s\n";
+                  << check.rlimit_count << ", " << check.seconds << " s\n";
         if (r == z3::unknown)
             throw SolveError(cell.name + ": solver gave unknown in the " + kind + " check at " + std::to_string(sites) +
                              " sites after " + std::to_string(check.rlimit_count) + " resource units");
@@ -106,12 +125,14 @@ struct CellModel::Impl {
         std::cerr << cell.name << ": " << sites << " sites, models built in "
                   << std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count() << " s\n";
         limit(place);
+        diversify(place);
         limit(*full);
         record_size(*full);
 
         while (true) {
             Check c = run(place, sites, "placement", {});
             w.checks.push_back(c);
+            w.placement.add(1, c.rlimit_count, c.seconds);
             if (c.result == "unsat") {
                 w.result = "unsat";
                 return w;
@@ -119,6 +140,7 @@ struct CellModel::Impl {
             Placement p = place.placement_of(place.solver.get_model());
             Check r = run(*full, sites, "routing", full->assume(p));
             w.checks.push_back(r);
+            w.routing.add(1, r.rlimit_count, r.seconds);
             if (r.result == "sat") {
                 w.result = "sat";
                 if (keep) {
@@ -131,6 +153,8 @@ struct CellModel::Impl {
             auto core_start = std::chrono::steady_clock::now();
             std::optional<z3::model> routed;
             std::vector<z3::expr> core = shrink(*full, w.checks.back(), routed);
+            w.checks.back().shrink_seconds = since(core_start);
+            w.shrink.add(w.checks.back().shrink_checks, w.checks.back().shrink_rlimit_count, w.checks.back().shrink_seconds);
             if (routed) {
                 std::cerr << cell.name << ": " << sites << " sites, routed while shrinking a core\n";
                 w.checks.push_back(Check{sites, "shrink", "sat", routed_count, 0});
@@ -144,7 +168,7 @@ struct CellModel::Impl {
             }
             std::cerr << cell.name << ": blocked core of " << core.size() << " literals, from "
                       << w.checks.back().core_raw << " in " << w.checks.back().shrink_checks << " checks, "
-                      << std::chrono::duration<double>(std::chrono::steady_clock::now() - core_start).count() << " s\n";
+                      << w.checks.back().shrink_seconds << " s\n";
             z3::expr clause = ctx->bool_val(false);
             for (auto& literal : core)
                 clause = clause || !literal;
@@ -157,8 +181,9 @@ struct CellModel::Impl {
     }
 
     // drop core literals in chunks of half the core, then of halves of that, down to one literal,
-    // and keep a drop while the rest stays unsat. a check that runs out of its smaller resource limit
-    // keeps its chunk, and a sat check has routed a placement of its own, which ends the search at this width
+    // and keep a drop while the rest stays unsat. each check may take half of the budget left, a check
+    // that runs out keeps its chunk, and shrinking stops when the budget is spent. a sat check has
+    // routed a placement of its own, which ends the search at this width
     std::vector<z3::expr> shrink(Model& full, Check& check, std::optional<z3::model>& routed)
     {
         std::vector<z3::expr> core;
@@ -171,11 +196,18 @@ struct CellModel::Impl {
             p.set("rlimit", unsigned(std::min<uint64_t>(value, 0xffffffffu)));
             full.solver.set(p);
         };
-        set_limit(std::max<uint64_t>(1, cell.recipe.rlimit / SHRINK_SHARE));
+        uint64_t budget = std::min<uint64_t>(cell.recipe.rlimit, std::max(SHRINK_FLOOR, check.rlimit_count));
         size_t chunk = std::max<size_t>(1, core.size() / 2);
-        while (!routed) {
+        bool spent = false;
+        while (!routed && !spent) {
             size_t k = 0;
             while (k < core.size()) {
+                uint64_t share = (budget - std::min(budget, check.shrink_rlimit_count)) / 2;
+                if (share < SHRINK_LEAST) {
+                    spent = true;
+                    break;
+                }
+                set_limit(share);
                 z3::expr_vector rest(*ctx);
                 for (size_t j = 0; j < core.size(); j++)
                     if (j < k || j >= k + chunk)
@@ -281,8 +313,14 @@ std::vector<Placement> CellModel::placements(int sites, int count)
     m.fresh_context();
     Model place(m.cell, *m.ctx, sites, m.implied, false);
     m.limit(place);
+    m.diversify(place);
     std::vector<Placement> found;
-    while (int(found.size()) < count && place.solver.check() == z3::sat) {
+    while (int(found.size()) < count) {
+        z3::check_result r = place.solver.check();
+        if (r == z3::unknown)
+            throw SolveError(m.cell.name + ": placement model gave unknown at " + std::to_string(sites) + " sites");
+        if (r == z3::unsat)
+            break;
         found.push_back(place.placement_of(place.solver.get_model()));
         z3::expr clause = m.ctx->bool_val(false);
         for (auto& literal : place.assume(found.back()))
@@ -343,6 +381,9 @@ SolveReport CellModel::solve()
     }
     if (rep.below_width.result != "unsat")
         throw SolveError(m.cell.name + ": expected unsat at " + std::to_string(found - 1) + " sites");
+    for (auto& w : rep.widths)
+        if (!rep.placement_sites && w.checks.front().result == "sat")
+            rep.placement_sites = w.sites;
 
     // fewer straps, then fewer Metal2 nets, then fewer short runs, each on the kept routing model
     // with the same placement and the counts already reached held as assumptions
@@ -453,9 +494,21 @@ std::string SolveReport::text() const
     out << "blocked_limit " << max_blocked << "\n";
     out << "proof " << at_width.sites << " sat, " << below_width.sites << " placement unsat after "
         << below_width.blocked << " blocked\n";
+    out << "placement_only_sites " << placement_sites << "\n";
     out << "\nwidths tried\n";
     for (auto& w : widths)
         out << "  " << w.sites << " " << w.result << " blocked " << w.blocked << "\n";
+    out << "\nspent per width: checks, rlimit count, seconds\n";
+    out << std::fixed << std::setprecision(2);
+    for (auto& w : widths) {
+        out << "  " << w.sites;
+        for (auto& [name, spent] : {std::pair<const char*, const Spent&>{"placement", w.placement},
+                                    {"routing", w.routing}, {"shrink", w.shrink}})
+            out << ", " << name << " " << spent.checks << " " << spent.rlimit_count << " " << spent.seconds;
+        out << "\n";
+    }
+    out.unsetf(std::ios::fixed);
+    out << std::setprecision(6);
     out << "\nchecks\n";
     for (auto& w : widths)
         for (auto& c : w.checks)

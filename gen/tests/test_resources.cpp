@@ -2,6 +2,7 @@
 #include <cmath>
 #include <functional>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -165,6 +166,31 @@ TEST_CASE("a strap keeps Mn.b from a Metal2 trunk that its span crosses")
     CHECK(check_with(model, across([&](const Trunk& w) { return strap.x >= w.lx && strap.x <= w.ux; })) == z3::unsat);
     CHECK(check_with(model, across([&](const Trunk& w) { return strap.x == w.ux + margin - 1; })) == z3::unsat);
     CHECK(check_with(model, across([&](const Trunk& w) { return strap.x == w.ux + margin; })) == z3::sat);
+}
+
+TEST_CASE("a stack node shared without a contact keeps only the plain gap when routed")
+{
+    Recipe r = one_stage("toy_stack", {{"XP0", "XN0"}, {"XP1", "XN1"}});
+    const int sites = 6;
+    CellModel placer(kit(), toy("toy_stack"), r);
+    std::optional<Placement> stacked;
+    for (auto& p : placer.placements(sites, 16)) {
+        int right = p.order[1];
+        if (p.share[PROW][right] && p.share[NROW][right])
+            stacked = p;
+    }
+    REQUIRE(stacked);
+
+    CellNetlist cell(kit(), toy("toy_stack"), r);
+    z3::context c;
+    Model model(cell, c, sites, Implied{}, true);
+    limit(model, 50000000);
+    for (auto& literal : model.assume(*stacked))
+        model.solver.add(literal);
+    const int pitch = model.u(kit().rule_nm("Gat_a") + kit().rule_nm("Gat_b"));
+    z3::expr gap = model.x[stacked->order[1]] - model.x[stacked->order[0]];
+    CHECK(check_with(model, gap == pitch) == z3::sat);
+    CHECK(check_with(model, gap == pitch - 1) == z3::unsat);
 }
 
 TEST_CASE("a diffusion with room for every contact gets them all")

@@ -70,10 +70,10 @@ using ImpliedCase = std::pair<std::string, Implied>;
 std::vector<ImpliedCase> implied_cases()
 {
     std::vector<ImpliedCase> cases = {{"all", Implied::all(true)}, {"none", Implied::all(false)}};
-    const char* names[] = {"breaks", "mirror", "twins", "tracks", "order"};
-    for (int k = 0; k < 5; k++) {
+    const char* names[] = {"breaks", "mirror", "twins", "tracks", "order", "gaps", "neighbours"};
+    for (int k = 0; k < 7; k++) {
         Implied one = Implied::all(true);
-        bool* flags[] = {&one.breaks, &one.mirror, &one.twins, &one.tracks, &one.order};
+        bool* flags[] = {&one.breaks, &one.mirror, &one.twins, &one.tracks, &one.order, &one.gaps, &one.neighbours};
         *flags[k] = false;
         cases.push_back({std::string("without ") + names[k], one});
     }
@@ -155,7 +155,7 @@ TEST_CASE("each implied constraint and symmetry rule keeps the least width")
     keeps_least_width(oai21_strapped, implied_cases());
 }
 
-// the hit latch takes two tests to keep each within a minute
+// the hit latch takes three tests to keep each within a minute
 TEST_CASE("the hit latch keeps its least width with no implied rules or without one placement rule")
 {
     auto cases = implied_cases();
@@ -166,6 +166,12 @@ TEST_CASE("the hit latch keeps its least width without the track or order rule")
 {
     auto cases = implied_cases();
     keeps_least_width(hitlatch_strapped, {cases[0], cases[5], cases[6]});
+}
+
+TEST_CASE("the hit latch keeps its least width without the gap sum or the neighbour rule")
+{
+    auto cases = implied_cases();
+    keeps_least_width(hitlatch_strapped, {cases[0], cases[7], cases[8]});
 }
 
 TEST_CASE("a strap or a short contact run reaches a width that routing without it misses")
