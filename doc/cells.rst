@@ -70,7 +70,7 @@ fingers, and vertical Metal2 straps join the two rows of Z and of ``an``. All
 of that Metal2 and its Via1 are obstructions in the LEF. Four contact runs of
 the stack nodes are short (two of ``pn`` with two contacts of three, and two
 of ``nn`` with one of two), because with every run of ``pn`` and ``nn`` full
-and the pin corridors kept the cell needs 10 sites.
+and the pin corridors kept the cell has no layout at 9 sites.
 
 Enable and release
 ~~~~~~~~~~~~~~~~~~
@@ -83,8 +83,8 @@ half VDD, with Z starting at the other rail. A release delay runs from TE_B at
 half VDD until the current into a Z held at the other rail has fallen to 10% of
 its value before the edge. Each arc should be within 1.10 times the kit's.
 In the run that made the committed report every arc is, and the closest is
-the release of a high Z at the slow corner, at 1.043 times the kit's
-(30.7 ps against 29.4 ps).
+the enable of a falling Z with 5 fF at the slow corner, at 1.052 times the
+kit's (138.6 ps against 131.8 ps).
 
 Timing
 ~~~~~~
@@ -104,44 +104,101 @@ delays.
      - Slow (ps)
      - Kit, slow (ps)
    * - A to Z, rise
-     - 553.6
+     - 554.7
      - 541.8
-     - 835.3
+     - 836.9
      - 819.2
    * - A to Z, fall
-     - 446.4
+     - 447.6
      - 432.6
-     - 687.1
+     - 688.7
      - 669.6
    * - TE_B enable, Z rises
-     - 515.1
+     - 515.3
      - 512.6
-     - 761.3
+     - 761.7
      - 757.4
    * - TE_B enable, Z falls
-     - 412.5
+     - 414.2
      - 407.7
-     - 649.3
+     - 651.6
      - 642.2
    * - TE_B disable, 0 to Z
-     - 107.7
+     - 108.7
      - 105.8
-     - 150.9
+     - 152.1
      - 148.0
    * - TE_B disable, 1 to Z
-     - 28.1
+     - 28.2
      - 27.6
-     - 27.7
+     - 27.8
      - 26.8
 
-Four delays at the smallest load of 5.5 fF exceed 1.10 times the kit's, the
-greatest the enable of a rising Z at a 2507.4 ps slew at the slow corner
-(1.115), and each is listed in ``reports/kit_comparison.md`` and in
-``signoff/pending``. Z loads 5.76 fF with the driver off against 5.16 fF for
+Six delays at the smallest load of 5.5 fF reach or exceed 1.10 times the
+kit's, the greatest the enable of a rising Z at a 2507.4 ps slew at the slow
+corner (1.124), and each is listed in ``reports/kit_comparison.md`` and in
+``signoff/pending``. Z loads 5.80 fF with the driver off against 5.16 fF for
 the kit cell, from the strap of Z and the longer Metal1 that its pin stretch
-needs, so the light-load arcs are slower. A and TE_B load 2.96 and 5.50 fF at
+needs, so the light-load arcs are slower. A and TE_B load 2.96 and 5.52 fF at
 the typical corner, against 2.90 and 5.39 fF for the kit cell, and the mean
 leakage over the four input states is 208.7 pW against 216.6 pW.
+
+udpix_hitlatch_1
+----------------
+
+Hit latch of the pixel. Q is set while HIT is high and cleared while RESET_B
+is low, and clear wins when both are asserted. The cell has its layout and
+drawn checks; its Liberty, its Verilog model with timing and its place in the
+counter block are rows of ``signoff/pending``, and ``cells/udpix_hitlatch_1.v``
+holds its function.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - HIT
+     - input
+     - sets Q while high
+   * - RESET_B
+     - input
+     - clears Q while low, over HIT
+   * - Q
+     - output
+     - stored hit
+   * - VDD, VSS
+     - supply
+     - rails on Metal1
+
+An OAI21 drives ``qb = !(RESET_B & (HIT | Q))`` and an inverter drives
+Q from ``qb``, so Q feeds back into the OAI21 and holds a hit until RESET_B
+falls. RESET_B low pulls ``qb`` high through its own PMOS, whatever HIT is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Gate
+     - W (um)
+   * - XP0 / XN0
+     - HIT
+     - 0.84 / 0.55
+   * - XP1 / XN1
+     - Q
+     - 0.84 / 0.55
+   * - XP2 / XN2
+     - RESET_B
+     - 0.84 / 0.55
+   * - XP3 / XN3
+     - qb
+     - 1.12 / 0.74
+
+The layout is 7 sites (3.36 um by 3.78 um, 12.701 um2), with the placement
+model unsat at 6 sites, as ``reports/solve/udpix_hitlatch_1.txt`` records.
+For comparison, sg13g2_dlhq_1 is 17 sites and sg13g2_dlhrq_1 is 15. One
+vertical Metal2 strap joins the two rows of ``qb``, and every contact run is
+full.
 
 Rules for cells not built yet
 -----------------------------

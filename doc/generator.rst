@@ -187,19 +187,22 @@ routing needs it (C3), and the solve report lists each one with its net, its
 finger side and its contacts against those that its diffusion holds.
 
 Before a core is blocked it is shrunk. Chunks of half the core are dropped
-first, then chunks of a quarter, and so on down to single literals, and a
-drop is kept while the routing model stays unsat without it. Each unsat check
-also narrows the core to the one that z3 returns. With part of the placement
-free, the routing model searches placements too, so a shrinking check often
-costs far more than the routing check that gave the core. The checks that
-shrink one core therefore share a budget of that routing check's resource
-count, or 1,000,000 units when that is less, and each may take half of what is
-left. A check that runs out keeps its chunk, and shrinking stops when less
-than 10,000 units are left. Past the floor, shrinking thus costs at most as
-much as routing, and the solve report shows both per width. A shrinking check that is
-sat has routed a placement of its own, which ends the search at that width.
-z3's built-in core minimisation is not used, because it runs outside the
-resource count.
+first, then chunks of a quarter, and so on down to single literals, and a drop
+is kept while the routing model stays unsat without it. Each unsat check also
+narrows the core to the one that z3 returns. With part of the placement free,
+the routing model searches placements too, so a shrinking check often costs
+far more than the routing check that gave the core. The checks that shrink one
+core therefore share a budget of that routing check's resource count, or
+1,000,000 units when that is less, and each may take half of what is left. A
+check that runs out keeps its chunk, and shrinking stops when less than 10,000
+units are left. Past the floor, shrinking thus costs at most as much as
+routing, and the solve report shows both per width. In the runs of the
+README's tables, shrinking took 33.9 M units against 37.4 M for routing at 9
+sites of ``udpix_ebufn_2``, and 563 s against 555 s (DICE latch) and 444 s
+against 435 s (toggle flip-flop) at the scratch cells' last widths. A
+shrinking check that is sat has routed a placement of its own, which ends the
+search at that width. z3's built-in core minimisation is not used, because it
+runs outside the resource count.
 
 The placement model picks the phase of each literal at random, from its fixed
 seed (z3's ``phase_selection`` 5). With saved phases, the placement after a
@@ -252,11 +255,11 @@ that needs a short run.
 
 The gap sum and the neighbour rule are also tested on the scratch cells of
 ``gen/tests/test_scratch.cpp``: the placement model's least width with and
-without the neighbour rule on all three, without the gap sum on the latch,
-and the routed least width of the latch with either left out. Without the gap
-sum, the x rules alone took 106 s to prove the toggle flip-flop unsat at
-17 sites and 113 s for the DICE latch at 14 sites, so those two are not in
-the test.
+without the neighbour rule on all three, without the gap sum on the latch, and
+the routed least width of the latch with either left out, one test each.
+Without the gap sum, the x rules alone took 106 s to prove the toggle flip-
+flop unsat at 17 sites and 113 s for the DICE latch at 14 sites, so those two
+are not in the test.
 
 Limits of the model
 -------------------
@@ -269,17 +272,17 @@ missed, and never the other way round.
   groups of its contacts.
 * A gate contact pad keeps clear of the widest diffusion that it can overhang
   on either side.
-* Poly bars join neighbouring gates only, and a gate without a contact must sit
-  next to one with a contact.
+* Poly bars join neighbouring gates only, and a gate without a contact must
+  sit next to one with a contact.
 * A net lies on Metal1 with its straps or on one Metal2 trunk, never both, and
   a net on a Metal2 trunk takes no straps.
 * Straps end on tracks, and a strapped terminal hangs from a trunk or from a
-  bar that reaches a trunk, so a chain of two straps is not modelled. A
-  non-root trunk joins the root trunk directly, by one bar or one strap.
-* A gate contact takes a Via1 landing only on its own bar, which moves at
-  most 85 nm off its gate, so a net whose only terminals are gates seldom
-  takes a Metal2 trunk next to contact columns of other nets that run from
-  row to row. A strap that lands on a trunk of the net serves instead.
+  bar that reaches a trunk, so a chain of two straps is not modelled. A non-
+  root trunk joins the root trunk directly, by one bar or one strap.
+* A gate contact takes a Via1 landing only on its own bar, which moves at most
+  85 nm off its gate, so a net whose only terminals are gates seldom takes a
+  Metal2 trunk next to contact columns of other nets that run from row to row.
+  A strap that lands on a trunk of the net serves instead.
 * The straps, the Metal2 nets and the short runs are lowered on the placement
   that routed first, so another placement at the same width may need fewer.
 * A transmission-gate latch of 12 devices (``toy_latch``) has no layout within
@@ -288,20 +291,20 @@ missed, and never the other way round.
 * At flip-flop size the routing check, not the placement model, bounds the
   solve. A routing check of the scratch DICE latch or toggle flip-flop costs
   millions to tens of millions of resource units (seconds to a minute), and
-  cores shrunk within their budget keep 20 to 50 of the placement's literals,
+  cores shrunk within their budget keep 24 to 58 of the placement's literals,
   so each blocks few placements. Neither cell routes within 20 blocked
   placements (the README's table), and both are ``[!mayfail]`` tests in
   ``gen/tests/test_scratch.cpp`` with rows in ``signoff/pending``. For the
   toggle flip-flop, the routing model without its spacing rules and pin
-  corridors routes at
-  18 sites, the placement model's width, and the full model blocked every
-  placement it tried there. The first of them routed at no width up to
-  24 sites either, so what the placement model misses is the spacing
-  of the shapes among themselves, which no single rule of it decides. A check
-  with the placement asserted as facts in a fresh solver, which z3 simplifies
-  before its search, ran 2.2 to 6.3 times faster on five placements of these
-  cells, but gives no core, and on ``udpix_ebufn_2`` such checks took 1.5 to
-  4.5 s each where the checks under assumptions took 0.06 to 3.4 s.
+  corridors routes at 18 sites, the placement model's width, and the full
+  model blocked every placement it tried there. One placement of the placement
+  model at 18 sites routed at no width up to 24 sites either, so what the
+  placement model misses is the spacing of the shapes among themselves. A
+  check with the placement asserted as facts
+  in a fresh solver, which z3 simplifies before its search, ran 2.2 to 6.3
+  times faster on five placements of these cells, but gives no core, and on
+  ``udpix_ebufn_2`` such checks took 1.5 to 4.5 s each where the checks under
+  assumptions took 0.06 to 3.4 s.
 * Notches inside one net's merged polygon are not modelled beyond the merge
   rules above. The kit's DRC deck judges every cell in ``signoff run``.
 
@@ -324,8 +327,8 @@ Solve report
    * - ``widths tried``
      - every width with its result and blocked placements
    * - ``spent per width``
-     - checks, resource count and seconds of the placement, routing and
-       shrinking checks at each width
+     - checks and resource count of the placement, routing and shrinking
+       checks at each width, whose seconds the log gives
    * - ``checks``
      - every placement and routing check with its resource count, the core of
        each unroutable placement before and after shrinking with the shrinking
@@ -342,7 +345,8 @@ Solve report
    * - ``freedoms``, ``order``
      - what the recipe left free, and the column order found
 
-Apart from the seconds of ``spent per width``, the report holds only what the
-same sources reproduce exactly, so a rebuilt report differs from the committed
-one in those seconds alone. Wall times of every check and the solve time go to
-``build/log/NAME.gen.log``, whose last line ``make gds`` prints.
+The report holds only what the same sources reproduce exactly, because the
+``rebuilt`` check of ``signoff run`` compares it with the committed copy. Wall
+times go to ``build/log/NAME.gen.log``: each check's, the checks, resource
+count and seconds spent in placement, routing and shrinking at each width, and
+the solve time on the last line, which ``make gds`` prints.

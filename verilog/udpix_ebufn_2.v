@@ -7,8 +7,8 @@ module udpix_ebufn_2 (Z, A, TE_B);
 
   bufif0 (Z, A, TE_B);
   specify
-    (A => Z) = (0.554, 0.446);
-    (TE_B => Z) = (0.515, 0.412, 0.108, 0.515, 0.028, 0.412);
+    (A => Z) = (0.555, 0.448);
+    (TE_B => Z) = (0.515, 0.414, 0.109, 0.515, 0.028, 0.414);
   endspecify
 endmodule
 `endcelldefine

@@ -41,6 +41,7 @@ struct WidthResult {
     int blocked = 0;
     std::vector<Check> checks;
     Spent placement, routing, shrink;
+    std::string spent(bool seconds) const;  // checks and resource count of each kind, seconds for the log
 };
 
 struct SolveReport {

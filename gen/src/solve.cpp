@@ -1,7 +1,6 @@
 #include <algorithm>
 #include <chrono>
 #include <cstdlib>
-#include <iomanip>
 #include <iostream>
 #include <optional>
 #include <sstream>
@@ -361,6 +360,7 @@ SolveReport CellModel::solve()
     int found = 0;
     for (int w = rep.lower_bound; w <= rep.max_sites; w++) {
         WidthResult r = m.two_level(w, true);
+        std::cerr << m.cell.name << ": " << w << " sites, " << r.spent(true) << "\n";
         rep.widths.push_back(r);
         if (r.result == "sat") {
             found = w;
@@ -374,6 +374,7 @@ SolveReport CellModel::solve()
 
     if (found == rep.lower_bound) {
         WidthResult below = m.two_level(found - 1, false);
+        std::cerr << m.cell.name << ": " << found - 1 << " sites, " << below.spent(true) << "\n";
         rep.widths.insert(rep.widths.begin(), below);
         rep.below_width = below;
     } else {
@@ -468,6 +469,20 @@ CellView CellModel::view() const
     return draw(*m.kept, *m.solution);
 }
 
+std::string WidthResult::spent(bool seconds) const
+{
+    std::ostringstream out;
+    bool first = true;
+    for (auto& [name, cost] : {std::pair<const char*, const Spent&>{"placement", placement},
+                               {"routing", routing}, {"shrink", shrink}}) {
+        out << (first ? "" : ", ") << name << " " << cost.checks << " " << cost.rlimit_count;
+        if (seconds)
+            out << " " << cost.seconds << " s";
+        first = false;
+    }
+    return out.str();
+}
+
 int SolveReport::blocked_total() const
 {
     int total = 0;
@@ -498,17 +513,9 @@ std::string SolveReport::text() const
     out << "\nwidths tried\n";
     for (auto& w : widths)
         out << "  " << w.sites << " " << w.result << " blocked " << w.blocked << "\n";
-    out << "\nspent per width: checks, rlimit count, seconds\n";
-    out << std::fixed << std::setprecision(2);
-    for (auto& w : widths) {
-        out << "  " << w.sites;
-        for (auto& [name, spent] : {std::pair<const char*, const Spent&>{"placement", w.placement},
-                                    {"routing", w.routing}, {"shrink", w.shrink}})
-            out << ", " << name << " " << spent.checks << " " << spent.rlimit_count << " " << spent.seconds;
-        out << "\n";
-    }
-    out.unsetf(std::ios::fixed);
-    out << std::setprecision(6);
+    out << "\nspent per width: checks and rlimit count\n";
+    for (auto& w : widths)
+        out << "  " << w.sites << " " << w.spent(false) << "\n";
     out << "\nchecks\n";
     for (auto& w : widths)
         for (auto& c : w.checks)

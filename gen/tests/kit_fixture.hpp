@@ -1,10 +1,15 @@
 #pragma once
 
 #include <cstdlib>
+#include <optional>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
+#include <catch2/catch_test_macros.hpp>
+
+#include "cellmodel.hpp"
 #include "kit.hpp"
 #include "recipe.hpp"
 #include "spice.hpp"
@@ -55,4 +60,21 @@ inline udp::Recipe in_order(const std::string& cell, const std::vector<udp::Colu
     r.max_sites = max_sites;
     r.rlimit = 100000000;
     return r;
+}
+
+using ImpliedCase = std::pair<std::string, udp::Implied>;
+
+// every case finds the least width of the first
+inline void keeps_least_width(const std::string& cell, const udp::Recipe& recipe, const std::vector<ImpliedCase>& cases)
+{
+    std::optional<int> width;
+    for (auto& [name, implied] : cases) {
+        INFO(cell << " " << name);
+        udp::CellModel model(test_kit(), toy_cell(cell), recipe);
+        model.set_implied(implied);
+        int least = model.least_width_two_level();
+        if (!width)
+            width = least;
+        CHECK(least == *width);
+    }
 }

@@ -80,21 +80,20 @@ TEST_CASE("the gap sum and the neighbour rule keep the placement model's width o
     CHECK(placement_width("scratch_latch", without_gaps) == placement_width("scratch_latch", Implied{}));
 }
 
-TEST_CASE("the scratch latch keeps its least width without the gap sum or the neighbour rule")
+// one test a rule, so that ctest runs the solves side by side
+TEST_CASE("the scratch latch keeps its least width without the gap sum")
 {
-    std::optional<int> width;
-    for (int k = 0; k < 3; k++) {
-        Implied implied;
-        implied.gaps = k != 1;
-        implied.neighbours = k != 2;
-        INFO("case " << k);
-        CellModel model(kit(), toy_cell("scratch_latch"), scratch_recipe("scratch_latch"));
-        model.set_implied(implied);
-        int least = model.least_width_two_level();
-        if (!width)
-            width = least;
-        CHECK(least == *width);
-    }
+    Implied without;
+    without.gaps = false;
+    keeps_least_width("scratch_latch", scratch_recipe("scratch_latch"), {{"all", Implied{}}, {"without gaps", without}});
+}
+
+TEST_CASE("the scratch latch keeps its least width without the neighbour rule")
+{
+    Implied without;
+    without.neighbours = false;
+    keeps_least_width("scratch_latch", scratch_recipe("scratch_latch"),
+                      {{"all", Implied{}}, {"without neighbours", without}});
 }
 
 // the README's table, with 20 blocked placements at most; run by tag, as they take up to half an hour

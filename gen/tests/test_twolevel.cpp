@@ -64,8 +64,6 @@ struct ResourceToy {
 
 const std::vector<ResourceToy> resource_toys = {{oai21_strapped, true}, {oai21_short, false}, {hitlatch_strapped, true}};
 
-using ImpliedCase = std::pair<std::string, Implied>;
-
 // all rules, none, and each rule left out in turn
 std::vector<ImpliedCase> implied_cases()
 {
@@ -80,19 +78,9 @@ std::vector<ImpliedCase> implied_cases()
     return cases;
 }
 
-// every case finds the width of the first
 void keeps_least_width(const Toy& t, const std::vector<ImpliedCase>& cases)
 {
-    std::optional<int> width;
-    for (auto& [name, implied] : cases) {
-        INFO(t.cell << " " << name);
-        CellModel model(kit(), toy(t.cell), t.recipe);
-        model.set_implied(implied);
-        int least = model.least_width_two_level();
-        if (!width)
-            width = least;
-        CHECK(least == *width);
-    }
+    ::keeps_least_width(t.cell, t.recipe, cases);
 }
 
 }
@@ -219,6 +207,38 @@ TEST_CASE("an x rule that routing could shrink holds in the routed layout")
     REQUIRE(apart.size() == 2);
     CHECK(apart[1] - apart[0] >= 1500);
     CHECK(report.below_width.result == "unsat");
+}
+
+TEST_CASE("the solve report's spent counts and placement width agree with its checks and the placement model")
+{
+    CellModel model(kit(), toy("toy_oai21"), oai21_strapped.recipe);
+    SolveReport report = model.solve();
+    int blocked = 0;
+    for (auto& w : report.widths) {
+        INFO(w.sites << " sites");
+        Spent placement, routing, shrink;
+        for (auto& c : w.checks) {
+            if (c.kind == "placement")
+                placement.add(1, c.rlimit_count, c.seconds);
+            if (c.kind == "routing")
+                routing.add(1, c.rlimit_count, c.seconds);
+            if (c.kind == "routing" && c.result == "unsat")
+                shrink.add(c.shrink_checks, c.shrink_rlimit_count, c.shrink_seconds);
+        }
+        CHECK(w.placement.checks == placement.checks);
+        CHECK(w.placement.rlimit_count == placement.rlimit_count);
+        CHECK(w.routing.checks == routing.checks);
+        CHECK(w.routing.rlimit_count == routing.rlimit_count);
+        CHECK(w.shrink.checks == shrink.checks);
+        CHECK(w.shrink.rlimit_count == shrink.rlimit_count);
+        blocked += w.blocked;
+    }
+    CHECK(blocked > 0);
+
+    CellModel placer(kit(), toy("toy_oai21"), oai21_strapped.recipe);
+    REQUIRE(report.placement_sites > 0);
+    CHECK(placer.placements(report.placement_sites - 1, 1).empty());
+    CHECK(!placer.placements(report.placement_sites, 1).empty());
 }
 
 TEST_CASE("a blocked-core limit reached on a toy cell is an error")

@@ -68,15 +68,39 @@ In the clean-clone `.ci/run` of commit c11672d on this 8-core machine, the
 stages took 61 s (test), 44 s (cells), 1 s (extract), 24 s (char), 2 s (enable),
 43 s (block), under 1 s (block-sim) and 12 s (signoff), 187 s in all.
 
-| Cell | Sites | Unsat at | Blocked (width: count) | Solve, median of 3 (s) |
-|---|---|---|---|---|
-| udpix_ebufn_2 | 9 | 8 | 8: 1, 9: 3 | 39.2 |
-| udpix_hitlatch_1 | 7 | 6 | 6: 1, 7: 4 | 29.2 |
+| Cell | Sites | Placement alone | Unsat at | Blocked (width: count) | Solve, median of 3 (s) |
+|---|---|---|---|---|---|
+| udpix_ebufn_2 | 9 | 8 | 8 | 8: 1, 9: 14 | 56.9 (61.7 before this change) |
+| udpix_hitlatch_1 | 7 | 6 | 6 | 6: 1, 7: 2 | 11.5 (42.7 before this change) |
 
 Each solve time is the median of 3 runs of
-`build/gen/udpixgen --cell NAME --out DIR` built from c11672d, pinned to one
-core after one warm-up run. The cells' checks and their resource counts are in
+`build/gen/udpixgen --cell NAME --out DIR`, pinned to one core after one
+warm-up run, for 715d8c3 and, before this change, for 60a50cf. The four
+measurements ran at once on four cores of this 8-core machine, while two
+other solver runs used two more, so they compare with each other and not with
+earlier figures. The cells' checks and their resource counts are in
 `reports/solve/`, and each check may use at most 200,000,000 resource units.
+
+Three scratch sequential cells in `tests/cases/gen/` measure the solve at
+flip-flop size (`gen/tests/scratch.hpp` holds their recipes). Each ran as
+`build/gen/gen_tests "NAME"` for the test cases tagged `[scratch]`, built
+from 715d8c3, each on its own core, with the recipe limits of udpix_ebufn_2
+but at most 20 blocked placements a width.
+
+| Cell | Devices | Columns | Least width (sites) | Placement alone (sites) | Blocked at W - 1 | Seconds |
+|---|---|---|---|---|---|---|
+| scratch_latch | 16 | 8 | 11 | 11 | 0 (placement model unsat at 10) | 49.5 |
+| scratch_dice | 20 | 10 | not found: 20 placements blocked at 17 | 17 | | 1123 |
+| scratch_tff | 26 | 13 | not found: 20 placements blocked at 18 | 18 | | 887 |
+
+In those runs the placement model proved each width below its own in under a
+second (0.12 s at 16 sites for the DICE latch, 0.73 s at 17 for the toggle
+flip-flop). The placement model of 60a50cf, run on the DICE latch from a
+probe program outside the repository, returned unknown at 12 sites after
+200,000,000 resource units (43 s). The routing checks of the two larger cells
+take seconds to a minute each, so neither routes within 2 minutes, and both
+are rows of `signoff/pending` (doc/generator.rst, Limits of the model).
+
 The characterisation made 612 ngspice runs on 8 workers in 22.9 s, 153 for
 each cell and corner, half of them for sg13g2_ebufn_2. The block's flow took
 43 s on 8 cores there, and 162 s on 2 cores in a clean clone of 8b236d2
