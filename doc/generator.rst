@@ -145,9 +145,16 @@ Two-level solve
 The placement model holds the column order, the flips, the sharing and the x
 of every gate, with every rule that depends on those alone. Rules on gate x
 are written once in ``add_x_rules`` (``gen/src/placement.cpp``), which both
-models call. Those rules tie each gate's x to its neighbour's through an
-integer difference, and z3 proves a width infeasible from them only by trying
-orders one by one, about four times slower a site. The placement model
+models call. The routing model is the full model: the placement model's
+constraints with the routing and spacing constraints added, contact runs,
+straps and pin corridors included. It is built once per width and checked
+under assumptions that fix one placement: the adjacency literal of each pair
+of neighbouring columns, which fixes the order, and the flip and sharing
+literals. Gate x stays free in it.
+
+The x rules tie each gate's x to its neighbour's through an integer
+difference, and from them alone z3 proves a width infeasible only by trying
+orders one by one, three to four times slower a site. The placement model
 therefore also states the same facts without x, as implied constraints (see
 below). Each column but the first keeps a gap from its left neighbour that its
 own flips and sharing fix: broken when either row breaks, contacted when both
@@ -155,14 +162,9 @@ rows share and one of the shared nets needs a contact, plain otherwise. These
 gaps and the gates, summed, must fit between the edges, which is one
 pseudo-boolean constraint over the sharing and flip literals. Each column has
 at most one left and one right neighbour, exactly one unless it is first or
-last, which z3 otherwise learns only through the position integers. With both,
-the placement model proves its least width of an 8 to 13 column cell in under
-a second a width (see the README's table). The routing model is the full model: the placement model's
-constraints with the routing and spacing constraints added, contact runs,
-straps and pin corridors included. It is built once per width and checked
-under assumptions that fix one placement: the adjacency literal of each pair
-of neighbouring columns, which fixes the order, and the flip and sharing
-literals. Gate x stays free in it.
+last, which z3 otherwise learns only through the position integers. With
+both, the placement model proves each width below its own in under a second
+for cells of 8 to 13 columns (see the README's table).
 
 At each width W the placement model proposes a placement and the routing
 model routes it. When routing is unsat, the unsat core of that check over the
@@ -221,7 +223,7 @@ Implied constraints
 
 Each implied constraint and symmetry rule can be switched off on its own, and
 the tests ``each implied constraint and symmetry rule keeps the least width``
-and the two hit latch tests beside it in ``gen/tests/test_twolevel.cpp`` solve
+and the three hit latch tests beside it in ``gen/tests/test_twolevel.cpp`` solve
 the toy cells with each one off, with all off and with all on. Two of those
 toys reach their least width only with a strap (an OAI21 and the hit latch of
 ``toy_hitlatch``), and the test ``a strap or a short contact run reaches a

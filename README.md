@@ -64,9 +64,14 @@ the sign-off command itself, with the project's own check that stands in for it.
 | `doc/` | cell, generator, characterisation and block reference, and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
-In the clean-clone `.ci/run` of commit c11672d on this 8-core machine, the
-stages took 61 s (test), 44 s (cells), 1 s (extract), 24 s (char), 2 s (enable),
-43 s (block), under 1 s (block-sim) and 12 s (signoff), 187 s in all.
+In the clean-clone `.ci/run` of commit 10850e1 on this 8-core machine, the
+stages took 245 s (test), 43 s (cells), 1 s (extract), 26 s (char), 4 s (enable),
+48 s (block), under 1 s (block-sim) and 14 s (signoff), 381 s in all. The test
+stage is over its budget of 3 minutes because of the scratch cells' solves:
+the scratch latch's least width without the gap sum took 222 s and without the
+neighbour rule 141 s, the two scratch cells that do not route 118 s and 111 s
+until their limit of one blocked placement, and the placement widths of all
+three 84 s.
 
 | Cell | Sites | Placement alone | Unsat at | Blocked (width: count) | Solve, median of 3 (s) |
 |---|---|---|---|---|---|
