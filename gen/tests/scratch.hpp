@@ -1,12 +1,13 @@
 #pragma once
 
+#include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "recipe.hpp"
 
-// scratch sequential cells of tests/cases/gen that measure the solve at flip-flop size,
-// each under the recipe limits of udpix_ebufn_2
+// scratch sequential cells of tests/cases/gen that measure the solve at flip-flop size, each
+// with the resource limit of udpix_ebufn_2 and at most 200 blocked placements a width
 inline udp::Recipe scratch_recipe(const std::string& cell)
 {
     udp::Recipe r;
@@ -36,6 +37,8 @@ inline udp::Recipe scratch_recipe(const std::string& cell)
         r.left_of = {{"master", "slave"}, {"slave", "out"}};
         r.straps = {{"cb", 1}, {"CLK", 1}, {"r", 1}, {"Q", 1}, {"mq", 1}, {"Q_N", 1}, {"m1", 1}, {"s1", 1}};
         r.max_sites = 36;
+    } else {
+        throw std::invalid_argument("no scratch recipe for " + cell);
     }
     return r;
 }

@@ -1,6 +1,7 @@
 #include <chrono>
 #include <iostream>
 #include <optional>
+#include <stdexcept>
 #include <string>
 
 #include <catch2/catch_test_macros.hpp>
@@ -53,6 +54,11 @@ int placement_width(const std::string& cell, Implied implied)
     return 0;
 }
 
+}
+
+TEST_CASE("a scratch cell that has no recipe is an error")
+{
+    CHECK_THROWS_AS(scratch_recipe("scratch_flop"), std::invalid_argument);
 }
 
 TEST_CASE("the scratch latch routes with its proof at W - 1")

@@ -89,8 +89,8 @@ earlier figures. The cells' checks and their resource counts are in
 Three scratch sequential cells in `tests/cases/gen/` measure the solve at
 flip-flop size (`gen/tests/scratch.hpp` holds their recipes). Each ran as
 `build/gen/gen_tests "NAME"` for the test cases tagged `[scratch]`, built
-from 715d8c3, each on its own core, with the recipe limits of udpix_ebufn_2
-but at most 20 blocked placements a width.
+from 715d8c3, each on its own core, with the resource limit of udpix_ebufn_2
+(200,000,000 units a check) and at most 20 blocked placements a width.
 
 | Cell | Devices | Columns | Least width (sites) | Placement alone (sites) | Blocked at W - 1 | Seconds |
 |---|---|---|---|---|---|---|
