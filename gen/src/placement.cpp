@@ -4,6 +4,21 @@
 
 namespace udp {
 
+namespace {
+
+// least gate-to-gate gaps in grid units, for the x rules and their sum alike
+struct Gaps {
+    int gate, plain, contacted, broken;
+    explicit Gaps(const Model& m)
+        : gate(m.u(m.cell.rules.gate)), plain(m.u(m.cell.rules.poly_space)),
+          contacted(m.u(2 * m.cell.rules.cont_gate + m.cell.rules.cont)),
+          broken(m.u(2 * (m.cell.rules.cont_gate + m.cell.rules.cont + m.cell.rules.cont_act) + m.cell.rules.act_space))
+    {
+    }
+};
+
+}
+
 z3::expr Terminal::on(int net) const
 {
     for (size_t k = 0; k < nets.size(); k++)
@@ -241,14 +256,11 @@ void add_placement(Model& m)
 void add_x_rules(Model& m)
 {
     const CellNetlist& cell = m.cell;
-    const Rules& R = cell.rules;
     const int n = cell.columns();
     auto& s = m.solver;
 
-    const int gate = m.u(R.gate);
-    const int contacted = m.u(2 * R.cont_gate + R.cont);
-    const int plain = m.u(R.poly_space);
-    const int broken = m.u(2 * (R.cont_gate + R.cont + R.cont_act) + R.act_space);
+    const Gaps g(m);
+    const int gate = g.gate, contacted = g.contacted, plain = g.plain, broken = g.broken;
     const int edge = m.u(cell.edge);
 
     for (int i = 0; i < n; i++) {
@@ -340,35 +352,28 @@ void add_track_bound(Model& m)
 void add_gap_sum(Model& m)
 {
     const CellNetlist& cell = m.cell;
-    const Rules& R = cell.rules;
     const int n = cell.columns();
     if (n < 2)
         return;
-    const int plain = m.u(R.poly_space);
-    const int contacted = m.u(2 * R.cont_gate + R.cont);
-    const int broken = m.u(2 * (R.cont_gate + R.cont + R.cont_act) + R.act_space);
-    const int room = m.width - 2 * m.u(cell.edge) - n * m.u(R.gate) - (n - 1) * plain;
+    const Gaps g(m);
+    const int room = m.width - 2 * m.u(cell.edge) - n * g.gate - (n - 1) * g.plain;
 
     // a shared boundary keeps a contact when the net on the column's left needs one
     auto left_needs = [&](int r, int i) {
-        const Finger& f = cell.at(r, i);
-        bool drain = cell.nets[f.drain].needs_contact(), source = cell.nets[f.source].needs_contact();
-        if (drain && source)
-            return m.c.bool_val(true);
-        if (drain)
-            return !m.flip[r][i];
-        if (source)
-            return z3::expr(m.flip[r][i]);
-        return m.c.bool_val(false);
+        z3::expr any = m.c.bool_val(false);
+        for (size_t net = 0; net < cell.nets.size(); net++)
+            if (cell.nets[net].needs_contact())
+                any = any || m.left_net(r, i, int(net));
+        return any.simplify();
     };
     z3::expr_vector terms(m.c);
     std::vector<int> weights;
     for (int i = 0; i < n; i++) {
         z3::expr both = m.share[PROW][i] && m.share[NROW][i];
         terms.push_back(!m.first[i] && !both);
-        weights.push_back(broken - plain);
+        weights.push_back(g.broken - g.plain);
         terms.push_back(both && (left_needs(PROW, i) || left_needs(NROW, i)));
-        weights.push_back(std::min(contacted, broken) - plain);
+        weights.push_back(std::min(g.contacted, g.broken) - g.plain);
     }
     m.solver.add(z3::pble(terms, weights.data(), room));
 }
