@@ -12,7 +12,7 @@ KIT_TWINS := sg13g2_ebufn_2
 GEN := build/gen/udpixgen
 CONFIG := signoff/udpixel.toml
 
-.PHONY: all deps generator gds cells views extract char enable block block-sim test signoff signoff-run clean
+.PHONY: all deps generator gds cells views extract char enable qcrit block block-sim test signoff signoff-run clean
 
 all: cells
 
@@ -53,6 +53,11 @@ char:
 enable:
 	@signoff extract $(CONFIG) sg13g2_ebufn_2 >/dev/null
 	@python3 benches/ebufn_enable.py --out build/enable --report build/enable/ebufn_enable.md
+
+# critical charge of every storage node at both corners, on the extracted netlists
+QCRIT_CELLS := udpix_hitlatch_1
+qcrit:
+	@python3 benches/qcrit.py $(QCRIT_CELLS) --jobs $(JOBS) --report build/qcrit/qcrit.md
 
 # the counter block, placed and routed by OpenROAD-flow-scripts into build/block
 BLOCK_DIR := $(CURDIR)/build/block

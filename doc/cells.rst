@@ -200,6 +200,11 @@ For comparison, sg13g2_dlhq_1 is 17 sites and sg13g2_dlhrq_1 is 15. One
 vertical Metal2 strap joins the two rows of ``qb``, and every contact run is
 full.
 
+Struck by the critical-charge bench on its extracted netlist, the latch is
+upset by no less than 11.5 fC (``qb`` holding 0 at the slow corner) and
+16.0 fC at the typical corner, against the spec row of 5 fC. doc/benches.rst
+gives each node's figure.
+
 Rules for cells not built yet
 -----------------------------
 

@@ -70,7 +70,9 @@ part that will carry the cover, and every such part has a row in
        latch never flips, and the ceiling is printed as hardness.
      - Each run checks the stored value before the pulse, and a run that holds
        at the ceiling must show the struck net crossing VDD/2.
-     - Not built yet: the critical-charge bench and its misspelt-net test.
+     - ``test_misspelt_net_fails`` in ``tests/python/test_qcrit.py`` on the
+       hit latch schematic, and the ``qcrit`` bench of ``signoff run`` on
+       ``udpix_hitlatch_1``. The cells still to come are not built yet.
    * - L2
      - high
      - A strike on the inverted clock of a plain flip-flop upsets it at 35 to
@@ -114,7 +116,9 @@ part that will carry the cover, and every such part has a row in
      - Critical-charge bisection from 1000 fC to 0.1 fC takes 950 to 1,600 runs.
      - Log-scale bisection to 5%, every net tried at the ceiling first, typical
        and slow corners.
-     - Not built yet: the bench's run count in its log.
+     - The ``hitlatch_runs`` figure of the ``qcrit`` bench, 36 runs per
+       corner for ``udpix_hitlatch_1`` (nine per node and stored value). The
+       cells still to come are not built yet.
    * - B3
      - medium
      - The unsat proof of a naive model grows about threefold per column.

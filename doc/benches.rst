@@ -1,0 +1,117 @@
+Radiation benches
+=================
+
+Critical charge
+---------------
+
+``benches/qcrit.py`` finds the least charge that upsets a cell's held value
+when one storage node is struck. ``signoff run`` runs it as the ``qcrit``
+bench at the typical and slow corners on the extracted netlist, and the spec
+rows read its ``*_min_fc`` figures. ``make qcrit`` runs the same searches on
+``build/extracted/`` at both corners and writes ``build/qcrit/qcrit.md``, which
+is copied to ``reports/qcrit.md``.
+
+The strike is a current source between the node and ground,
+
+   I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)),  tr = 10 ps, tf = 100 ps,
+
+which carries Q in all. Current leaves a node that is high and enters a node
+that is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - the write steps of the stored value, each with its input levels
+     - 1 ns each, 50 ps edges
+   * - hold levels, then the stored value is read at the read pin
+     - 1 ns after the last write step
+   * - the pulse starts
+     - 50 ps later
+   * - the held value is read again, and a wrong value is an upset
+     - 2 ns after the pulse starts
+
+Each node and stored value is first struck with 1000 fC. If the cell holds
+there, the figure is 1000 fC, and the struck node must have crossed VDD/2, or
+the bench fails, because ngspice makes a new node of a misspelt or flattened
+net name and such a node never moves the cell. Otherwise the charge is
+bisected on a log scale between 0.1 fC and 1000 fC until the charge that upset
+is at most 5% above the charge that held, which takes 8 more runs. The figure
+is the largest charge that held. Every run checks the stored value at the read
+pin and the struck node's level before the pulse, and a wrong one fails the
+bench.
+
+``benches/qcrit.toml`` describes each cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``figure``
+     - prefix of the printed figures
+   * - ``hold``
+     - input levels while the cell holds, 1 for VDD
+   * - ``read``
+     - pin that shows the stored value
+   * - ``write``
+     - input steps that store 1 and 0
+   * - ``initial``
+     - node levels that store 1 and 0 through ``.ic``, for a cell with no
+       inputs
+   * - ``nodes``
+     - each storage node, holding the stored ``value`` or its ``complement``
+
+The bench prints one figure per node and stored value
+(``hitlatch_qb_0_fc``), the least of them (``hitlatch_min_fc``) and the
+number of ngspice runs (``hitlatch_runs``). Each run has its own folder and
+one single-threaded ngspice, and a pool of at most ``--jobs`` workers runs
+the searches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Test in ``tests/python/test_qcrit.py``
+   * - a 10 fF capacitor alone upsets at C VDD / 2 (6.0 fC), within 5% below
+     - ``test_capacitor_node_takes_c_vdd_over_2``
+   * - the pulse's integral is Q within 1%, and its peak the hand value within 2%
+     - ``test_pulse_integral_is_its_charge``
+   * - a misspelt node fails at the ceiling
+     - ``test_misspelt_net_fails``
+   * - the least over nodes, with unequal values in both orders
+     - ``test_least_over_nodes_in_either_order``
+   * - the bisection ends within 5%, the ceiling costs one run, an upset below
+       the floor gives the floor
+     - ``test_bisection_ends_within_five_percent`` and the two tests after it
+
+Results of ``udpix_hitlatch_1``, from ``make qcrit`` (``reports/qcrit.md``
+names the commit), 36 runs per corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Stored value
+     - Typical (fC)
+     - Slow (fC)
+   * - Q
+     - 1
+     - 35.2
+     - 25.5
+   * - Q
+     - 0
+     - 47.0
+     - 30.5
+   * - qb
+     - 1
+     - 19.8
+     - 13.8
+   * - qb
+     - 0
+     - 16.0
+     - 11.5
+
+The least, 11.5 fC at qb holding 0 at the slow corner, meets the spec row of
+at least 5 fC.

@@ -33,7 +33,9 @@ OpenROAD-flow-scripts into `build/block/` and compares its final instances with
 the source netlist, `make block-sim` simulates the routed netlist in Icarus
 Verilog (doc/block.rst), `make enable` simulates the TE_B enable
 and release arcs of `udpix_ebufn_2` beside sg13g2_ebufn_2 on their extracted
-netlists (`benches/ebufn_enable.py`), and `make views` copies the built LEF,
+netlists (`benches/ebufn_enable.py`), `make qcrit` finds the critical charge
+of every storage node at both corners into `build/qcrit/qcrit.md`
+(`benches/qcrit.py`, doc/benches.rst), and `make views` copies the built LEF,
 solve reports, Liberty files and Verilog models to `lef/`, `reports/solve/`,
 `lib/` and `verilog/`. Build steps write only under
 `build/`, so a committed view that is stale fails the `rebuilt` check.
@@ -47,6 +49,9 @@ OpenROAD-flow-scripts, whose flow folder `FLOW_HOME` names. Its last line is the
 is listed in `signoff/pending` with its reason, and no release is cut while
 that list holds a row. A row whose reason starts with `tool:` is a fault of
 the sign-off command itself, with the project's own check that stands in for it.
+The `qcrit` bench of `signoff/udpixel.toml` runs `benches/qcrit.py` on each
+corner's extracted netlist, and prints its ngspice run count beside the
+figures (36 a corner for `udpix_hitlatch_1`).
 
 ## Layout
 
@@ -61,7 +66,7 @@ the sign-off command itself, with the project's own check that stands in for it.
 | `benches/` | the project's own testbenches |
 | `block/counter/` | counter block: netlist, flow configuration, testbench and its runner |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | cell, generator, characterisation and block reference, and the design review table |
+| `doc/` | cell, generator, characterisation, radiation bench and block reference, and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
 In the clean-clone `.ci/run` of commit 10850e1 on this 8-core machine, the
