@@ -205,6 +205,47 @@ upset by no less than 11.5 fC (``qb`` holding 0 at the slow corner) and
 16.0 fC at the typical corner, against the spec row of 5 fC. doc/benches.rst
 gives each node's figure.
 
+udpix_tffr_1
+------------
+
+Counter bit. Q toggles on every rising CLK edge, and RESET_B low clears Q and
+sets Q_N in either clock phase. Only the schematic and the Verilog function
+exist, and ``tests/python/test_tffr_schematic.py`` simulates the schematic at
+both corners. The generator routes no placement of it yet (doc/generator.rst,
+Limits of the model), so it has no recipe, layout, Liberty or place in the
+block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Q toggles on its rising edge
+   * - RESET_B
+     - input
+     - clears Q while low, over CLK
+   * - Q, Q_N
+     - output
+     - count bit and its complement
+   * - VDD, VSS
+     - supply
+     - rails on Metal1
+
+The master takes Q through a transmission gate while CLK is low. While CLK is
+high it holds ``a`` with a clocked NAND of ``b = !a`` and RESET_B, so reset
+drives ``a`` high and ``b`` low in that phase. The slave takes ``b`` while CLK
+is high, and a NAND of ``s1`` and RESET_B drives ``s2``, which reset holds
+high, with a clocked inverter back to ``s1`` while CLK is low. Q is ``!s2``
+and Q_N is ``!Q``, each from an inverter of 1.12 / 0.74 um, so the storage
+nodes carry no pin load. Every other device is 0.42 um wide, besides the clock
+inverter (0.64 / 0.42 um), like the latch devices of sg13g2_dfrbp_1. An
+earlier form took Q_N from ``s1``, which reset does not force while CLK is
+low, so Q_N dipped to 0.67 V (typical) and 0.62 V (slow) when CLK rose during
+a reset, and the test failed on it at both corners.
+
 Rules for cells not built yet
 -----------------------------
 

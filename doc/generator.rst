@@ -307,6 +307,19 @@ missed, and never the other way round.
   times faster on five placements of these cells, but gives no core, and on
   ``udpix_ebufn_2`` such checks took 1.5 to 4.5 s each where the checks under
   assumptions took 0.06 to 3.4 s.
+* The counter bit ``cells/udpix_tffr_1.spice`` (26 devices, 13 columns) has no
+  layout yet. With a recipe of master, middle and slave stages, Metal2 trunks
+  allowed for ``cb`` and ``b`` and straps on eight nets, seven placements of
+  the placement model at 28 sites were each unroutable (5.5 to 66.8 M
+  resource units, 12 to 93 s a check on a shared machine). Its master latch
+  with the clock inverter alone (12 devices, 6 columns, Metal2 allowed for
+  ``a``, ``cb`` and ``b``) was unroutable at 10, 12 and 14 sites on the first
+  placement of each, and the check at 14 sites routes when the spacing of
+  trunks to bars is left out. A net with drains in both rows joins them with a
+  Metal1 bar across the channel unless a strap joins them, and such a bar
+  closes every track at its x to other nets, so the Metal1-only pins CLK,
+  RESET_B and Q meet walls that only poly or Metal2 can pass. These runs used
+  probe programs outside the repository, linked with this generator.
 * Notches inside one net's merged polygon are not modelled beyond the merge
   rules above. The kit's DRC deck judges every cell in ``signoff run``.
 

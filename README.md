@@ -7,8 +7,10 @@ which places devices with one z3 model and routes each placement with another,
 on Metal1 tracks, short contact runs and vertical Metal2 straps, blocking
 unroutable placements by their unsat cores, and proves the width least by
 showing the placement model unsat one site less. The library has the
-three-state read-out driver `udpix_ebufn_2` and the layout of the hit latch
-`udpix_hitlatch_1`, whose Liberty is still open.
+three-state read-out driver `udpix_ebufn_2`, the layout and critical-charge
+bench of the hit latch `udpix_hitlatch_1`, whose Liberty is still open, and
+the schematic of the counter bit `udpix_tffr_1`, which the generator does not
+route yet.
 
 ## Commands
 
