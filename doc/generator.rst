@@ -314,12 +314,14 @@ missed, and never the other way round.
   resource units, 12 to 93 s a check on a shared machine). Its master latch
   with the clock inverter alone (12 devices, 6 columns, Metal2 allowed for
   ``a``, ``cb`` and ``b``) was unroutable at 10, 12 and 14 sites on the first
-  placement of each, and the check at 14 sites routes when the spacing of
-  trunks to bars is left out. A net with drains in both rows joins them with a
-  Metal1 bar across the channel unless a strap joins them, and such a bar
-  closes every track at its x to other nets, so the Metal1-only pins CLK,
-  RESET_B and Q meet walls that only poly or Metal2 can pass. These runs used
-  probe programs outside the repository, linked with this generator.
+  placement of each. The check at 14 sites routes when the spacing of trunks
+  to bars is left out, and stays unsat when it is left out for the trunks of
+  any one net. A net with drains in both rows joins them with a Metal1 bar
+  across the channel unless a strap or a Metal2 trunk joins them, and such a
+  bar closes every track at its x to other nets, as each gate pad closes one
+  in the channel. Which of these bars close the master's tracks was not
+  isolated. These runs used probe programs outside the repository, linked
+  with this generator.
 * Notches inside one net's merged polygon are not modelled beyond the merge
   rules above. The kit's DRC deck judges every cell in ``signoff run``.
 
