@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import library  # noqa: E402
-from char.spice import SpiceError as BenchError, logical_lines, model_lines, read_waveform, run_deck  # noqa: E402
+from char.spice import SpiceError as BenchError, model_lines, read_waveform, run_deck, subckt_ports  # noqa: E402
 
 SCRIPT = "benches/qcrit.py"
 CELLS = ROOT / "benches" / "qcrit.toml"
@@ -88,14 +88,6 @@ def read_cells(path=CELLS):
                 raise BenchError(f"{where}: levels are 0 or 1, read {level}")
         cells[name] = CellBench(name, entry["figure"], entry["hold"], entry["read"], write, entry["nodes"], initial)
     return cells
-
-
-def subckt_ports(text, cell):
-    for _, line in logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1:2] == [cell]:
-            return words[2:]
-    raise BenchError(f"no .subckt {cell}")
 
 
 def pulse_expression(charge_fc, start_ps):

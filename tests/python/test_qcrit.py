@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import qcrit  # noqa: E402
 
 from char import library  # noqa: E402
+from char.measure import integral  # noqa: E402
 from char.spice import model_lines, read_waveform, run_deck  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "qcrit"
@@ -54,7 +55,7 @@ def test_pulse_integral_is_its_charge(tmp_path):
     run_deck(tmp_path, deck, os.environ["PDK_ROOT"])
     wave = read_waveform(tmp_path / "wave.txt")
     times, current = wave["time"], wave["i(vm)"]
-    total = sum((times[k] - times[k - 1]) * (current[k] + current[k - 1]) / 2 for k in range(1, len(times)))
+    total = integral(times, current)
     assert abs(total) * 1e15 == pytest.approx(charge_fc, rel=0.01)
     peak = max(abs(c) for c in current)
     hand = charge_fc * 1e-15 / 90e-12 * (math.exp(-math.log(10) / 9) - math.exp(-10 * math.log(10) / 9))
