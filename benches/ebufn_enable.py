@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from char import library, spice  # noqa: E402
 from char.measure import crossing  # noqa: E402
-from char.spice import SpiceError as BenchError, kit_folder, model_lines, simulate  # noqa: E402
+from char.spice import SpiceError as BenchError, corner_lines, kit_folder, simulate  # noqa: E402
 
 SCRIPT = "benches/ebufn_enable.py"
 
@@ -93,9 +93,7 @@ def bench_circuit(cell, arc, corner, load_ff, pdk_root):
     first, last = (vdd, 0.0) if arc.enable else (0.0, vdd)
     lines = [
         f"* {cell} {arc.name} at {corner.name}, {load_text(load_ff)}",
-        *model_lines(corner.process, pdk_root),
-        f".temp {corner.temp:g}",
-        f".param vdd={vdd:g}",
+        *corner_lines(corner, pdk_root),
         f".include {cell}.spice",
         f"vdd vdd 0 {vdd:g}",
         "vss vss 0 0",

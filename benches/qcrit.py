@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import library  # noqa: E402
-from char.spice import SpiceError as BenchError, model_lines, read_waveform, run_deck, subckt_ports  # noqa: E402
+from char.spice import SpiceError as BenchError, corner_lines, read_waveform, run_deck, subckt_ports  # noqa: E402
 
 SCRIPT = "benches/qcrit.py"
 CELLS = ROOT / "benches" / "qcrit.toml"
@@ -247,10 +247,6 @@ def figures(cell, searches):
     return lines
 
 
-def own_header(corner, pdk_root):
-    return [*model_lines(corner.process, pdk_root), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
-
-
 def commit():
     try:
         done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -309,7 +305,7 @@ def main(argv=None):
         rows, runs = [], 0
         for corner in library.CORNERS.values():
             for name in args.cells:
-                searches = bench(table[name], args.netlists / f"{name}.spice", own_header(corner, pdk_root),
+                searches = bench(table[name], args.netlists / f"{name}.spice", corner_lines(corner, pdk_root),
                                  corner.vdd, args.out / corner.name, pdk_root, args.jobs)
                 rows += [(name, corner.name, s) for s in searches]
                 runs += sum(s.runs for s in searches)

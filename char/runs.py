@@ -5,7 +5,7 @@ from pathlib import Path
 
 from char import measure
 from char.logic import when_text
-from char.spice import SpiceError, model_lines, read_prints, run_deck, simulate
+from char.spice import SpiceError, corner_lines, read_prints, run_deck, simulate
 
 START_PS = 20.0
 SLEW_SPAN = measure.SLEW_HIGH - measure.SLEW_LOW
@@ -74,9 +74,7 @@ def circuit(job, ports, netlist, pdk_root, lines):
     nodes = " ".join(port.lower() for port in ports)
     return "\n".join([
         f"* {job.cell} {job.kind} {job.pin} {'rise' if job.input_rising else 'fall'} at {corner.name}",
-        *model_lines(corner.process, pdk_root),
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
+        *corner_lines(corner, pdk_root),
         f".include {netlist}",
         f"vvdd vdd 0 {corner.vdd:g}",
         "vvss vss 0 0",
@@ -215,8 +213,7 @@ def leakage(cell, spec, corner, states, out, netlist_path, pdk_root, core=None):
     folder.mkdir(parents=True)
     shutil.copyfile(netlist_path, folder / "cell.spice")
     vdd = corner.vdd
-    lines = [f"* {cell} leakage at {corner.name}", *model_lines(corner.process, pdk_root),
-             f".temp {corner.temp:g}", ".include cell.spice"]
+    lines = [f"* {cell} leakage at {corner.name}", *corner_lines(corner, pdk_root), ".include cell.spice"]
     control = []
     nodes = " ".join(port.lower() for port in spec.ports)
     for index, state in enumerate(states):

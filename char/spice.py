@@ -114,6 +114,11 @@ def model_lines(process, pdk_root):
     return lines + [f".include {folder}/sg13g2_bondpad.lib"]
 
 
+def corner_lines(corner, pdk_root):
+    """Kit models, temperature and the vdd parameter of a corner, for the top of a deck."""
+    return [*model_lines(corner.process, pdk_root), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+
+
 # runs
 
 def log_errors(text):

@@ -11,7 +11,7 @@ import qcrit  # noqa: E402
 
 from char import library  # noqa: E402
 from char.measure import integral  # noqa: E402
-from char.spice import model_lines, read_waveform, run_deck  # noqa: E402
+from char.spice import corner_lines, model_lines, read_waveform, run_deck  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "qcrit"
 TYPICAL = library.CORNERS["typ_1p20V_25C"]
@@ -19,7 +19,7 @@ HITLATCH = ROOT / "cells" / "udpix_hitlatch_1.spice"
 
 
 def header():
-    return qcrit.own_header(TYPICAL, os.environ["PDK_ROOT"])
+    return corner_lines(TYPICAL, os.environ["PDK_ROOT"])
 
 
 def case_cells():

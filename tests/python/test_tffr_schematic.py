@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from char import library  # noqa: E402
-from char.spice import model_lines, read_waveform, run_deck  # noqa: E402
+from char.spice import corner_lines, read_waveform, run_deck  # noqa: E402
 
 SCHEMATIC = ROOT / "cells" / "udpix_tffr_1.spice"
 
@@ -32,8 +32,7 @@ def simulate(folder, corner):
     vdd = corner.vdd
     deck = "\n".join([
         "* udpix_tffr_1 schematic: toggles and resets",
-        *model_lines(corner.process, os.environ["PDK_ROOT"]),
-        f".temp {corner.temp:g}",
+        *corner_lines(corner, os.environ["PDK_ROOT"]),
         f".include {SCHEMATIC}",
         f"vdd VDD 0 {vdd:g}", "vss VSS 0 0",
         f"vclk CLK 0 pulse(0 {vdd:g} 2n 50p 50p 1.95n 4n)",
