@@ -12,7 +12,7 @@ KIT_TWINS := sg13g2_ebufn_2
 GEN := build/gen/udpixgen
 CONFIG := signoff/udpixel.toml
 
-.PHONY: all deps generator gds cells views extract char enable qcrit block block-sim test signoff signoff-run clean
+.PHONY: all deps generator gds cells views pictures extract char enable qcrit block block-sim test signoff signoff-run clean
 
 all: cells
 
@@ -40,6 +40,12 @@ views:
 	  cp build/lef/$$cell.lef lef/ && cp build/solve/$$cell.txt reports/solve/; done
 	@for cell in $(CHARACTERISED); do cp build/verilog/$$cell.v verilog/; done
 	@cp build/lib/udpixel_*.lib lib/
+
+# pictures of the built layouts for doc/cells.rst, on purpose only
+pictures:
+	@mkdir -p doc/pictures
+	@for cell in $(LIBRARY); do \
+	  $(PYTHON_EXE) scripts/cell_picture.py build/gds/$$cell.gds --out doc/pictures/$$cell.png || exit 1; done
 
 extract:
 	@signoff extract $(CONFIG) $(LIBRARY)

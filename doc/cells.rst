@@ -70,7 +70,15 @@ fingers, and vertical Metal2 straps join the two rows of Z and of ``an``. All
 of that Metal2 and its Via1 are obstructions in the LEF. Four contact runs of
 the stack nodes are short (two of ``pn`` with two contacts of three, and two
 of ``nn`` with one of two), because with every run of ``pn`` and ``nn`` full
-and the pin corridors kept the cell has no layout at 9 sites.
+and the pin corridors kept the cell has no layout at 9 sites. On the routing
+grid the cell has no layout, because its split enable columns of 1.12 um and
+0.74 um fingers leave one channel level for their two pads (doc/generator.rst,
+Limits of the grid).
+
+.. figure:: pictures/udpix_ebufn_2.png
+
+   ``udpix_ebufn_2``: Activ, GatPoly, Cont, Metal1, Via1 and Metal2 of the
+   built layout, from ``make pictures``.
 
 Enable and release
 ~~~~~~~~~~~~~~~~~~
@@ -198,7 +206,14 @@ The layout is 7 sites (3.36 um by 3.78 um, 12.701 um2), with the placement
 model unsat at 6 sites, as ``reports/solve/udpix_hitlatch_1.txt`` records.
 For comparison, sg13g2_dlhq_1 is 17 sites and sg13g2_dlhrq_1 is 15. One
 vertical Metal2 strap joins the two rows of ``qb``, and every contact run is
-full.
+full. The strap is needed on the routing grid too, because Metal1 and poly
+alone cannot join ``qb`` across the ``ns`` diffusions of the NMOS row in any
+order (doc/generator.rst, Limits of the grid).
+
+.. figure:: pictures/udpix_hitlatch_1.png
+
+   ``udpix_hitlatch_1``: Activ, GatPoly, Cont, Metal1, Via1 and Metal2 of the
+   built layout, from ``make pictures``.
 
 Struck by the critical-charge bench on its extracted netlist, the latch is
 upset by no less than 11.5 fC (``qb`` holding 0 at the slow corner) and

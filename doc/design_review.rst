@@ -7,7 +7,10 @@ reading the plan and the specification. When the solve was changed to two
 levels, one reviewer with only the requirements and the plan worked cases
 against the change (rows S1 to S5). When the routing model gained contact
 runs, Metal2 straps and pin corridors, one reviewer with only the requirements
-and the plan worked cases against that change (rows C1 to C5). Each row gives the failing case, the fix
+and the plan worked cases against that change (rows C1 to C5). When the plan
+replaced the track model with a routing grid, one reviewer worked cases against
+the grid, a probe tried it on the scratch toggle flip-flop, and a second
+reviewer worked cases against the additions (rows G1 to G11). Each row gives the failing case, the fix
 that the plan took and the test or run that now covers it. "Not built yet" names the
 part that will carry the cover, and every such part has a row in
 ``signoff/pending``.
@@ -264,3 +267,101 @@ part that will carry the cover, and every such part has a row in
      - ``a kit deck without M2.c1 names the rule`` and ``the kit's Metal2
        endcap rule comes from the KLayout rule deck`` in
        ``gen/tests/test_kit.cpp``.
+   * - G1
+     - high
+     - With grid lines only at gates and one a gap, an inverter has no contact
+       line, and a broken gap's one centred line lies outside both diffusions.
+     - A contact line at each outer diffusion end, one in each shared gap and
+       two in a broken gap.
+     - ``an inverter routes on the grid with its proof at W - 1`` and ``the
+       grid routes a gap shared in both rows, broken in both and broken in one
+       row only`` in ``gen/tests/test_grid.cpp``.
+   * - G2
+     - high
+     - An inverter's gate contact fits only on its gate line, 0.095 um from the
+       output's bar on the next line, and fixed conflicts make every width
+       unsat.
+     - Gate pads also on the neighbouring lines through a poly jog, and a
+       conflict between lines is a bound on their x distance.
+     - ``an inverter routes on the grid with its proof at W - 1`` and ``two
+       shapes on neighbouring lines clear M1.b exactly one grid unit wider``
+       in ``gen/tests/test_grid.cpp``.
+   * - G3
+     - high
+     - A same-net U-turn leaves a 0.095 um notch, a wire on the lowest level
+       breaks M1.e beside the rail, and a one-pitch Metal2 strap breaks Mn.d.
+     - Conflicts hold within one net unless an edge joins the shapes, the
+       outer levels keep M1.e, and every Metal2 island carries Mn.d.
+     - ``two nodes of one net on neighbouring lines that no edge joins keep
+       M1.b``, ``the grid's levels sit on the contact pitch and keep M1.e from
+       the rails`` and ``a strap shorter than Mn.d needs is refused`` in
+       ``gen/tests/test_grid.cpp``.
+   * - G4
+     - high
+     - A block's 0.21 um Via1 landing on a pin comes 0.155 um from another
+       net's wire on the next level, so the cell passes and the block finds no
+       access.
+     - Each pin's stretch keeps the levels beside it clear of other nets along
+       its whole length.
+     - ``a pin's stretch keeps the levels beside it clear of other nets`` in
+       ``gen/tests/test_grid.cpp``. The block's ``routed`` check judges no grid
+       cell yet (``library:grid:kit_drc``).
+   * - G5
+     - high
+     - A track bound counting every level never binds at a flip-flop's cuts,
+       so each placement at W - 1 needs its own core, and limits set without
+       measurement stop the fault's rebuild.
+     - The bound subtracts levels taken by full runs at both strip sides, and
+       resource limits come from measured counts of the scratch cells.
+     - ``the implied rules keep the least width on the grid`` in
+       ``gen/tests/test_grid.cpp``. Not built yet: the subtraction and the
+       measurements (``library:grid:track_bound``,
+       ``library:grid:scratch_cells``).
+   * - G6
+     - high
+     - A probe with fixed line positions found the scratch toggle flip-flop
+       unsat from 18 to 23 sites, its output stage's gate line walled by two
+       full contact lines.
+     - Poly across lines, strips at the channel edge or rail side, full runs
+       only where needed, conflicts as x bounds, spans where a check cannot be
+       decided.
+     - Conflicts as x bounds and short runs are built and tested in
+       ``gen/tests/test_grid.cpp``. The output-stage toy ``toy_tff_out`` is in
+       ``gen/tests/test_grid.cpp`` with its row in ``signoff/pending``. Not
+       built yet: channel-edge strips and spans (``library:grid:strips``,
+       ``library:grid:spans``).
+   * - G7
+     - high
+     - A bound that subtracts levels for a channel-edge supply run leaves a
+       driver's supply line no free level where a routing has two.
+     - The bound subtracts only levels taken at both strip sides.
+     - Not built yet: the bound counts every level (``library:grid:track_bound``).
+   * - G8
+     - high
+     - Gates 0.36 um from the rail break pSD.i and pSD.j, and a channel poly
+       run through a split column's cut has 0.26 um where it needs 0.85 um.
+     - Outline rows for NMOS and PMOS gates, and a cut crossing only where
+       both strips leave room.
+     - The outline rows hold in the grid as in the track model (the kit's deck
+       passed the grid's toy layouts, ``library:grid:kit_drc``). Not built
+       yet: poly across a cut (``library:grid:strips``).
+   * - G9
+     - high
+     - A span routed alone breaks diffusion at its boundary, and neighbouring
+       spans can short on a shared boundary line.
+     - A span result is a width not proven least, with a pending row, and each
+       boundary is a diffusion break fixed in both spans.
+     - Not built yet (``library:grid:spans``).
+   * - G10
+     - high
+     - A span boundary between the nodes of a DICE pair puts their drains
+       0.21 um apart in no single model.
+     - No boundary between the nodes of a sensitive pair, and the fault's
+       rebuild uses the same spans.
+     - Not built yet (``library:grid:spans``).
+   * - G11
+     - high
+     - A width search in 5 nm units visits up to 96 widths a site, leaving
+       0.42 s an exhaustion.
+     - Each span's width by bisection, with cores carried to narrower widths.
+     - Not built yet (``library:grid:spans``).

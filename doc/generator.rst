@@ -263,6 +263,158 @@ Without the gap sum, the x rules alone took 106 s to prove the toggle flip-
 flop unsat at 17 sites and 113 s for the DICE latch at 14 sites, so those two
 are not in the test.
 
+Routing grid
+------------
+
+A recipe with ``grid`` set is routed on a grid of Metal1, poly and contacts in
+place of the tracks, and is judged by the same two-level solve. The library
+cells keep the track model for now (see Limits of the grid below), and the grid
+is built and tested on toy cells.
+
+The grid lines of a column are its left contact line, its gate line and its
+right contact line. A boundary shared in both rows has one contact line, which
+is the left column's right line. Gate lines follow the gate x, and contact
+lines are free integers: at least 0.255 um from their gate (Cnt.f from the
+gate edge to a contact), at least 0.51 um apart across a diffusion break
+(Cnt.c, Act.b and Cnt.c between two contacts), and in a shared gap at least
+0.155 um from both gates, or 0.255 um where the line holds a contact. A broken
+diffusion reaches 0.15 um past its contact line, so widening a gap moves the
+diffusion end with it.
+
+Metal1 levels lie at the contact pitch of 0.34 um, which is also the Metal1
+width plus M1.b. They are counted up from the lowest NMOS contact (0.63 um,
+Cnt.c above the diffusion that starts at 0.48 um) and down from the highest
+PMOS contact (3.15 um), so every contact sits on a level. Eight levels fit
+(0.63, 0.97, 1.31, 1.65, 2.13, 2.47, 2.81 and 3.15 um), each clear of both
+rails by M1.e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Nodes and edges
+     - Rule
+   * - Metal1
+     - a node on every line at every level, an edge between neighbouring lines
+       on a level and between neighbouring levels on a line, and a stub from
+       each outer level to its rail
+     - each node holds at most one net, and an edge joins two nodes of one net
+   * - contact
+     - an edge from a diffusion to the Metal1 node of its line at each level
+       that fits the diffusion there
+     - a diffusion's contacts form one run, joined by Metal1 on the line, with
+       at least one contact, and every contact that fits on outputs, supplies
+       and the recipe's ``full_nets``
+   * - gate pad
+     - an edge from a gate to a Metal1 node on its gate line or on a
+       neighbouring line, at a level that keeps the pad 0.22 um (Cnt.e and
+       Gat.d) from the diffusions of the column and of a sharing neighbour
+     - at most one pad a gate; a pad off the gate line is joined to the gate
+       by a poly jog as high as the pad
+   * - poly bar
+     - an edge between the gates of one net in neighbouring columns, at a
+       channel level that keeps Gat.d from both columns' diffusions
+     - both columns are whole (one gate net)
+   * - strap
+     - for the nets that ``metal2_nets`` names, a Metal2 node on every line
+       and level, edges up the line and a Via1 edge to the Metal1 node there
+     - a strap ends on a Via1 at each end and spans at least 0.43 um between
+       them, so that with M2.c1 caps it carries Mn.d
+
+The split column of a gate cut between the rows has a PMOS part and an NMOS
+part, each a gate of its own. A pad of the PMOS part holds the part's poly
+down to the pad's lower edge, a pad of the NMOS part holds its poly up to the
+pad's upper edge, and the two ends keep Gat.b.
+
+Spacing is a conflict between used shapes. Two Metal1 nodes of neighbouring
+lines on one level that no edge joins keep the centre distance that M1.b
+needs, whether or not they are of one net, because the deck's M1.b is a rule
+on notches too. A contact whose Metal1 does not run on past both ends of one
+axis gets a 50 nm cap (M1.c1) on each bare side, and a Via1 landing (0.21 um
+by 0.29 um) widens its node likewise, so those distances grow. Conflicts
+between lines become bounds on their x distance, so the solve widens only the
+gap that needs it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair of shapes
+     - Least centre distance (um)
+   * - Metal1 nodes on one level, not joined
+     - 0.34, 0.39 with one cap, 0.44 with two
+   * - vertical Metal1 runs beside each other
+     - 0.34
+   * - Via1 landing and a Metal1 node one level up or down
+     - 0.325
+   * - two straps whose caps come within Mn.b
+     - 0.41
+   * - two pads within 0.48 um in y
+     - 0.48
+   * - a pad and another gate's poly
+     - 0.395
+   * - a jog or poly bar and a pad of another level within 0.48 um
+     - not allowed on the lines it spans
+
+Every pin holds a stretch of Metal1 on one level, at least 0.77 um long
+(0.48 um and a block's Via1 landing of 0.29 um). A block's via may land
+anywhere on it, and its 0.21 um landing comes within M1.b of the levels above
+and below, so those levels over the stretch hold only the pin's own run,
+passing straight through on a line, and the lines just past its ends keep
+0.255 um from the stretch where they use those levels. Where the recipe names
+Metal2 nets, no strap lies in a corridor from the stretch up or down to the
+cell edge.
+
+Each Metal1 island must carry M1.d. An island of three edges or more does at
+its least edge lengths (0.155 um for a shared gap), so only a path of at most
+three nodes is checked. Such a path is found from node degrees and is refused
+unless its least edge lengths carry M1.d. A node with a stub belongs to its
+rail.
+
+Connectivity
+~~~~~~~~~~~~
+
+Each signal net has one root: a gate of the net, or a diffusion where the net
+has no gate. Supplies hang from their rails. Two encodings are built, and the
+recipe's ``labels`` selects one.
+
+* Flow: every edge carries an integer flow, and every used node and present
+  terminal takes one unit, so each hangs from its net's root through used
+  edges.
+* Labels: every used node but a root takes exactly one parent across a used
+  edge, at a label one less than its own.
+
+Both give the same least widths on ``toy_inv2`` and ``toy_nand2`` (``flow and
+labels give the same least widths on the grid``).
+
+Limits of the grid
+~~~~~~~~~~~~~~~~~~
+
+* Metal1 and poly alone are planar for nets that have no gate. In the hit
+  latch, ``XN0`` and ``XN1`` lie in parallel between ``qb`` and ``ns``, so in
+  every order of the NMOS row one of the two nets sits between two diffusions
+  of the other on the row's lower edge, and ``qb`` must reach the PMOS row.
+  No placement routes on Metal1 and poly, and the cell needs straps on ``qb``
+  or ``ns``.
+* The levels are fixed by the contacts. Columns of 1.12 um PMOS and 0.74 um
+  NMOS (the output devices of ``udpix_ebufn_2`` and the counter bit) leave one
+  channel level (1.65 um) for pads, so a split column of such fingers has no
+  room for both of its pads, and ``udpix_ebufn_2`` has no layout on the grid.
+* Diffusion strips sit at their rail side only, poly runs in the channel only,
+  and no poly crosses the cut of a split column.
+* Every pin's stretch keeps the levels beside it clear, and at the contact
+  pitch a block's landing reaches within M1.b of both, so a pin takes three
+  levels over its stretch. The counter bit's output stage as a toy
+  (``toy_tff_out``, three columns and four pins) found no routed placement up
+  to 8 sites, where two kit inverters fit in far less.
+* Proving a placement unroutable is often expensive, because the reason is
+  topological. With straps on ``qb`` and ``Q``, the hit latch on the grid
+  blocked 37 placements at 7 sites, each check taking 0.07 to 15.7 s, and the
+  next check was undecided after 100,000,000 resource units (75 s). The
+  scratch latch's first routing check at 11 sites, with straps on ``gb``,
+  ``G``, ``m`` and ``x``, was undecided after 200,000,000 units (194 s). These
+  runs used probe programs outside the repository, linked with this
+  generator, with the labels encoding.
+
 Limits of the model
 -------------------
 

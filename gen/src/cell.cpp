@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <functional>
 #include <numeric>
 #include <set>
@@ -77,6 +78,7 @@ CellNetlist::CellNetlist(const Kit& kit_, const Subckt& schematic, const Recipe&
     find_break_bounds();
     find_twins();
     find_tracks();
+    find_levels();
 }
 
 void CellNetlist::read_schematic(const Subckt& schematic)
@@ -190,10 +192,18 @@ void CellNetlist::read_recipe()
         apart.push_back({column_of(rule.a), column_of(rule.b), rule.nm});
     }
 
+    if (recipe.grid && !recipe.straps.empty())
+        throw SolveError(name + ": the routing grid takes Metal2 straps on the nets that metal2_nets names");
     for (auto& net_name : recipe.metal2_nets) {
         auto it = net_index.find(net_name);
         if (it == net_index.end())
             throw SolveError(name + ": recipe allows Metal2 on " + net_name + ", which is not a net");
+        if (recipe.grid && nets[it->second].supply)
+            throw SolveError(name + ": " + net_name + " is a supply, and supplies take no Metal2");
+        if (recipe.grid) {
+            nets[it->second].metal2 = true;
+            continue;
+        }
         if (nets[it->second].pin || nets[it->second].supply)
             throw SolveError(name + ": Metal2 is for internal nets, and " + net_name + " is a port");
         nets[it->second].metal2 = true;
@@ -292,6 +302,47 @@ void CellNetlist::find_tracks()
         if (y % rules.grid != 0)
             throw SolveError(name + ": a track lies off the grid");
     tracks = best;
+}
+
+// Metal1 levels on the contact pitch, counted up from the lowest nmos contact and down from the
+// highest pmos contact, so that contacts sit on levels; the two sets meet where the most levels fit,
+// and of equal counts where their gap lies nearest the N-well edge
+void CellNetlist::find_levels()
+{
+    const int pitch = std::max(rules.m1_width + rules.m1_space, rules.cont + rules.cont_space);
+    const int low = row.rail / 2 + rules.m1_wide_space + rules.m1_width / 2;
+    const int high = row.height - low;
+    const int nfirst = nbase + rules.cont_act + rules.cont / 2;
+    const int pfirst = ptop - rules.cont_act - rules.cont / 2;
+    if (nfirst < low || pfirst > high)
+        throw SolveError(name + ": the lowest or highest contact lies too near a rail for a Metal1 level");
+    std::vector<int> up, down;
+    for (int y = nfirst; y <= high; y += pitch)
+        up.push_back(y);
+    for (int y = pfirst; y >= low; y -= pitch)
+        down.push_back(y);
+
+    std::vector<int> best;
+    int best_gap = 0;
+    for (size_t taken = 0; taken <= up.size(); taken++) {
+        std::vector<int> ys(up.begin(), up.begin() + taken);
+        int floor = taken ? ys.back() + pitch : low;
+        std::vector<int> top;
+        for (int y : down)
+            if (y >= floor)
+                top.push_back(y);
+        int below = taken ? ys.back() : low, above = top.empty() ? high : top.back();
+        int gap = std::abs((below + above) / 2 - row.nwell_bottom);
+        ys.insert(ys.end(), top.rbegin(), top.rend());
+        if (ys.size() > best.size() || (ys.size() == best.size() && gap < best_gap)) {
+            best = ys;
+            best_gap = gap;
+        }
+    }
+    for (int y : best)
+        if (y % rules.grid != 0)
+            throw SolveError(name + ": a Metal1 level lies off the grid");
+    levels = best;
 }
 
 std::vector<std::pair<GatePart, int>> CellNetlist::gate_parts(int column) const

@@ -52,7 +52,7 @@ struct Finger {
 
 struct Net {
     std::string name;
-    bool pin = false, supply = false, metal2 = false;
+    bool pin = false, supply = false, metal2 = false;  // on the grid, metal2 allows straps
     bool full = false;               // every contact column keeps its whole run
     int straps = 0;
     int gates = 0, diffusions = 0;
@@ -85,6 +85,7 @@ struct CellNetlist {
     int nbase = 0, ptop = 0, edge = 0, pad_keep = 0;
     int break_bound[2] = {0, 0};
     std::vector<int> tracks;         // y of each horizontal track
+    std::vector<int> levels;         // y of each Metal1 level of the routing grid
     int pin_height = 0;              // a pin trunk holds a Via1 landing
     int pin_stretch = 0;             // pin length kept free for a block via, with its Metal2 corridor
 
@@ -102,6 +103,7 @@ private:
     void find_break_bounds();
     void find_twins();
     void find_tracks();
+    void find_levels();
 };
 
 }

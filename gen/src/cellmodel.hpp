@@ -80,6 +80,7 @@ struct CellView {
 };
 
 CellView draw(const Model& model, const z3::model& solution);
+CellView draw_grid(const Model& model, const z3::model& solution);
 
 class CellModel {
 public:

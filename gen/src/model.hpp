@@ -15,7 +15,7 @@ struct Implied {
     bool breaks = true;   // least diffusion breaks per row
     bool mirror = true;   // one column in the left half
     bool twins = true;    // identical columns keep their recipe order
-    bool tracks = true;   // nets crossing a column against the tracks there
+    bool tracks = true;   // nets crossing a column against the tracks or grid levels there
     bool order = true;    // gates keep their least pitch across columns
     bool gaps = true;     // the gaps that flips and sharing give, summed, fit the width
     bool neighbours = true; // one left and one right neighbour a column, as boolean constraints
@@ -81,6 +81,81 @@ struct PolyBar {
     z3::expr on, y;
 };
 
+
+// routing grid: Metal1 nodes on every grid line at every level, contacts, gate pads, poly bars
+// and, for the nets a recipe names, vertical Metal2 straps
+
+enum LineKind { LEFT_LINE = 0, GATE_LINE = 1, RIGHT_LINE = 2 };
+
+// a column's left contact line, gate line or right contact line
+struct GridLine {
+    int column = 0;
+    LineKind kind = GATE_LINE;
+    z3::expr x, exists;  // centre in grid units
+};
+
+enum NodeKind { METAL, METAL2, RAIL, DIFFUSION, GATE };
+
+struct Node {
+    explicit Node(z3::context& c) : used(c.bool_val(false)), root(c.bool_val(false)) {}
+    NodeKind kind = METAL;
+    int line = -1, level = -1;    // metal: grid line and level
+    int item = -1;                // diffusion or gate part
+    int net = -1;                 // rail and gate part
+    std::vector<z3::expr> on;     // metal: on[v], the node carries net v
+    z3::expr used, root;
+    std::vector<int> edges;
+};
+
+enum EdgeKind { VERTICAL, HORIZONTAL, CONTACT, PAD, BAR, VIA, STRAP };
+
+// flow runs from a to b when positive; contact and pad edges have the diffusion or gate at a
+struct Edge {
+    Edge(EdgeKind k, int from, int to, z3::expr u, z3::expr f) : kind(k), a(from), b(to), used(u), flow(f) {}
+    EdgeKind kind;
+    int a, b;
+    z3::expr used, flow;
+    int level = -1;
+    int least = 0;                // least length of a Metal1 edge, grid units
+};
+
+// the diffusion at one side of a finger, present unless a neighbour's serves it
+struct Diffusion {
+    explicit Diffusion(z3::context& c) : present(c.bool_val(false)), height(c.int_val(0)), full(present) {}
+    int column = 0, row = 0, side = 0;    // side 0 is left
+    int line = 0, node = -1;
+    std::vector<int> nets;
+    std::vector<z3::expr> is;
+    z3::expr present, height, full;
+    std::vector<int> levels, contacts;    // levels that fit the widest diffusion here, a contact edge each
+    z3::expr on(int net) const;
+};
+
+struct GateNode {
+    int column = 0;
+    GatePart part = WHOLE;
+    int net = 0, node = -1;
+    std::vector<int> pads;
+};
+
+// a pin's stretch of Metal1 on one level, kept for a block via
+struct Stretch {
+    explicit Stretch(z3::context& c) : left(c.int_val(0)), right(left), level(left), up(c.bool_val(true)) {}
+    int net = -1;
+    z3::expr left, right;                 // x of its end lines
+    z3::expr level, up;                   // its level, and whether its Metal2 corridor runs up
+    std::vector<std::pair<int, z3::expr>> left_end;  // metal node at the left end, flag
+};
+
+// two lines that can lie closer than the widest spacing the grid needs; a lies left of b
+struct NearPair {
+    int a, b, between;                    // between: a line between them, or -1
+    z3::expr when;
+};
+
+// connectivity of the grid: single-commodity flow, or a parent a node at a lower label
+enum Connectivity { FLOW, LABELS };
+
 // one width of the cell; coordinates are z3 integers in units of the kit's grid
 struct Model {
     const CellNetlist& cell;
@@ -94,7 +169,7 @@ struct Model {
     // placement
     std::vector<z3::expr> pos, x, first, last;
     std::vector<std::vector<z3::expr>> before, adj, near;
-    std::vector<z3::expr> flip[2], share[2], rshare[2];
+    std::vector<z3::expr> flip[2], share[2], rshare[2], both, rboth;
     std::vector<z3::expr> stage_start;
 
     // routing
@@ -109,8 +184,23 @@ struct Model {
         std::vector<z3::expr> limits;      // limits[k]: at most k flags hold
     };
     Count metal2_nets, straps_used, short_runs;
-    std::vector<int> short_terminal;       // the terminal of each short-run flag
+    std::vector<int> short_terminal;       // the terminal or diffusion of each short-run flag
     int pairs = 0;
+
+    // routing grid
+    std::vector<int> levels;               // y of each Metal1 level, grid units
+    std::vector<GridLine> lines;
+    std::vector<std::vector<int>> node_at, strap_at;  // Metal1 and Metal2 node of a line and level
+    std::vector<Node> nodes;
+    std::vector<Edge> edges;
+    std::vector<Diffusion> diffusions;
+    std::vector<GateNode> gates;
+    std::vector<NearPair> near_lines;
+    std::vector<z3::expr> cap_left, cap_right;  // per Metal1 node: a cap beside a bare contact
+    std::vector<z3::expr> via_at;          // per Metal1 node: a Via1 lands there
+    std::vector<Stretch> stretches;
+    int rail[2] = {-1, -1};
+    int conflicts = 0;
 
     Model(const CellNetlist& cell, z3::context& c, int sites, Implied implied, bool routed);
 
@@ -126,6 +216,7 @@ struct Model {
     std::vector<z3::expr> assume(const Placement& placement) const;
     Placement placement_of(const z3::model& model) const;
     int track_y(int track) const;          // grid units
+    int line_of(int column, LineKind kind) const { return 3 * column + int(kind); }
 };
 
 // contacts that a Metal1 run of this length holds over a diffusion, nm
@@ -137,5 +228,6 @@ void add_track_bound(Model& m);
 void add_gap_sum(Model& m);
 void add_routing(Model& m);
 void add_spacing(Model& m);
+void add_grid(Model& m, Connectivity connectivity);
 
 }

@@ -38,7 +38,9 @@ Model::Model(const CellNetlist& cell_, z3::context& c_, int sites_, Implied impl
 {
     width = u(long(sites) * cell.row.site);
     add_placement(*this);
-    if (routed) {
+    if (routed && cell.recipe.grid) {
+        add_grid(*this, cell.recipe.labels ? LABELS : FLOW);
+    } else if (routed) {
         add_routing(*this);
         add_spacing(*this);
     }
@@ -205,6 +207,17 @@ void add_placement(Model& m)
             m.rshare[r].push_back(shared);
         }
     }
+    // both rows shared, which only the grid reads; the track model's terms stay as they were, because
+    // z3's search follows the order in which terms are made
+    for (int i = 0; i < n && cell.recipe.grid; i++)
+        m.both.push_back(m.share[PROW][i] && m.share[NROW][i]);
+    for (int j = 0; j < n && cell.recipe.grid; j++) {
+        z3::expr shared = m.c.bool_val(false);
+        for (int i = 0; i < n; i++)
+            if (i != j)
+                shared = shared || (m.adj[j][i] && m.both[i]);
+        m.rboth.push_back(shared);
+    }
 
     add_x_rules(m);
 
@@ -288,13 +301,15 @@ void add_x_rules(Model& m)
     }
 }
 
-// the nets that must cross the line through a gate, besides the gate's own nets,
-// each take a track there on Metal1, or on Metal2 where the recipe allows it
+// the nets that must cross the line through a gate, besides the gate's own nets, each take a track
+// there on Metal1, or on Metal2 where the recipe allows it. on the grid each holds a Metal1 node of
+// the gate line, because grid edges join neighbouring lines only, or a strap's Metal2 node there
 void add_track_bound(Model& m)
 {
     const CellNetlist& cell = m.cell;
     const int n = cell.columns();
-    const int tracks = int(cell.tracks.size());
+    const bool grid = cell.recipe.grid;
+    const int tracks = int(grid ? cell.levels.size() : cell.tracks.size());
     bool any_metal2 = std::any_of(cell.nets.begin(), cell.nets.end(), [](const Net& x) { return x.metal2; });
 
     auto contacted = [&](int r, int j, int net) {
@@ -338,7 +353,7 @@ void add_track_bound(Model& m)
             }
             z3::expr crossing = z3::ite((left && right).simplify(), m.num(1), m.num(0));
             all = all + crossing;
-            if (!cell.nets[net].metal2)
+            if (grid || !cell.nets[net].metal2)
                 plain = plain + crossing;
         }
         m.solver.add(plain <= tracks);

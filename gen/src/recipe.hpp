@@ -38,6 +38,8 @@ struct Recipe {
     uint64_t rlimit = 0;                                      // per solver check
     int max_blocked = 64;                                     // unroutable placements blocked per width
     bool implied = true;                                      // implied constraints and symmetry rules
+    bool grid = false;                                        // routed on the grid, metal2_nets taking straps
+    bool labels = false;                                      // grid connectivity by labels, not flow
 };
 
 using RecipeMaker = std::function<Recipe()>;

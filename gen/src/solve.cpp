@@ -3,6 +3,7 @@
 #include <cstdlib>
 #include <iostream>
 #include <optional>
+#include <set>
 #include <sstream>
 
 #include "cellmodel.hpp"
@@ -103,6 +104,10 @@ struct CellModel::Impl {
 
     void record_size(const Model& m)
     {
+        if (cell.recipe.grid) {
+            record_grid_size(m);
+            return;
+        }
         report.size["columns"] = cell.columns();
         report.size["tracks"] = int(cell.tracks.size());
         report.size["terminals"] = int(m.terminals.size());
@@ -110,6 +115,32 @@ struct CellModel::Impl {
         report.size["routing assertions"] = int(m.solver.assertions().size());
         report.size["spacing pairs"] = m.pairs;
         report.size["strap candidates"] = int(m.straps.size());
+    }
+
+    void grid_details(SolveReport& rep) const;
+
+    void record_grid_size(const Model& m)
+    {
+        int metal = 0, pads = 0, bars = 0, contacts = 0, vias = 0;
+        for (auto& node : m.nodes)
+            metal += node.kind == METAL;
+        for (auto& e : m.edges) {
+            pads += e.kind == PAD;
+            bars += e.kind == BAR;
+            contacts += e.kind == CONTACT;
+            vias += e.kind == VIA;
+        }
+        report.size["columns"] = cell.columns();
+        report.size["levels"] = int(cell.levels.size());
+        report.size["grid lines"] = int(m.lines.size());
+        report.size["metal1 nodes"] = metal;
+        report.size["edges"] = int(m.edges.size());
+        report.size["contact candidates"] = contacts;
+        report.size["pad candidates"] = pads;
+        report.size["poly bar candidates"] = bars;
+        report.size["via candidates"] = vias;
+        report.size["routing assertions"] = int(m.solver.assertions().size());
+        report.size["conflicts"] = m.conflicts;
     }
 
     // placements from the placement model, each routed on the kept routing model;
@@ -412,8 +443,10 @@ SolveReport CellModel::solve()
         if (best < int(count.limits.size()))
             held.push_back(count.limits[best]);
     };
-    lower("straps", full.straps_used);
-    lower("metal2", full.metal2_nets);
+    if (!m.cell.recipe.grid) {
+        lower("straps", full.straps_used);
+        lower("metal2", full.metal2_nets);
+    }
     lower("contacts", full.short_runs);
 
     const z3::model& sol = *m.solution;
@@ -428,6 +461,10 @@ SolveReport CellModel::solve()
         line << m.cell.nets[strap.net].name << " at x " << nm(strap.x) / 1000.0 << " um, tracks "
              << sol.eval(strap.lo, true).get_numeral_int64() << " to " << sol.eval(strap.hi, true).get_numeral_int64();
         rep.straps.push_back(line.str());
+    }
+    if (m.cell.recipe.grid) {
+        m.grid_details(rep);
+        return rep;
     }
     for (size_t k = 0; k < full.short_runs.flags.size(); k++) {
         const Terminal& t = full.terminals[full.short_terminal[k]];
@@ -466,7 +503,91 @@ CellView CellModel::view() const
     const Impl& m = *impl_;
     if (!m.kept || !m.solution)
         throw SolveError(m.cell.name + ": no solved model to draw");
-    return draw(*m.kept, *m.solution);
+    return m.cell.recipe.grid ? draw_grid(*m.kept, *m.solution) : draw(*m.kept, *m.solution);
+}
+
+// straps, short runs, order and freedoms of a cell routed on the grid
+void CellModel::Impl::grid_details(SolveReport& rep) const
+{
+    const Impl& m = *this;
+    const Model& full = *m.kept;
+    const z3::model& sol = *m.solution;
+    auto nm = [&](const z3::expr& e) { return sol.eval(e, true).get_numeral_int64() * cell.rules.grid; };
+    auto truth = [&](const z3::expr& e) { return sol.eval(e, true).is_true(); };
+
+    std::set<std::string> strapped;
+    for (auto& e : full.edges) {
+        if (e.kind != STRAP || !truth(e.used))
+            continue;
+        const Node& a = full.nodes[e.a];
+        for (size_t v = 0; v < a.on.size(); v++)
+            if (truth(a.on[v]))
+                strapped.insert(cell.nets[v].name);
+    }
+    rep.metal2_nets.assign(strapped.begin(), strapped.end());
+    for (auto& node : full.nodes) {
+        if (node.kind != METAL2 || !truth(node.used))
+            continue;
+        bool bottom = true;
+        for (int e : node.edges)
+            if (full.edges[e].kind == STRAP && full.edges[e].b == int(&node - &full.nodes[0]) && truth(full.edges[e].used))
+                bottom = false;
+        if (!bottom)
+            continue;
+        int top = node.level;
+        for (bool more = true; more;) {
+            more = false;
+            for (auto& e : full.edges)
+                if (e.kind == STRAP && full.nodes[e.a].line == node.line && e.level == top && truth(e.used)) {
+                    top++;
+                    more = true;
+                }
+        }
+        std::string net;
+        for (size_t v = 0; v < node.on.size(); v++)
+            if (truth(node.on[v]))
+                net = cell.nets[v].name;
+        std::ostringstream line;
+        line << net << " at x " << nm(full.lines[node.line].x) / 1000.0 << " um, levels " << node.level << " to " << top;
+        rep.straps.push_back(line.str());
+    }
+
+    for (size_t k = 0; k < full.short_runs.flags.size(); k++) {
+        if (!truth(full.short_runs.flags[k]))
+            continue;
+        const Diffusion& t = full.diffusions[full.short_terminal[k]];
+        const Finger& f = cell.at(t.row, t.column);
+        bool flipped = truth(full.flip[t.row][t.column]);
+        int net = (t.side == 0) != flipped ? f.drain : f.source;
+        int drawn = 0, fit = 0;
+        for (size_t q = 0; q < t.contacts.size(); q++) {
+            const Edge& e = full.edges[t.contacts[q]];
+            drawn += truth(e.used);
+            int need = t.row == NROW ? cell.levels[e.level] + cell.rules.cont_act + cell.rules.cont / 2 - cell.nbase
+                                     : cell.ptop - cell.levels[e.level] + cell.rules.cont_act + cell.rules.cont / 2;
+            fit += nm(t.height) >= need;
+        }
+        std::ostringstream line;
+        line << cell.nets[net].name << " at " << f.name << " " << (t.side == 0 ? "left" : "right") << ", " << drawn
+             << " of " << fit << " contacts";
+        rep.short_runs.push_back(line.str());
+    }
+
+    for (int column : m.placement.order)
+        rep.order.push_back(cell.at(PROW, column).name + "/" + cell.at(NROW, column).name);
+    int metal2_allowed = int(std::count_if(cell.nets.begin(), cell.nets.end(), [](const Net& x) { return x.metal2; }));
+    rep.freedoms = {"column order within each stage",
+                    "stage order, " + std::to_string(cell.recipe.left_of.size()) + " fixed pairs, as given or mirrored",
+                    "pmos and nmos flip of each column",
+                    "diffusion shared or broken at each boundary",
+                    "x of every gate and contact line",
+                    "net of each Metal1 node on " + std::to_string(cell.levels.size()) +
+                        " levels of every grid line, and each edge between neighbours",
+                    "contact run of each diffusion, full on outputs, supplies and the recipe's nets",
+                    "gate pad on the gate line or a neighbouring line, at a channel level",
+                    "poly bar between neighbouring gates of one net, at a channel level",
+                    "vertical Metal2 straps on " + std::to_string(metal2_allowed) + " nets",
+                    "stretch of each pin kept for a block via, with its corridor up or down"};
 }
 
 std::string WidthResult::spent(bool seconds) const

@@ -1,0 +1,303 @@
+#include <algorithm>
+#include <chrono>
+#include <iostream>
+#include <memory>
+#include <string>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "cellmodel.hpp"
+#include "kit.hpp"
+#include "kit_fixture.hpp"
+#include "model.hpp"
+#include "spice.hpp"
+
+using namespace udp;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+Recipe on_grid(Recipe r, bool labels = false)
+{
+    r.grid = true;
+    r.labels = labels;
+    r.max_sites = 10;
+    r.rlimit = 50000000;
+    r.max_blocked = 20;
+    return r;
+}
+
+const std::vector<Column> two = {{"XP0", "XN0"}, {"XP1", "XN1"}};
+
+// one routed width of a toy, with a placement from its placement model fixed, for probing the grid
+struct Probe {
+    CellNetlist cell;
+    z3::context c;
+    std::unique_ptr<Model> m;
+
+    // flipped: the first column's fingers have their drains on the right
+    Probe(const std::string& name, const Recipe& recipe, int sites, bool flipped)
+        : cell(test_kit(), toy_cell(name), recipe)
+    {
+        CellModel placer(test_kit(), toy_cell(name), recipe);
+        auto placements = placer.placements(sites, 16);
+        auto chosen = std::find_if(placements.begin(), placements.end(), [&](const Placement& p) {
+            return p.flip[PROW][0] == flipped && p.flip[NROW][0] == flipped;
+        });
+        REQUIRE(chosen != placements.end());
+        m = std::make_unique<Model>(cell, c, sites, Implied::all(true), true);
+        for (auto& literal : m->assume(*chosen))
+            m->solver.add(literal);
+        z3::params p(c);
+        p.set("rlimit", 50000000u);
+        m->solver.set(p);
+    }
+
+    int net(const std::string& name) const { return cell.net_index.at(name); }
+    const Node& node(int column, LineKind kind, int level) const { return m->nodes[m->node_at[m->line_of(column, kind)][level]]; }
+    z3::expr x(int column, LineKind kind) const { return m->lines[m->line_of(column, kind)].x; }
+    z3::check_result check() { return m->solver.check(); }
+    z3::check_result check(const z3::expr& e)
+    {
+        z3::expr_vector v(c);
+        v.push_back(e);
+        return m->solver.check(v);
+    }
+};
+
+// the first level whose Metal1 over the nmos diffusion holds no contact of a 0.55 um finger
+int bare_level(const CellNetlist& cell)
+{
+    for (size_t k = 0; k < cell.levels.size(); k++)
+        if (cell.levels[k] + cell.rules.cont_act + cell.rules.cont / 2 > cell.nbase + 550)
+            return int(k);
+    return -1;
+}
+
+}
+
+TEST_CASE("the grid's levels sit on the contact pitch and keep M1.e from the rails")
+{
+    CellNetlist cell(test_kit(), toy_cell("toy_inv"), on_grid(one_stage("toy_inv", {{"XP0", "XN0"}})));
+    const Rules& R = cell.rules;
+    REQUIRE(cell.levels.size() == 8);
+    CHECK(cell.levels.front() == cell.nbase + R.cont_act + R.cont / 2);
+    CHECK(cell.levels.back() == cell.ptop - R.cont_act - R.cont / 2);
+    CHECK(cell.levels.front() - R.m1_width / 2 - cell.row.rail / 2 >= R.m1_wide_space);
+    CHECK(cell.row.height - cell.row.rail / 2 - cell.levels.back() - R.m1_width / 2 >= R.m1_wide_space);
+    for (size_t k = 1; k < cell.levels.size(); k++)
+        CHECK(cell.levels[k] - cell.levels[k - 1] >= R.m1_width + R.m1_space);
+}
+
+TEST_CASE("an inverter routes on the grid with its proof at W - 1")
+{
+    CellModel model(test_kit(), toy_cell("toy_inv"), on_grid(one_stage("toy_inv", {{"XP0", "XN0"}})));
+    SolveReport report = model.solve();
+    CHECK(report.sites == 4);
+    CHECK(report.below_width.result == "unsat");
+    CellView view = model.view();
+    REQUIRE(view.pins.size() == 4);
+    for (auto& pin : view.pins)
+        CHECK(!pin.boxes.empty());
+}
+
+TEST_CASE("two shapes on neighbouring lines clear M1.b exactly one grid unit wider")
+{
+    Recipe r = on_grid(one_stage("toy_inv", {{"XP0", "XN0"}}));
+    int level = -1;
+    for (int apart : {68, 67}) {
+        Probe p("toy_inv", r, 6, true);
+        level = bare_level(p.cell);
+        REQUIRE(level > 0);
+        int gate = p.m->node_at[p.m->line_of(0, GATE_LINE)][level];
+        z3::expr joined = p.c.bool_val(false);
+        for (int e : p.m->nodes[gate].edges)
+            if (p.m->edges[e].kind == HORIZONTAL && p.m->nodes[p.m->edges[e].b].line == p.m->line_of(0, RIGHT_LINE))
+                joined = p.m->edges[e].used;
+        p.m->solver.add(p.node(0, GATE_LINE, level).used && p.node(0, RIGHT_LINE, level).used && !joined);
+        p.m->solver.add(p.x(0, RIGHT_LINE) - p.x(0, GATE_LINE) == apart);
+        CHECK(p.check() == (apart == 68 ? z3::sat : z3::unsat));
+    }
+}
+
+TEST_CASE("two nodes of one net on neighbouring lines that no edge joins keep M1.b")
+{
+    Recipe r = on_grid(one_stage("toy_inv", {{"XP0", "XN0"}}));
+    int level = bare_level(CellNetlist(test_kit(), toy_cell("toy_inv"), r));
+    for (int apart : {68, 67}) {
+        Probe p("toy_inv", r, 6, true);
+        int left = p.m->node_at[p.m->line_of(0, LEFT_LINE)][level];
+        z3::expr joined = p.c.bool_val(false);
+        for (int e : p.m->nodes[left].edges)
+            if (p.m->edges[e].kind == HORIZONTAL)
+                joined = joined || p.m->edges[e].used;
+        z3::expr same = p.c.bool_val(false);
+        for (size_t v = 0; v < p.cell.nets.size(); v++)
+            same = same || (p.node(0, LEFT_LINE, level).on[v] && p.node(0, GATE_LINE, level).on[v]);
+        p.m->solver.add(same && !joined);
+        // the pin's stretch may need the gap wider still, so only the narrow side is bounded
+        z3::expr gap = p.x(0, GATE_LINE) - p.x(0, LEFT_LINE);
+        p.m->solver.add(apart == 68 ? gap >= apart : gap <= apart);
+        CHECK(p.check() == (apart == 68 ? z3::sat : z3::unsat));
+    }
+}
+
+TEST_CASE("a pin's stretch keeps the levels beside it clear of other nets")
+{
+    Recipe r = on_grid(one_stage("toy_inv", {{"XP0", "XN0"}}));
+    Probe p("toy_inv", r, 6, false);
+    int a = p.net("A");
+    const Stretch* stretch = nullptr;
+    for (auto& s : p.m->stretches)
+        if (s.net == a)
+            stretch = &s;
+    REQUIRE(stretch);
+    z3::expr at = p.c.bool_val(false);
+    int level = 3;
+    for (auto& [node, flag] : stretch->left_end)
+        if (p.m->nodes[node].line == p.m->line_of(0, LEFT_LINE) && p.m->nodes[node].level == level)
+            at = flag;
+    REQUIRE(!at.is_false());
+    CHECK(p.check(at) == z3::sat);
+    p.m->solver.add(p.node(0, LEFT_LINE, level + 1).on[p.net("Y")]);
+    CHECK(p.check(at) == z3::unsat);
+}
+
+TEST_CASE("a strap shorter than Mn.d needs is refused")
+{
+    Recipe r = on_grid(one_stage("toy_inv", {{"XP0", "XN0"}}));
+    r.metal2_nets = {"Y"};
+    Probe p("toy_inv", r, 6, true);
+    int line = p.m->line_of(0, RIGHT_LINE);
+    const Node& low = p.m->nodes[p.m->strap_at[line][2]];
+    const Node& high = p.m->nodes[p.m->strap_at[line][3]];
+    z3::expr beyond = p.m->nodes[p.m->strap_at[line][4]].used || p.m->nodes[p.m->strap_at[line][1]].used;
+    CHECK(p.check(low.used && high.used && !beyond) == z3::unsat);
+}
+
+TEST_CASE("a recipe that gives the grid track straps is refused")
+{
+    Recipe r = on_grid(one_stage("toy_inv", {{"XP0", "XN0"}}));
+    r.straps = {{"Y", 1}};
+    CHECK_THROWS_WITH(CellNetlist(test_kit(), toy_cell("toy_inv"), r), ContainsSubstring("metal2_nets"));
+    r.straps.clear();
+    r.metal2_nets = {"VSS"};
+    CHECK_THROWS_WITH(CellNetlist(test_kit(), toy_cell("toy_inv"), r), ContainsSubstring("supply"));
+}
+
+TEST_CASE("the grid routes a gap shared in both rows, broken in both and broken in one row only")
+{
+    Recipe r = on_grid(one_stage("toy_inv2", two));
+    CellModel model(test_kit(), toy_cell("toy_inv2"), r);
+    int right = -1;
+    bool seen[2][2] = {{false, false}, {false, false}};
+    for (auto& placement : model.placements(7, 64)) {
+        right = placement.order[1];
+        bool p = placement.share[PROW][right], n = placement.share[NROW][right];
+        if (seen[p][n])
+            continue;
+        seen[p][n] = true;
+        INFO("pmos shared " << p << ", nmos shared " << n);
+        CHECK(model.check_placement(7, placement, false).result == "sat");
+    }
+    CHECK(seen[0][0]);
+    CHECK(seen[1][1]);
+    CHECK((seen[0][1] || seen[1][0]));
+}
+
+TEST_CASE("on toy cells the grid's two-level search gives its one-piece model's least width")
+{
+    for (auto& [name, columns] : {std::pair{std::string("toy_inv"), std::vector<Column>{{"XP0", "XN0"}}},
+                                  std::pair{std::string("toy_inv2"), two}}) {
+        INFO(name);
+        Recipe r = on_grid(one_stage(name, columns));
+        CellModel model(test_kit(), toy_cell(name), r);
+        int two_level = model.least_width_two_level();
+        int one_piece = 0;
+        for (int sites = model.lower_bound(); sites <= r.max_sites && !one_piece; sites++) {
+            Check c = model.check_width(sites, r.rlimit, true);
+            REQUIRE(c.result != "unknown");
+            if (c.result == "sat")
+                one_piece = sites;
+        }
+        CHECK(one_piece == two_level);
+    }
+}
+
+TEST_CASE("on one fixed placement the grid's one-piece and routing models agree")
+{
+    Recipe r = on_grid(one_stage("toy_inv2", two));
+    CellModel model(test_kit(), toy_cell("toy_inv2"), r);
+    for (int sites : {4, 5}) {
+        for (auto& placement : model.placements(sites, 2)) {
+            INFO(sites << " sites");
+            Check routed = model.check_placement(sites, placement, false);
+            Check whole = model.check_placement(sites, placement, true);
+            CHECK(routed.result == whole.result);
+        }
+    }
+}
+
+TEST_CASE("flow and labels give the same least widths on the grid")
+{
+    for (auto& name : {std::string("toy_inv2"), std::string("toy_nand2")}) {
+        INFO(name);
+        CellModel flow(test_kit(), toy_cell(name), on_grid(one_stage(name, two), false));
+        CellModel labels(test_kit(), toy_cell(name), on_grid(one_stage(name, two), true));
+        CHECK(flow.least_width_two_level() == labels.least_width_two_level());
+    }
+}
+
+TEST_CASE("the implied rules keep the least width on the grid")
+{
+    keeps_least_width("toy_inv2", on_grid(one_stage("toy_inv2", two)),
+                      {{"all", Implied::all(true)}, {"none", Implied::all(false)}});
+}
+
+// the counter bit's output stage as a toy; it stays a listed miss while its search finds no routed placement
+TEST_CASE("the counter bit's output stage routes on the grid", "[!mayfail]")
+{
+    Recipe r = on_grid(one_stage("toy_tff_out", {{"XP9", "XN9"}, {"XP11", "XN11"}, {"XP12", "XN12"}}), true);
+    r.rlimit = 20000000;
+    r.max_blocked = 20;
+    CellModel model(test_kit(), toy_cell("toy_tff_out"), r);
+    SolveReport report = model.solve();
+    CHECK(report.below_width.result == "unsat");
+}
+
+// model sizes and solve times of both encodings, for the generator reference; run on its own with
+// gen_tests "[grid-measure]"
+TEST_CASE("the grid's connectivity encodings side by side", "[.][grid-measure]")
+{
+    struct Case {
+        std::string cell;
+        std::vector<Column> columns;
+        std::vector<std::string> metal2;
+    };
+    const std::vector<Case> cases = {{"toy_inv", {{"XP0", "XN0"}}, {}},
+                                     {"toy_inv2", two, {}},
+                                     {"toy_nand2", two, {}},
+                                     {"toy_oai21", {{"XP0", "XN0"}, {"XP1", "XN1"}, {"XP2", "XN2"}}, {"qb"}}};
+    for (auto& c : cases) {
+        for (bool labels : {false, true}) {
+            Recipe r = on_grid(one_stage(c.cell, c.columns), labels);
+            r.metal2_nets = c.metal2;
+            r.max_sites = 12;
+            r.max_blocked = 100;
+            CellModel model(test_kit(), toy_cell(c.cell), r);
+            auto start = std::chrono::steady_clock::now();
+            std::string outcome;
+            try {
+                SolveReport report = model.solve();
+                outcome = std::to_string(report.sites) + " sites, blocked " + std::to_string(report.blocked_total()) +
+                          ", assertions " + std::to_string(report.size["routing assertions"]);
+            } catch (const SolveError& e) {
+                outcome = std::string("stopped: ") + e.what();
+            }
+            double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            std::cout << "measure " << c.cell << " " << (labels ? "labels" : "flow") << ": " << outcome << ", "
+                      << seconds << " s\n";
+        }
+    }
+}

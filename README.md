@@ -6,7 +6,11 @@ generated from its hand-written schematic by the project's own C++17 generator,
 which places devices with one z3 model and routes each placement with another,
 on Metal1 tracks, short contact runs and vertical Metal2 straps, blocking
 unroutable placements by their unsat cores, and proves the width least by
-showing the placement model unsat one site less. The library has the
+showing the placement model unsat one site less. A second routing model, a
+grid of Metal1 nodes at every contact level of every grid line with gate pads,
+poly bars and optional Metal2 straps, is built beside the tracks and tested on
+toy cells (doc/generator.rst, Routing grid); the library cells stay on the
+tracks until they route on the grid at no greater width. The library has the
 three-state read-out driver `udpix_ebufn_2`, the layout and critical-charge
 bench of the hit latch `udpix_hitlatch_1`, whose Liberty is still open, and
 the schematic of the counter bit `udpix_tffr_1`, which the generator does not
@@ -37,7 +41,8 @@ Verilog (doc/block.rst), `make enable` simulates the TE_B enable
 and release arcs of `udpix_ebufn_2` beside sg13g2_ebufn_2 on their extracted
 netlists (`benches/ebufn_enable.py`), `make qcrit` finds the critical charge
 of every storage node at both corners into `build/qcrit/qcrit.md`
-(`benches/qcrit.py`, doc/benches.rst), and `make views` copies the built LEF,
+(`benches/qcrit.py`, doc/benches.rst), `make pictures` draws each built layout into `doc/pictures/` with
+`scripts/cell_picture.py` for doc/cells.rst, and `make views` copies the built LEF,
 solve reports, Liberty files and Verilog models to `lef/`, `reports/solve/`,
 `lib/` and `verilog/`. Build steps write only under
 `build/`, so a committed view that is stale fails the `rebuilt` check.
