@@ -375,7 +375,7 @@ Connectivity
 
 Each signal net has one root: a gate of the net, or a diffusion where the net
 has no gate. Supplies hang from their rails. Two encodings are built, and the
-recipe's ``labels`` selects one.
+recipe's ``labels`` selects one, labels by default.
 
 * Flow: every edge carries an integer flow, and every used node and present
   terminal takes one unit, so each hangs from its net's root through used
@@ -384,7 +384,47 @@ recipe's ``labels`` selects one.
   edge, at a label one less than its own.
 
 Both give the same least widths on ``toy_inv2`` and ``toy_nand2`` (``flow and
-labels give the same least widths on the grid``).
+labels give the same least widths on the grid``). Labels add a few percent of
+assertions and solve two to three times faster on the toys.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Toy
+     - Encoding
+     - Least width (sites)
+     - Blocked
+     - Assertions
+     - Seconds
+   * - ``toy_inv``
+     - flow / labels
+     - 4 / 4
+     - 1 / 1
+     - 1138 / 1208
+     - 0.09 / 0.07
+   * - ``toy_inv2``
+     - flow / labels
+     - 5 / 5
+     - 1 / 1
+     - 3053 / 3197
+     - 0.55 / 0.28
+   * - ``toy_nand2``
+     - flow / labels
+     - 5 / 5
+     - 1 / 1
+     - 3656 / 3800
+     - 1.13 / 0.47
+   * - ``toy_oai21``, straps on ``qb``
+     - flow / labels
+     - undecided at 6 sites after 50,000,000 units
+     -
+     -
+     - 252 / 52
+
+The figures come from ``build/gen/gen_tests "[grid-measure]"`` built from
+commit 346b5e9, on one core while other runs shared the machine. The sg13g2
+cells of the same functions are 3 sites (``sg13g2_inv_1``) and 4 sites
+(``sg13g2_nand2_1``), so the grid's toys are one site wider.
 
 Limits of the grid
 ~~~~~~~~~~~~~~~~~~
@@ -399,6 +439,12 @@ Limits of the grid
   NMOS (the output devices of ``udpix_ebufn_2`` and the counter bit) leave one
   channel level (1.65 um) for pads, so a split column of such fingers has no
   room for both of its pads, and ``udpix_ebufn_2`` has no layout on the grid.
+* No library cell is routed on the grid, so signoff's DRC and LVS judge no
+  grid layout in CI. The kit's KLayout deck (``run_drc.py``), run by hand,
+  passed ``toy_inv``, ``toy_inv2`` and ``toy_nand2`` as the grid draws them,
+  and ``toy_inv2`` with a strap on ``m``. Its first run found a Gat.b notch
+  between a pad on a neighbouring line and its gate, which the jog as high as
+  the pad now closes.
 * Diffusion strips sit at their rail side only, poly runs in the channel only,
   and no poly crosses the cut of a split column.
 * Every pin's stretch keeps the levels beside it clear, and at the contact

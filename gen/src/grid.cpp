@@ -11,16 +11,6 @@ namespace udp {
 
 namespace {
 
-std::string id(const std::string& base, int a, int b = -1, int c = -1)
-{
-    std::string s = base + "." + std::to_string(a);
-    if (b >= 0)
-        s += "." + std::to_string(b);
-    if (c >= 0)
-        s += "." + std::to_string(c);
-    return s;
-}
-
 z3::expr any_of(z3::context& c, const std::vector<z3::expr>& terms)
 {
     z3::expr any = c.bool_val(false);
@@ -197,9 +187,9 @@ void Grid::lines()
 {
     for (int i = 0; i < n; i++) {
         z3::expr gate_x = m.x[i] + gate_half;
-        m.lines.push_back({i, LEFT_LINE, m.var(id("line.left", i)), !m.both[i]});
+        m.lines.push_back({i, LEFT_LINE, m.var(name_of("line.left", i)), !m.both[i]});
         m.lines.push_back({i, GATE_LINE, gate_x, c.bool_val(true)});
-        m.lines.push_back({i, RIGHT_LINE, m.var(id("line.right", i)), c.bool_val(true)});
+        m.lines.push_back({i, RIGHT_LINE, m.var(name_of("line.right", i)), c.bool_val(true)});
     }
     for (int i = 0; i < n; i++) {
         const z3::expr& left = line(m.line_of(i, LEFT_LINE)).x;
@@ -224,45 +214,33 @@ void Grid::lines()
 
 void Grid::metal_nodes()
 {
-    m.node_at.assign(m.lines.size(), std::vector<int>(K, -1));
-    for (size_t l = 0; l < m.lines.size(); l++) {
-        for (int k = 0; k < K; k++) {
-            Node node(c);
-            node.kind = METAL;
-            node.line = int(l);
-            node.level = k;
-            z3::expr_vector on(c);
-            for (int v = 0; v < nets; v++) {
-                node.on.push_back(m.flag(id("m", int(l), k, v)));
-                on.push_back(node.on.back());
-            }
-            node.used = z3::mk_or(on);
-            s.add(z3::atmost(on, 1));
-            s.add(z3::implies(!m.lines[l].exists, !node.used));
-            m.node_at[l][k] = add_node(node);
-        }
-    }
-    m.strap_at.assign(m.lines.size(), std::vector<int>(K, -1));
-    if (any_metal2) {
+    // a node on every line and level, on the nets that the layer may carry
+    auto layer_nodes = [&](NodeKind kind, const std::string& base, auto carries) {
+        std::vector<std::vector<int>> at(m.lines.size(), std::vector<int>(K, -1));
         for (size_t l = 0; l < m.lines.size(); l++) {
             for (int k = 0; k < K; k++) {
                 Node node(c);
-                node.kind = METAL2;
+                node.kind = kind;
                 node.line = int(l);
                 node.level = k;
                 z3::expr_vector on(c);
                 for (int v = 0; v < nets; v++) {
-                    node.on.push_back(cell.nets[v].metal2 ? m.flag(id("m2", int(l), k, v)) : c.bool_val(false));
-                    if (cell.nets[v].metal2)
+                    node.on.push_back(carries(v) ? m.flag(name_of(base, int(l), k, v)) : c.bool_val(false));
+                    if (carries(v))
                         on.push_back(node.on.back());
                 }
                 node.used = z3::mk_or(on);
                 s.add(z3::atmost(on, 1));
                 s.add(z3::implies(!m.lines[l].exists, !node.used));
-                m.strap_at[l][k] = add_node(node);
+                at[l][k] = add_node(node);
             }
         }
-    }
+        return at;
+    };
+    m.node_at = layer_nodes(METAL, "m", [](int) { return true; });
+    m.strap_at.assign(m.lines.size(), std::vector<int>(K, -1));
+    if (any_metal2)
+        m.strap_at = layer_nodes(METAL2, "m2", [&](int v) { return cell.nets[v].metal2; });
     for (int r = 0; r < 2; r++) {
         Node rail(c);
         rail.kind = RAIL;
@@ -297,11 +275,11 @@ void Grid::metal_edges()
         for (int k = 0; k <= K; k++) {
             int e;
             if (k == 0)
-                e = add_edge(VERTICAL, m.rail[NROW], metal(int(l), 0), id("stub.vss", int(l)), m.lines[l].exists);
+                e = add_edge(VERTICAL, m.rail[NROW], metal(int(l), 0), name_of("stub.vss", int(l)), m.lines[l].exists);
             else if (k == K)
-                e = add_edge(VERTICAL, m.rail[PROW], metal(int(l), K - 1), id("stub.vdd", int(l)), m.lines[l].exists);
+                e = add_edge(VERTICAL, m.rail[PROW], metal(int(l), K - 1), name_of("stub.vdd", int(l)), m.lines[l].exists);
             else
-                e = add_edge(VERTICAL, metal(int(l), k - 1), metal(int(l), k), id("v", int(l), k), m.lines[l].exists);
+                e = add_edge(VERTICAL, metal(int(l), k - 1), metal(int(l), k), name_of("v", int(l), k), m.lines[l].exists);
             m.edges[e].least = wire;
             vertical[l][k] = e;
             join(e);
@@ -312,12 +290,12 @@ void Grid::metal_edges()
     if (any_metal2) {
         for (size_t l = 0; l < m.lines.size(); l++) {
             for (int k = 0; k < K; k++) {
-                int e = add_edge(VIA, metal(int(l), k), m.strap_at[l][k], id("via", int(l), k), m.lines[l].exists);
+                int e = add_edge(VIA, metal(int(l), k), m.strap_at[l][k], name_of("via", int(l), k), m.lines[l].exists);
                 m.edges[e].level = k;
                 m.via_at[metal(int(l), k)] = m.edges[e].used;
                 join(e);
                 if (k + 1 < K) {
-                    int up = add_edge(STRAP, m.strap_at[l][k], m.strap_at[l][k + 1], id("strap", int(l), k), m.lines[l].exists);
+                    int up = add_edge(STRAP, m.strap_at[l][k], m.strap_at[l][k + 1], name_of("strap", int(l), k), m.lines[l].exists);
                     m.edges[up].level = k;
                     join(up);
                 }
@@ -327,7 +305,7 @@ void Grid::metal_edges()
 
     auto horizontal = [&](int a, int b, int least, const z3::expr& allowed, const std::string& name) {
         for (int k = 0; k < K; k++) {
-            int e = add_edge(HORIZONTAL, metal(a, k), metal(b, k), id(name, k), allowed);
+            int e = add_edge(HORIZONTAL, metal(a, k), metal(b, k), name_of(name, k), allowed);
             m.edges[e].least = least;
             m.edges[e].level = k;
             hedge[{a, b, k}] = e;
@@ -338,16 +316,16 @@ void Grid::metal_edges()
     };
     for (int i = 0; i < n; i++) {
         int left = m.line_of(i, LEFT_LINE), gate = m.line_of(i, GATE_LINE), right = m.line_of(i, RIGHT_LINE);
-        horizontal(left, gate, contact_reach, !m.both[i], id("h.left", i));
-        horizontal(gate, right, mid_reach, c.bool_val(true), id("h.right", i));
+        horizontal(left, gate, contact_reach, !m.both[i], name_of("h.left", i));
+        horizontal(gate, right, mid_reach, c.bool_val(true), name_of("h.right", i));
     }
     for (int i = 0; i < n; i++)
         for (int j = 0; j < n; j++) {
             if (i == j)
                 continue;
             int right = m.line_of(i, RIGHT_LINE);
-            horizontal(right, m.line_of(j, LEFT_LINE), break_pitch, m.adj[i][j] && !m.both[j], id("h.cross", i, j));
-            horizontal(right, m.line_of(j, GATE_LINE), mid_reach, m.adj[i][j] && m.both[j], id("h.shared", i, j));
+            horizontal(right, m.line_of(j, LEFT_LINE), break_pitch, m.adj[i][j] && !m.both[j], name_of("h.cross", i, j));
+            horizontal(right, m.line_of(j, GATE_LINE), mid_reach, m.adj[i][j] && m.both[j], name_of("h.shared", i, j));
         }
 }
 
@@ -366,12 +344,8 @@ void Grid::diffusion()
                 t.row = r;
                 t.side = side;
                 t.line = m.line_of(i, side == 0 ? LEFT_LINE : RIGHT_LINE);
-                std::string base = id(r == PROW ? "pterm" : "nterm", i, side);
-                t.nets.push_back(side == 0 ? f.drain : f.source);
-                if (f.drain != f.source)
-                    t.nets.push_back(side == 0 ? f.source : f.drain);
-                for (int net : t.nets)
-                    t.is.push_back(m.side_net(r, i, side, net));
+                std::string base = name_of(r == PROW ? "pterm" : "nterm", i, side);
+                m.side_candidates(r, i, side, t.nets, t.is);
 
                 t.height = m.var(base + ".h");
                 if (side == 0) {
@@ -409,7 +383,7 @@ void Grid::diffusion()
                     if (!inside)
                         continue;
                     int need = r == NROW ? y[k] + enclose - nbase : ptop - (y[k] - enclose);
-                    int e = add_edge(CONTACT, t.node, metal(t.line, k), id(base + ".c", k), t.present && t.height >= need);
+                    int e = add_edge(CONTACT, t.node, metal(t.line, k), name_of(base + ".c", k), t.present && t.height >= need);
                     m.edges[e].level = k;
                     t.levels.push_back(k);
                     t.contacts.push_back(e);
@@ -469,8 +443,8 @@ void Grid::gate_nodes()
     auto pwidth = [&](int column) { return m.u(cell.width_of(PROW, column)); };
 
     for (int i = 0; i < n; i++) {
-        m.preach.push_back(m.var(id("preach", i)));
-        m.nreach.push_back(m.var(id("nreach", i)));
+        m.preach.push_back(m.var(name_of("preach", i)));
+        m.nreach.push_back(m.var(name_of("nreach", i)));
         auto parts = cell.gate_parts(i);
         if (parts.size() == 2) {
             s.add(m.preach[i] <= ptop - pwidth(i) - endcap);
@@ -490,7 +464,7 @@ void Grid::gate_nodes()
             node.item = int(m.gates.size());
             node.net = net;
             node.used = c.bool_val(true);
-            node.root = m.flag(id("gate.root", i, int(part)));
+            node.root = m.flag(name_of("gate.root", i, int(part)));
             g.node = add_node(node);
             hleft.emplace_back();
             hright.emplace_back();
@@ -509,7 +483,7 @@ void Grid::gate_nodes()
                 for (int k = 0; k < K; k++) {
                     if (y[k] < nbase + nwidth(i) + pad_clear || y[k] > ptop - pwidth(i) - pad_clear)
                         continue;
-                    int e = add_edge(PAD, g.node, metal(l, k), id("pad", int(m.gates.size()), l, k), allowed);
+                    int e = add_edge(PAD, g.node, metal(l, k), name_of("pad", int(m.gates.size()), l, k), allowed);
                     m.edges[e].level = k;
                     g.pads.push_back(e);
                     pads.push_back(e);
@@ -558,7 +532,7 @@ void Grid::gate_nodes()
             for (int k = 0; k < K; k++) {
                 if (y[k] < low || y[k] > high)
                     continue;
-                int e = add_edge(BAR, g.node, h.node, id("bar", int(a), int(b), k), m.adj[g.column][h.column]);
+                int e = add_edge(BAR, g.node, h.node, name_of("bar", int(a), int(b), k), m.adj[g.column][h.column]);
                 m.edges[e].level = k;
                 bars.push_back(e);
             }
@@ -602,7 +576,7 @@ void Grid::metal_conflicts()
             z3::expr up = m.edges[vertical[l][k + 1]].used, down = m.edges[vertical[l][k]].used;
             z3::expr left = any_used(hleft[v]), right = any_used(hright[v]);
             z3::expr open = contact && !((up && down) || (left && right));
-            z3::expr flag_left = m.flag(id("cap.left", int(l), k)), flag_right = m.flag(id("cap.right", int(l), k));
+            z3::expr flag_left = m.flag(name_of("cap.left", int(l), k)), flag_right = m.flag(name_of("cap.right", int(l), k));
             s.add(flag_left == (open && !left));
             s.add(flag_right == (open && !right));
             bare_left[v] = flag_left;
@@ -813,7 +787,7 @@ void Grid::labels()
     const int most = int(m.nodes.size());
     std::vector<z3::expr> depth;
     for (size_t k = 0; k < m.nodes.size(); k++) {
-        depth.push_back(m.var(id("depth", int(k))));
+        depth.push_back(m.var(name_of("depth", int(k))));
         s.add(depth.back() >= 0 && depth.back() <= most);
     }
     std::vector<std::vector<z3::expr>> parents(m.nodes.size());
@@ -821,7 +795,7 @@ void Grid::labels()
         const Edge& e = m.edges[k];
         const Node& a = m.nodes[e.a];
         // a is b's parent, and b is a's parent
-        z3::expr down = m.flag(id("parent", int(k), 0)), up = m.flag(id("parent", int(k), 1));
+        z3::expr down = m.flag(name_of("parent", int(k), 0)), up = m.flag(name_of("parent", int(k), 1));
         s.add(z3::implies(down, e.used && depth[e.b] >= depth[e.a] + 1));
         s.add(z3::implies(up, e.used && depth[e.a] >= depth[e.b] + 1));
         if (a.kind == RAIL)
@@ -940,18 +914,18 @@ void Grid::stretches()
             continue;
         Stretch st(c);
         st.net = v;
-        st.left = m.var(id("stretch.left", v));
-        st.right = m.var(id("stretch.right", v));
-        st.level = m.var(id("stretch.level", v));
-        st.up = m.flag(id("stretch.up", v));
-        auto in = [&](int l, int k) { return m.flag(id("in", v, l, k)); };
+        st.left = m.var(name_of("stretch.left", v));
+        st.right = m.var(name_of("stretch.right", v));
+        st.level = m.var(name_of("stretch.level", v));
+        st.up = m.flag(name_of("stretch.up", v));
+        auto in = [&](int l, int k) { return m.flag(name_of("in", v, l, k)); };
         z3::expr_vector lefts(c), rights(c);
         for (size_t l = 0; l < m.lines.size(); l++) {
             for (int k = 0; k < K; k++) {
                 int node_id = metal(int(l), k);
                 z3::expr inside = in(int(l), k);
-                z3::expr le = m.flag(id("in.left", v, int(l), k));
-                z3::expr re = m.flag(id("in.right", v, int(l), k));
+                z3::expr le = m.flag(name_of("in.left", v, int(l), k));
+                z3::expr re = m.flag(name_of("in.right", v, int(l), k));
                 s.add(z3::implies(inside, node(node_id).on[v]));
                 std::vector<z3::expr> from_left, to_right;
                 for (int e : hleft[node_id])

@@ -212,12 +212,17 @@ struct Model {
     z3::expr left_net(int row, int column, int net) const { return side_net(row, column, 0, net); }
     z3::expr right_net(int row, int column, int net) const { return side_net(row, column, 1, net); }
     z3::expr neighbours(int i, int j) const;
+    // the nets that one side of a finger can carry, and when it carries each
+    void side_candidates(int row, int column, int side, std::vector<int>& nets, std::vector<z3::expr>& is) const;
     std::vector<z3::expr> placement_literals() const;
     std::vector<z3::expr> assume(const Placement& placement) const;
     Placement placement_of(const z3::model& model) const;
     int track_y(int track) const;          // grid units
     int line_of(int column, LineKind kind) const { return 3 * column + int(kind); }
 };
+
+// the name of a solver variable: base, then its indices
+std::string name_of(const std::string& base, int a, int b = -1, int c = -1);
 
 // contacts that a Metal1 run of this length holds over a diffusion, nm
 int contacts_under(const Rules& rules, long run_nm);

@@ -27,6 +27,16 @@ z3::expr Terminal::on(int net) const
     return present.ctx().bool_val(false);
 }
 
+std::string name_of(const std::string& base, int a, int b, int c)
+{
+    std::string s = base + "." + std::to_string(a);
+    if (b >= 0)
+        s += "." + std::to_string(b);
+    if (c >= 0)
+        s += "." + std::to_string(c);
+    return s;
+}
+
 int contacts_under(const Rules& rules, long run_nm)
 {
     long room = run_nm - 2 * rules.m1_end - rules.cont;
@@ -68,6 +78,16 @@ z3::expr Model::side_net(int row, int column, int side, int net) const
     if (flipped == net)
         return flip[row][column];
     return c.bool_val(false);
+}
+
+void Model::side_candidates(int row, int column, int side, std::vector<int>& nets, std::vector<z3::expr>& is) const
+{
+    const Finger& f = cell.at(row, column);
+    nets.push_back(side == 0 ? f.drain : f.source);
+    if (f.drain != f.source)
+        nets.push_back(side == 0 ? f.source : f.drain);
+    for (int net : nets)
+        is.push_back(side_net(row, column, side, net));
 }
 
 z3::expr Model::neighbours(int i, int j) const { return adj[i][j] || adj[j][i]; }

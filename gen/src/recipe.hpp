@@ -39,7 +39,7 @@ struct Recipe {
     int max_blocked = 64;                                     // unroutable placements blocked per width
     bool implied = true;                                      // implied constraints and symmetry rules
     bool grid = false;                                        // routed on the grid, metal2_nets taking straps
-    bool labels = false;                                      // grid connectivity by labels, not flow
+    bool labels = true;                                       // grid connectivity by labels, else by flow
 };
 
 using RecipeMaker = std::function<Recipe()>;

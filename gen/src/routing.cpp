@@ -7,16 +7,6 @@ namespace udp {
 
 namespace {
 
-std::string name_of(const std::string& base, int a, int b = -1, int c = -1)
-{
-    std::string s = base + "." + std::to_string(a);
-    if (b >= 0)
-        s += "." + std::to_string(b);
-    if (c >= 0)
-        s += "." + std::to_string(c);
-    return s;
-}
-
 struct Builder {
     Model& m;
     const CellNetlist& cell;
@@ -147,11 +137,7 @@ void Builder::diffusion_terminals()
                 t.row = r;
                 t.side = side;
                 std::string base = name_of(r == PROW ? "pterm" : "nterm", i, side);
-                t.nets.push_back(side == 0 ? f.drain : f.source);
-                if (f.drain != f.source)
-                    t.nets.push_back(side == 0 ? f.source : f.drain);
-                for (int net : t.nets)
-                    t.is.push_back(m.side_net(r, i, side, net));
+                m.side_candidates(r, i, side, t.nets, t.is);
 
                 z3::expr height = m.var(base + ".h");
                 if (side == 0) {

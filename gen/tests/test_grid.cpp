@@ -18,7 +18,7 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-Recipe on_grid(Recipe r, bool labels = false)
+Recipe on_grid(Recipe r, bool labels = true)
 {
     r.grid = true;
     r.labels = labels;
