@@ -76,14 +76,15 @@ figures (36 a corner for `udpix_hitlatch_1`).
 | `doc/` | cell, generator, characterisation, radiation bench and block reference, and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
-In the clean-clone `.ci/run` of commit 10850e1 on this 8-core machine, the
-stages took 245 s (test), 43 s (cells), 1 s (extract), 26 s (char), 4 s (enable),
-48 s (block), under 1 s (block-sim) and 14 s (signoff), 381 s in all. The test
+In the clean-clone `.ci/run` of commit 2a85ef4 on this 8-core machine, the
+stages took 357 s (test), 53 s (cells), 1 s (extract), 46 s (char), 5 s (enable),
+73 s (block), 1 s (block-sim) and 23 s (signoff), 559 s in all. The test
 stage is over its budget of 3 minutes because of the scratch cells' solves:
-the scratch latch's least width without the gap sum took 222 s and without the
-neighbour rule 141 s, the two scratch cells that do not route 118 s and 111 s
+the scratch latch's least width without the gap sum took 293 s and without the
+neighbour rule 185 s, the two scratch cells that do not route 168 s and 134 s
 until their limit of one blocked placement, and the placement widths of all
-three 84 s.
+three 108 s. The routing grid's tests took 21 s together, 14 s of it for the
+output-stage toy that stays a listed miss.
 
 | Cell | Sites | Placement alone | Unsat at | Blocked (width: count) | Solve, median of 3 (s) |
 |---|---|---|---|---|---|
