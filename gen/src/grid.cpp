@@ -800,8 +800,6 @@ void Grid::labels()
         s.add(z3::implies(up, e.used && depth[e.a] >= depth[e.b] + 1));
         if (a.kind == RAIL)
             s.add(!up);
-        else if (e.kind == CONTACT || e.kind == PAD)
-            s.add(z3::implies(down, a.root));
         parents[e.b].push_back(down);
         parents[e.a].push_back(up);
     }
