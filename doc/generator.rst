@@ -388,7 +388,7 @@ another's Metal1 on a poly bar and come back to Metal1 at another pad.
 
 Both give the same least widths on ``toy_inv2`` and ``toy_nand2`` (``flow and
 labels give the same least widths on the grid``). Labels add a few percent of
-assertions and solve two to three times faster on the toys.
+assertions and solved the toys up to four times faster.
 
 .. list-table::
    :header-rows: 1
@@ -403,29 +403,30 @@ assertions and solve two to three times faster on the toys.
      - flow / labels
      - 4 / 4
      - 1 / 1
-     - 1138 / 1208
-     - 0.09 / 0.07
+     - 1138 / 1193
+     - 0.14 / 0.11
    * - ``toy_inv2``
      - flow / labels
      - 5 / 5
      - 1 / 1
-     - 3053 / 3197
-     - 0.55 / 0.28
+     - 3053 / 3161
+     - 0.94 / 0.49
    * - ``toy_nand2``
      - flow / labels
      - 5 / 5
      - 1 / 1
-     - 3656 / 3800
-     - 1.13 / 0.47
+     - 3656 / 3764
+     - 1.98 / 0.47
    * - ``toy_oai21``, straps on ``qb``
      - flow / labels
      - undecided at 6 sites after 50,000,000 units
      -
      -
-     - 252 / 52
+     - 150 / 79
 
 The figures come from ``build/gen/gen_tests "[grid-measure]"`` built from
-commit 346b5e9, on one core while other runs shared the machine. The sg13g2
+commit 545de37, on one core while three other solver runs shared the
+machine. The sg13g2
 cells of the same functions are 3 sites (``sg13g2_inv_1``) and 4 sites
 (``sg13g2_nand2_1``), so the grid's toys are one site wider.
 
@@ -449,20 +450,21 @@ Limits of the grid
   between a pad on a neighbouring line and its gate, which the jog as high as
   the pad now closes.
 * Diffusion strips sit at their rail side only, poly runs in the channel only,
-  and no poly crosses the cut of a split column.
+  no poly crosses the cut of a split column, and Metal2 runs only as vertical
+  straps.
 * Every pin's stretch keeps the levels beside it clear, and at the contact
   pitch a block's landing reaches within M1.b of both, so a pin takes three
   levels over its stretch. The counter bit's output stage as a toy
-  (``toy_tff_out``, three columns and four pins) found no routed placement up
-  to 8 sites, where two kit inverters fit in far less.
+  (``toy_tff_out``, three columns and four pins) blocked every placement at 6
+  and 7 sites and found no routed one among the first at 8.
 * Proving a placement unroutable is often expensive, because the reason is
   topological. With straps on ``qb`` and ``Q``, the hit latch on the grid
-  blocked 37 placements at 7 sites, each check taking 0.07 to 15.7 s, and the
-  next check was undecided after 100,000,000 resource units (75 s). The
+  blocked 31 placements at 7 sites, each check taking 0.2 to 27.5 s, and the
+  next check was undecided after 100,000,000 resource units (91 s). The
   scratch latch's first routing check at 11 sites, with straps on ``gb``,
-  ``G``, ``m`` and ``x``, was undecided after 200,000,000 units (194 s). These
+  ``G``, ``m`` and ``x``, was undecided after 200,000,000 units (141 s). These
   runs used probe programs outside the repository, linked with this
-  generator, with the labels encoding.
+  generator at 545de37, with the labels encoding.
 
 Limits of the model
 -------------------
