@@ -408,7 +408,6 @@ void Grid::diffusion()
                 for (size_t a = 0; a + 1 < t.contacts.size(); a++)
                     s.add(z3::implies(m.edges[t.contacts[a]].used && m.edges[t.contacts[a + 1]].used,
                                       m.edges[vertical[t.line][t.levels[a] + 1]].used));
-                t.full = z3::mk_and(z3::expr_vector(c));
                 z3::expr full = c.bool_val(true);
                 for (auto& term : fits)
                     full = full && term;
