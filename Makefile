@@ -6,9 +6,9 @@ endif
 JOBS ?= $(shell nproc)
 LIBRARY := udpix_ebufn_2 udpix_hitlatch_1
 # cells with Liberty and a Verilog model so far
-CHARACTERISED := udpix_ebufn_2
+CHARACTERISED := udpix_ebufn_2 udpix_hitlatch_1
 CELLS ?= $(LIBRARY)
-KIT_TWINS := sg13g2_ebufn_2
+KIT_TWINS := sg13g2_ebufn_2 sg13g2_dlhrq_1
 GEN := build/gen/udpixgen
 CONFIG := signoff/udpixel.toml
 
@@ -86,7 +86,7 @@ block:
 # the routed netlist counts hits and reads them out, with the library's Verilog models
 block-sim:
 	@python3 block/counter/sim.py $(BLOCK_DIR)/6_final.v --out $(BLOCK_DIR)/sim \
-	  --model build/verilog/udpix_ebufn_2.v
+	  $(foreach cell,$(CHARACTERISED),--model build/verilog/$(cell).v)
 
 test: generator
 	@ctest --test-dir build/gen -j $(JOBS) --output-on-failure --no-tests=error

@@ -5,9 +5,9 @@
 XP0 ps HIT VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 XP1 qb Q ps VDD sg13_lv_pmos w=0.84u l=0.13u
 XP2 qb RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
-XN0 qb HIT ns VSS sg13_lv_nmos w=0.55u l=0.13u
-XN1 qb Q ns VSS sg13_lv_nmos w=0.55u l=0.13u
-XN2 ns RESET_B VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+XN0 ns HIT VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XN1 ns Q VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+XN2 qb RESET_B ns VSS sg13_lv_nmos w=0.74u l=0.13u
 XP3 Q qb VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 XN3 Q qb VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 .ends udpix_hitlatch_1

@@ -3,7 +3,7 @@ import os
 import queue
 import statistics
 
-from char import measure, runs
+from char import latch, measure, runs
 from char.logic import assignments, when_text
 from char.runs import Job
 from char.spice import SpiceError, check_netlist, subckt_ports
@@ -115,7 +115,7 @@ def characterise(specs, corners, netlists, out, pdk_root, pool):
 
     leakages, failures = {}, []
     by_name = {spec.name: spec for spec in specs}
-    leak_jobs = [(spec.name, corner) for spec in specs for corner in corners]
+    leak_jobs = [(spec.name, corner) for spec in specs for corner in corners if not spec.latch]
 
     def leak(item, core=None):
         spec, corner = by_name[item[0]], item[1]
@@ -129,10 +129,12 @@ def characterise(specs, corners, netlists, out, pdk_root, pool):
         leakages[spec.name, corner.name] = {side(state): value
                                             for state, value in zip(assignments(spec.inputs), values)}
 
-    jobs = [job for spec in specs for corner in corners for job in all_jobs(spec, corner)]
+    jobs = [job for spec in specs for corner in corners
+            for job in (latch.jobs(spec, corner) if spec.latch else all_jobs(spec, corner))]
 
     def one(job, core=None):
-        return runs.run(job, by_name[job.cell], out, paths[job.cell], pdk_root, core)
+        module = latch if isinstance(job, latch.LatchJob) else runs
+        return module.run(job, by_name[job.cell], out, paths[job.cell], pdk_root, core)
 
     results, failed = pool.map(one, jobs)
     failures += failed
@@ -143,8 +145,13 @@ def characterise(specs, corners, netlists, out, pdk_root, pool):
     figures = {}
     for spec in specs:
         for corner in corners:
-            figures[spec.name, corner.name] = collect(spec, corner, results, leakages[spec.name, corner.name])
-    return figures, len(jobs) + len(leak_jobs)
+            if spec.latch:
+                figures[spec.name, corner.name] = latch.collect(spec, corner, results)
+            else:
+                figures[spec.name, corner.name] = collect(spec, corner, results, leakages[spec.name, corner.name])
+    count = len(leak_jobs) + sum(result.get("runs", 1) if isinstance(job, latch.LatchJob) else 1
+                                 for job, result in results.items())
+    return figures, count
 
 
 def state_leakage(leakage, spec, job, before):

@@ -10,7 +10,12 @@ LIMIT = 1.10
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 ARC_NAMES = {("combinational", True): "{pin} to Z rise", ("combinational", False): "{pin} to Z fall",
              ("enable", True): "{pin} enable, Z rises", ("enable", False): "{pin} enable, Z falls",
-             ("disable", True): "{pin} disable, 0 to Z", ("disable", False): "{pin} disable, 1 to Z"}
+             ("disable", True): "{pin} disable, 0 to Z", ("disable", False): "{pin} disable, 1 to Z",
+             ("rising_edge", True): "{pin} to Q rise", ("clear", False): "{pin} clear, Q falls",
+             ("release", True): "{pin} release, Q rises"}
+CONSTRAINT_NAMES = {("recovery", True): "{pin} recovery, rising against {related} falling",
+                    ("removal", True): "{pin} removal, rising against {related} falling",
+                    ("pulse", True): "{pin} least high pulse", ("pulse", False): "{pin} least low pulse"}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -68,9 +73,18 @@ def write_report(path, figures, kit_figures, specs, areas, command):
     worst_delays = []
     for name, spec in specs.items():
         lines += [f"## {name} beside {spec.kit}", ""]
-        area_ratio = Ratio("area", "", areas[name], kit_area(spec.kit))
-        lines += [f"Area {area_ratio.cell:.3f} um2 against {area_ratio.kit:.3f} um2, ratio {area_ratio.ratio:.3f}.",
-                  "", "| Corner | Figure | Middle point | At the middle | Greatest ratio | At |",
+        for kit in [spec.kit] + ([spec.area_kit] if spec.area_kit else []):
+            area_ratio = Ratio("area", "", areas[name], kit_area(kit))
+            lines += [f"Area {area_ratio.cell:.3f} um2 against {area_ratio.kit:.3f} um2 of {kit}, "
+                      f"ratio {area_ratio.ratio:.3f}."]
+        if spec.area_kit:
+            lines += ["", f"{spec.area_kit} is the specification's area twin. Its pins do not fit the cell's "
+                          "benches, so only its area is set beside the cell."]
+        if spec.kit_pins or spec.kit_ties:
+            named = [f"{kit} as {own}" for own, kit in spec.kit_pins.items()]
+            named += [f"{pin} tied {'high' if level else 'low'}" for pin, level in spec.kit_ties.items()]
+            lines += ["", f"{spec.kit} runs on the same benches with {', '.join(named)}."]
+        lines += ["", "| Corner | Figure | Middle point | At the middle | Greatest ratio | At |",
                   "|---|---|---|---:|---:|---|"]
         for (cell, corner), mine in figures.items():
             if cell != name:
@@ -98,6 +112,7 @@ def write_report(path, figures, kit_figures, specs, areas, command):
             lines.append(f"| {corner} | leakage, mean of states | | {leak / kit_leak:.3f} | | "
                          f"{leak:.1f} pW against {kit_leak:.1f} pW |")
         lines.append("")
+        lines += constraint_rows(name, spec, figures, kit_figures)
 
     over = [ratio for ratio in worst_delays if ratio.ratio > LIMIT]
     text = ["# Library cells beside the kit's", "",
@@ -132,3 +147,33 @@ def arc_ratios_energy(mine, kit):
                                     f"{mine['loads_pf'][load_index] * 1e3:.1f} fF"))
         found[arc_name(entry)] = ratios
     return found
+
+
+def constraint_rows(name, spec, figures, kit_figures):
+    """Constraint values beside the kit cell's at the fastest and the middle slews; they may be negative, so no
+    ratio is taken."""
+    lines = []
+    for (cell, corner), mine in figures.items():
+        if cell != name or "constraints" not in mine:
+            continue
+        if not lines:
+            lines = ["| Corner | Constraint | Slews | Cell (ps) | Kit (ps) |", "|---|---|---|---:|---:|"]
+        kit = {(entry["kind"], entry["pin"], entry["input_rising"]): entry
+               for entry in kit_figures[spec.kit, corner]["constraints"]}
+        for entry in mine["constraints"]:
+            slews = mine["pulse_slews_ns" if entry["kind"] == "pulse" else "constraint_slews_ns"]
+            middle = len(slews) // 2
+            twin = kit.get((entry["kind"], entry["pin"], entry["input_rising"]))
+            if twin is None:
+                raise SpiceError(f"{spec.kit} has no {entry['kind']} of {entry['pin']}")
+            label = CONSTRAINT_NAMES[entry["kind"], entry["input_rising"]].format(pin=entry["pin"],
+                                                                                    related=entry["related"])
+            for index in (0, middle):
+                if isinstance(entry["values_ns"][0], list):
+                    value, kit_value = entry["values_ns"][index][index], twin["values_ns"][index][index]
+                    where = f"{slews[index] * 1e3:.1f} ps both"
+                else:
+                    value, kit_value = entry["values_ns"][index], twin["values_ns"][index]
+                    where = f"{slews[index] * 1e3:.1f} ps"
+                lines.append(f"| {corner} | {label} | {where} | {value * 1e3:.1f} | {kit_value * 1e3:.1f} |")
+    return lines + [""] if lines else []

@@ -75,14 +75,23 @@ def write_library(path, corner_name, figures, areas, specs, command):
               "  power_lut_template (energy_5) {", "    variable_1 : input_transition_time;",
               f"    index_1 ({row(slews)});", "  }"]
 
+    latches = [cell for cell in figures.values() if "constraints" in cell]
+    if latches:
+        constraint_slews, pulse_slews = latches[0]["constraint_slews_ns"], latches[0]["pulse_slews_ns"]
+        size = len(constraint_slews)
+        lines += [f"  lu_table_template (constraint_{size}x{size}) {{", "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;", f"    index_1 ({row(constraint_slews)});",
+                  f"    index_2 ({row(constraint_slews)});", "  }",
+                  f"  lu_table_template (pulse_{len(pulse_slews)}) {{", "    variable_1 : constrained_pin_transition;",
+                  f"    index_1 ({row(pulse_slews)});", "  }"]
+
     for name, cell in figures.items():
         spec = specs[name]
+        if "constraints" in cell:
+            lines += latch_cell(name, cell, spec, areas[name])
+            continue
         slews, loads = cell["slews_ns"], cell["loads_pf"]
-        leakage = cell["leakage_pw"]
-        lines += [f"  cell ({name}) {{", f"    area : {number(areas[name])};",
-                  f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};"]
-        for when, value in leakage.items():
-            lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+        lines += [f"  cell ({name}) {{", f"    area : {number(areas[name])};"] + leakage_lines(cell)
 
         for pin in spec.inputs:
             figures_pin = cell["pins"][pin]
@@ -118,6 +127,77 @@ def write_library(path, corner_name, figures, areas, specs, command):
     lines.append("}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def leakage_lines(cell):
+    leakage = cell["leakage_pw"]
+    lines = [f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};"]
+    for when, value in leakage.items():
+        lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+    return lines
+
+
+def latch_cell(name, cell, spec, area):
+    """A latch group with data_in 1: the enable and clear arcs on the output, recovery, removal and pulse widths
+    on the inputs."""
+    slews, loads = cell["slews_ns"], cell["loads_pf"]
+    latch = cell["latch"]
+    enable, clear = latch["enable"], latch["clear"][1:]
+    lines = [f"  cell ({name}) {{", f"    area : {number(area)};"] + leakage_lines(cell)
+    lines += ["    latch (IQ, IQN) {", f'      enable : "{enable}";', f'      data_in : "{latch["data_in"]}";',
+              f'      clear : "{latch["clear"]}";', "    }"]
+    constraints = {(entry["kind"], entry["pin"]): entry for entry in cell["constraints"]}
+    for pin in spec.inputs:
+        figures_pin = cell["pins"][pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin == enable:
+            lines.append("      clock : true;")
+        lines += capacitance_lines(figures_pin)
+        lines.append(f"      max_transition : {number(slews[-1])};")
+        if pin == clear:
+            for kind in ("recovery", "removal"):
+                entry = constraints[kind, pin]
+                lines += ["      timing () {", f'        related_pin : "{entry["related"]}";',
+                          f"        timing_type : {kind}_falling;"]
+                size = len(cell["constraint_slews_ns"])
+                lines += table("rise_constraint", f"constraint_{size}x{size}", entry["values_ns"], 8,
+                               cell["constraint_slews_ns"], cell["constraint_slews_ns"])
+                lines.append("      }")
+        entry = constraints["pulse", pin]
+        edge = "rise" if entry["input_rising"] else "fall"
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+        lines += table(f"{edge}_constraint", f"pulse_{len(cell['pulse_slews_ns'])}", entry["values_ns"], 8,
+                       cell["pulse_slews_ns"])
+        lines += ["      }", "      internal_power () {"]
+        for edge in ("rise", "fall"):
+            lines += table(f"{edge}_power", "energy_5", figures_pin[f"{edge}_energy_pj"], 8, slews)
+        lines += ["      }", "    }"]
+
+    lines += [f"    pin ({spec.output}) {{", "      direction : output;", f'      function : "{spec.function}";',
+              f"      max_capacitance : {number(loads[-1])};"]
+    arcs = {entry["kind"]: entry for entry in cell["arcs"]}
+
+    # the release of the clear while the latch is open sets Q through the latch, a path with no Liberty type
+    # of its own, so it is a combinational rise under the enable
+    for kind, pin, sense, timing_type, edge, when in (
+            ("rising_edge", enable, "non_unate", "rising_edge", "rise", None),
+            ("clear", clear, "positive_unate", "clear", "fall", None),
+            ("release", clear, "positive_unate", "combinational", "rise", enable)):
+        entry = arcs[kind]
+        lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
+                  f"        timing_type : {timing_type};"]
+        if when:
+            lines += [f'        when : "{when}";', f'        sdf_cond : "{when}";']
+        lines += table(f"cell_{edge}", "delay_5x5", entry["delay_ns"], 8, slews, loads)
+        lines += table(f"{edge}_transition", "delay_5x5", entry["slew_ns"], 8, slews, loads)
+        lines.append("      }")
+    for pin, powers in ((enable, (("rise", "rising_edge"),)), (clear, (("rise", "release"), ("fall", "clear")))):
+        lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+        for edge, kind in powers:
+            lines += table(f"{edge}_power", "energy_5x5", arcs[kind]["energy_pj"], 8, slews, loads)
+        lines.append("      }")
+    lines += ["    }", "  }"]
+    return lines
 
 
 def sense_of(arc):

@@ -69,9 +69,13 @@ def source(pin, level, vdd, rising=None, slew_ns=0.0):
     return f"vin_{node} {node} 0 pwl(0 {first:g} {START_PS:g}p {first:g} {end:.4f}p {last:g})"
 
 
-def circuit(job, ports, netlist, pdk_root, lines):
+def tie_lines(spec, vdd):
+    return [f"vtie_{pin.lower()} {spec.node(pin)} 0 {level * vdd:g}" for pin, level in sorted(spec.ties.items())]
+
+
+def circuit(job, spec, netlist, pdk_root, lines):
     corner = job.corner
-    nodes = " ".join(port.lower() for port in ports)
+    nodes = " ".join(spec.node(port) for port in spec.ports)
     return "\n".join([
         f"* {job.cell} {job.kind} {job.pin} {'rise' if job.input_rising else 'fall'} at {corner.name}",
         *corner_lines(corner, pdk_root),
@@ -79,6 +83,7 @@ def circuit(job, ports, netlist, pdk_root, lines):
         f"vvdd vdd 0 {corner.vdd:g}",
         "vvss vss 0 0",
         f"xdut {nodes} {job.cell}",
+        *tie_lines(spec, corner.vdd),
         *lines,
     ]) + "\n"
 
@@ -115,7 +120,7 @@ def loaded_circuit(job, spec, pdk_root):
     lines = input_lines(job, spec) + [f"cload {output} 0 {job.load_pf * 1e3:g}f"]
     if job.preset is not None:
         lines.append(f".ic v({output})={job.preset * job.corner.vdd:g}")
-    text = circuit(job, spec.ports, "cell.spice", pdk_root, lines)
+    text = circuit(job, spec, "cell.spice", pdk_root, lines)
     return text, (f"v({job.pin.lower()})", f"v({output})", "i(vvdd)")
 
 
@@ -150,7 +155,7 @@ def run_disable(job, spec, folder, pdk_root, core):
     output = spec.output.lower()
     held = vdd if job.output_rising else 0.0
     lines = input_lines(job, spec) + [f"vhold {output} 0 {held:g}"]
-    text = circuit(job, spec.ports, "cell.spice", pdk_root, lines)
+    text = circuit(job, spec, "cell.spice", pdk_root, lines)
     names = (f"v({job.pin.lower()})", "i(vhold)")
     window = 500.0
     for _ in range(TRIES):
@@ -197,7 +202,7 @@ def run_capacitance(job, spec, folder, pdk_root, core):
     lines = input_lines(job, spec)
     if job.pin != spec.output:
         lines.append(f"cload {spec.output.lower()} 0 {job.load_pf * 1e3:g}f")
-    text = circuit(job, spec.ports, "cell.spice", pdk_root, lines)
+    text = circuit(job, spec, "cell.spice", pdk_root, lines)
     names = (f"v({node})", f"i(vin_{node})")
     stop = START_PS + ramp_ps(job.slew_ns) + 500.0
     wave = simulate(folder, text, stop, pdk_root, names, STEP_PS, core)
@@ -215,10 +220,10 @@ def leakage(cell, spec, corner, states, out, netlist_path, pdk_root, core=None):
     vdd = corner.vdd
     lines = [f"* {cell} leakage at {corner.name}", *corner_lines(corner, pdk_root), ".include cell.spice"]
     control = []
-    nodes = " ".join(port.lower() for port in spec.ports)
+    nodes = " ".join(spec.node(port) for port in spec.ports)
     for index, state in enumerate(states):
         lines += [f".subckt state{index}", f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
-                  f"xdut {nodes} {cell}"]
+                  f"xdut {nodes} {cell}", *tie_lines(spec, vdd)]
         lines += [f"vin_{pin.lower()} {pin.lower()} 0 {level * vdd:g}" for pin, level in state.items()]
         lines += [".ends", f"x{index} state{index}"]
         terms = [f"{vdd:g} * i(v.x{index}.vvdd)"]

@@ -34,7 +34,7 @@ def specify_lines(cell):
     lines = []
     delays = arc_delays(cell)
     for (related, output, kind), found in sorted(delays.items()):
-        if kind != "combinational":
+        if kind != "combinational" or set(found) == {"rise"} and (related, output, "clear") in delays:
             continue
         if set(found) != {"rise", "fall"}:
             raise LibertyError(f"{cell.name}: {related} to {output} lacks a rise or fall table")
@@ -49,6 +49,59 @@ def specify_lines(cell):
         # t01 t10 t0z tz1 t1z tz0; the enable pin moves Z only out of or into Z
         order = (enable["rise"], enable["fall"], disable["rise"], enable["rise"], disable["fall"], enable["fall"])
         lines.append(f"    ({related} => {output}) = ({', '.join(f'{value:.3f}' for value in order)});")
+    lines += latch_lines(cell, delays)
+    return lines
+
+
+EDGES = {"rising_edge": ("posedge", "rise", "1'b1"), "clear": ("negedge", "fall", "1'b0")}
+
+
+def constraint_middles(cell):
+    """{(timing type, pin, related pin): (edge, middle value)} of the constraint groups on the inputs."""
+    found = {}
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            kind = timing.attributes.get("timing_type", "")
+            if kind not in ("recovery_falling", "removal_falling", "min_pulse_width"):
+                continue
+            for edge in ("rise", "fall"):
+                tables = timing.find(f"{edge}_constraint")
+                if tables:
+                    found[kind, pin.name, timing.attributes.get("related_pin")] = (edge, middle(tables[0]))
+    return found
+
+
+def latch_lines(cell, delays):
+    """Edge-sensitive paths of a latch's enable and clear, and its pulse width, recovery and removal checks."""
+    lines = []
+    for (related, output, kind), found in sorted(delays.items()):
+        if kind not in EDGES:
+            continue
+        edge, table, value = EDGES[kind]
+        if set(found) != {table}:
+            raise LibertyError(f"{cell.name}: the {kind} arc of {related} has no cell_{table} table alone")
+        lines.append(f"    ({edge} {related} => ({output} +: {value})) = {found[table]:.3f};")
+        release = delays.get((related, output, "combinational"))
+        if kind == "clear" and release:
+            if set(release) != {"rise"}:
+                raise LibertyError(f"{cell.name}: the release of {related} has no cell_rise table alone")
+            groups = cell.find("latch")
+            if len(groups) != 1 or "enable" not in groups[0].attributes:
+                raise LibertyError(f"{cell.name}: a release arc needs one latch group with an enable")
+            enable = groups[0].attributes["enable"]
+            lines.append(f"    if ({enable}) (posedge {related} => ({output} +: 1'b1)) = {release['rise']:.3f};")
+    checks = constraint_middles(cell)
+    for (kind, pin, related), (edge, value) in sorted(checks.items()):
+        if kind == "min_pulse_width":
+            lines.append(f"    $width({'posedge' if edge == 'rise' else 'negedge'} {pin}, {value:.3f});")
+    for (kind, pin, related), (edge, recovery) in sorted(checks.items()):
+        if kind != "recovery_falling":
+            continue
+        removal = checks.get(("removal_falling", pin, related))
+        if removal is None:
+            raise LibertyError(f"{cell.name}: {pin} has a recovery against {related} and no removal")
+        pin_edge = "posedge" if edge == "rise" else "negedge"
+        lines.append(f"    $recrem({pin_edge} {pin}, negedge {related}, {recovery:.3f}, {removal[1]:.3f});")
     return lines
 
 

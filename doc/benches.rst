@@ -98,16 +98,16 @@ names the commit), 36 runs per corner:
      - Slow (fC)
    * - Q
      - 1
-     - 35.2
-     - 25.5
+     - 36.5
+     - 26.4
    * - Q
      - 0
-     - 47.0
-     - 30.5
+     - 50.5
+     - 34.0
    * - qb
      - 1
-     - 19.8
-     - 13.8
+     - 22.9
+     - 14.9
    * - qb
      - 0
      - 16.0

@@ -48,9 +48,10 @@ drives the bus.
 Cells
 -----
 
-Until the library's hit latch, counter bit, DICE flip-flop and majority voter
-exist, kit cells of the same function stand in for them. Each stand-in is a
-``block:standin`` row of ``signoff/pending``.
+The read-out drivers and the hit latch are library cells. Until the
+library's counter bit, DICE flip-flop and majority voter exist, kit cells of
+the same function stand in for them. Each stand-in is a ``block:standin`` row
+of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -61,8 +62,8 @@ exist, kit cells of the same function stand in for them. Each stand-in is a
    * - ``rdo0`` to ``rdo7``
      - ``udpix_ebufn_2``
      - ``udpix_ebufn_2``
-   * - ``hitlatch``, ``tie_hit``
-     - ``sg13g2_dlhrq_1`` with D tied high by ``sg13g2_tiehi``
+   * - ``hitlatch``
+     - ``udpix_hitlatch_1``
      - ``udpix_hitlatch_1``
    * - ``cnt0`` to ``cnt7``
      - ``sg13g2_dfrbp_1`` with D from Q_N
@@ -122,7 +123,8 @@ Simulation
 ----------
 
 ``make block-sim`` runs ``block/counter/sim.py`` on ``build/block/6_final.v``
-with the library's Verilog model and the kit's cell models in Icarus Verilog.
+with the library's Verilog models (``udpix_ebufn_2`` and ``udpix_hitlatch_1``,
+one ``--model`` each) and the kit's cell models in Icarus Verilog.
 Icarus can't compile the kit's specify blocks, so ``sim.py`` writes a copy of
 the kit's models into the run folder without them. The kit's flip-flops and
 latches read their inputs through ``delayed_*`` nets that only the timing

@@ -155,10 +155,9 @@ udpix_hitlatch_1
 ----------------
 
 Hit latch of the pixel. Q is set while HIT is high and cleared while RESET_B
-is low, and clear wins when both are asserted. The cell has its layout and
-drawn checks; its Liberty, its Verilog model with timing and its place in the
-counter block are rows of ``signoff/pending``, and ``cells/udpix_hitlatch_1.v``
-holds its function.
+is low, and clear wins when both are asserted. In Liberty it is a latch group
+with ``enable : "HIT"``, ``data_in : "1"`` and ``clear : "!RESET_B"``, a form
+that Yosys ``read_liberty -wb`` and OpenSTA both read.
 
 .. list-table::
    :header-rows: 1
@@ -168,13 +167,13 @@ holds its function.
      - Function
    * - HIT
      - input
-     - sets Q while high
+     - sets Q while high (the latch enable, ``clock : true``)
    * - RESET_B
      - input
      - clears Q while low, over HIT
    * - Q
      - output
-     - stored hit
+     - stored hit (``IQ``)
    * - VDD, VSS
      - supply
      - rails on Metal1
@@ -182,6 +181,9 @@ holds its function.
 An OAI21 drives ``qb = !(RESET_B & (HIT | Q))`` and an inverter drives
 Q from ``qb``, so Q feeds back into the OAI21 and holds a hit until RESET_B
 falls. RESET_B low pulls ``qb`` high through its own PMOS, whatever HIT is.
+The RESET_B NMOS sits at ``qb`` and the HIT and Q NMOS in parallel below it
+at ``ns``, so while RESET_B is low the open HIT device holds ``ns`` at VSS and
+releasing RESET_B with HIT high has only ``qb`` to discharge.
 
 .. list-table::
    :header-rows: 1
@@ -191,29 +193,118 @@ falls. RESET_B low pulls ``qb`` high through its own PMOS, whatever HIT is.
      - W (um)
    * - XP0 / XN0
      - HIT
-     - 0.84 / 0.55
+     - 0.84 / 0.74
    * - XP1 / XN1
      - Q
      - 0.84 / 0.55
    * - XP2 / XN2
      - RESET_B
-     - 0.84 / 0.55
+     - 0.84 / 0.74
    * - XP3 / XN3
      - qb
      - 1.12 / 0.74
+
+The sizing was set against sg13g2_dlhrq_1 on the characterisation benches.
+With the RESET_B NMOS at ``ns`` and every pull-down 0.55 um, the clear was
+1.25 times the kit cell's at the smallest slew and load and the release of
+RESET_B with HIT high up to 1.39 times, in ``make char`` runs on the
+schematic before this change. Moving the RESET_B NMOS to ``qb`` and widening it and the HIT NMOS to
+0.74 um brought every delay within 1.08 times.
 
 The layout is 7 sites (3.36 um by 3.78 um, 12.701 um2), with the placement
 model unsat at 6 sites, as ``reports/solve/udpix_hitlatch_1.txt`` records.
 For comparison, sg13g2_dlhq_1 is 17 sites and sg13g2_dlhrq_1 is 15. One
 vertical Metal2 strap joins the two rows of ``qb``, and every contact run is
-full. The strap is needed on the routing grid too, because Metal1 and poly
-alone cannot join ``qb`` across the ``ns`` diffusions of the NMOS row in any
+full. The strap was needed on the routing grid too, for the earlier NMOS
 order (doc/generator.rst, Limits of the grid).
 
 .. figure:: pictures/udpix_hitlatch_1.png
 
    ``udpix_hitlatch_1``: Activ, GatPoly, Cont, Metal1, Via1 and Metal2 of the
    built layout, from ``make pictures``.
+
+Timing
+~~~~~~
+
+sg13g2_dlhrq_1 with D tied high is the kit cell of the same function, and it
+runs on the same benches with GATE as HIT (doc/characterisation.rst,
+Latches). sg13g2_dlhq_1, the specification's area twin, has no clear, so only
+its area is compared. ``reports/kit_comparison.md`` holds every ratio, from the
+``make char`` run of this change. The delays at the middle grid point (slew
+329.4 ps, load 64.8 fF) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Typical (ps)
+     - Kit, typical (ps)
+     - Slow (ps)
+     - Kit, slow (ps)
+   * - HIT to Q, rise
+     - 355.3
+     - 440.1
+     - 528.8
+     - 663.6
+   * - RESET_B clear, Q falls
+     - 306.4
+     - 315.6
+     - 461.7
+     - 470.0
+   * - RESET_B release with HIT high, Q rises
+     - 351.2
+     - 345.9
+     - 518.9
+     - 514.1
+
+The greatest delay ratio over all grid points is 1.076, the clear at the slow
+corner with 18.6 ps and 1 fF. The Q transitions are the findings. After a
+HIT edge of 2507.4 ps into 1 fF the Q rise takes 3.28 times the kit cell's
+(typical), because ``qb`` follows the slow HIT down until the feedback through
+Q takes over, and the output inverter passes that slope on. At 18.6 ps and
+1 fF the Q fall of the clear takes 1.37 times the kit cell's. Neither
+transition has a limit in the specification. HIT loads 2.40 fF and RESET_B 2.68 fF at the typical corner, against
+2.98 and 2.73 fF for the kit cell, and the mean leakage over the five stable
+states is 147.9 pW against 381.3 pW.
+
+The constraints come from the searches of doc/characterisation.rst, Latches,
+in which a point passes only when its delay is within 1.10 times the delay at
+ample margin. The kit cell's figures below are from the same benches, and
+they differ from its own Liberty values, which follow another criterion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint, both slews 18.6 ps
+     - Typical (ps)
+     - Kit, typical (ps)
+     - Slow (ps)
+     - Kit, slow (ps)
+   * - RESET_B recovery against HIT falling
+     - 55.9
+     - -18.0
+     - 86.6
+     - -28.0
+   * - RESET_B removal against HIT falling
+     - -40.0
+     - 34.1
+     - -60.0
+     - 55.9
+   * - least HIT high pulse
+     - 60.6
+     - 77.8
+     - 92.7
+     - 123.9
+   * - least RESET_B low pulse
+     - 52.7
+     - 76.0
+     - 76.9
+     - 116.0
+
+With a slow HIT the recovery grows to 1647 ps (RESET_B at 18.6 ps, HIT at
+2507.4 ps, typical), because a slowly falling HIT weakens the pull-down of
+``qb`` over the whole release, and the 1.10 criterion counts that as a late
+capture.
 
 Struck by the critical-charge bench on its extracted netlist, the latch is
 upset by no less than 11.5 fC (``qb`` holding 0 at the slow corner) and

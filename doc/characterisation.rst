@@ -94,6 +94,9 @@ the largest. Disable tables and input energies have the five slews only.
    * - udpix_ebufn_2
      - 0.0186, 0.0966, 0.3294, 1.263, 2.5074
      - 0.0054993, 0.0512993, 0.134099, 0.364499, 0.604499
+   * - udpix_hitlatch_1
+     - 0.0186, 0.0966, 0.3294, 1.263, 2.5074
+     - 0.001, 0.0234, 0.0648, 0.18, 0.3
 
 The specify delay of each Verilog arc is its table value at the middle grid
 point (third slew, third load). The line of a three-state pin gives
@@ -130,3 +133,108 @@ the rest with a hand calculation or a second simulation.
 
 The time step is shown by a test to keep the fastest transition within 1 ps of
 a run at a quarter of the step, and the largest within 1%.
+
+Latches
+-------
+
+A cell whose ``char/cells.toml`` entry has a ``latch`` key is a latch with a
+clear and ``data_in`` tied to 1, written as a Liberty latch group
+(``udpix_hitlatch_1``: enable HIT, clear ``!RESET_B``). Its next state is 0
+while the clear pin is low, 1 while the enable is high, and the stored value
+otherwise. There are five stable states of the two inputs and Q, and every run
+starts in one of them. It first stores the value with the entry's ``write``
+steps, returns to the ``hold`` levels and moves to the start state, with the
+clear pin moving first, each step 300 ps plus 10 ps per fF of load long.
+Q must sit within 2% of its rail before the measured edge, or the run fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty group
+     - Edge and start state
+     - Table
+   * - ``rising_edge`` from HIT
+     - HIT rises, RESET_B high, Q at 0
+     - delay and transition, 5 by 5
+   * - ``clear`` from RESET_B
+     - RESET_B falls, Q at 1, HIT low or high (the slower)
+     - delay and transition, 5 by 5
+   * - ``combinational`` from RESET_B, ``when : "HIT"``
+     - RESET_B rises with HIT high, Q at 0, so the open latch sets Q
+     - delay and transition, 5 by 5
+   * - ``recovery_falling`` of RESET_B against HIT
+     - RESET_B rises, then HIT falls
+     - 2 by 2
+   * - ``removal_falling`` of RESET_B against HIT
+     - HIT falls, then RESET_B rises
+     - 2 by 2
+   * - ``min_pulse_width`` of HIT (rise) and RESET_B (fall)
+     - a high HIT pulse from Q at 0, a low RESET_B pulse from Q at 1
+     - 4 slews
+
+The release of the clear while HIT is high sets Q through the open latch. No
+Liberty timing type names that path, and sg13g2_dlhrq_1 leaves it to its D
+to Q arc, which the hit latch does not have, so it is a combinational rise
+under the enable. Edges that move no output give the input energies, and each
+pin's capacitance is the mean over every stable state. Leakage is taken in
+each stable state in two runs. A transient stores the state, and an operating
+point then starts from the transient's last node voltages as ``.nodeset``.
+Q is checked in both, because an operating point from the Q level alone
+settles sg13g2_dlhrq_1 in the wrong state.
+
+A constraint is the least margin at which the cell still works. Margins run
+between the half-swing points of the two edges (or of a pulse), and a pulse
+narrower than its ramp is a triangle whose top stops short of the far rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - A point passes when
+   * - recovery
+     - Q ends at 1, and RESET_B to Q is within 1.10 times its delay when HIT
+       falls 3 ns plus two ramps later
+   * - removal
+     - Q ends at 0 and never rises above 10% of VDD
+   * - HIT pulse
+     - Q ends at 1, and HIT to Q is within 1.10 times its delay under a pulse
+       3 ns plus two ramps wide
+   * - RESET_B pulse
+     - Q ends at 0, and RESET_B to Q is within 1.10 times its delay under a
+       pulse 3 ns plus two ramps wide
+
+Removal has no output edge to time, so its criterion is the disturbance of Q.
+The search steps out from a guess, doubling its stride, until one margin
+passes and one fails, and then halves the bracket until it is narrower than
+2 ps or 2% of the value. Halving is on a log scale while both ends are
+positive. Each row of a table (one constrained slew) is one job on one core,
+and each point starts from the row's previous result. A pulse search starts
+from its ample delay, and the first stride is at least 5% of the slowest ramp
+of the run. A search that reaches 20 ns either way without a bracket fails.
+The smallest load, 1 fF, is on Q throughout.
+
+Recovery and removal use the kit's fastest and slowest constraint slews
+(0.0186 and 2.5074 ns), which keeps the two rows of each table within the
+characterisation budget. Pulse widths use all four of the kit's (0.0186,
+0.51636, 1.263 and 2.5074 ns), because the least pulse is far from linear in
+the slew and each point costs one search.
+
+In the Verilog model the enable and clear are edge-sensitive paths, the
+release is a path under ``if (HIT)``, the pulse widths are ``$width`` checks
+and recovery and removal are one ``$recrem``, each with the table value at
+the middle grid point, or the last where a table has two points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Compared with
+     - Test
+   * - a bisected HIT pulse width
+     - a sweep of the same trial in 1 ps steps, whose least passing width is
+       within the bisection's resolution
+     - ``tests/python/test_latch_char.py``
+   * - the search, the pass criteria, pulse shapes, stable states, job
+       counts and the choice of the slower clear state
+     - hand-made thresholds and results
+     - ``tests/python/test_latch_char.py``

@@ -459,7 +459,8 @@ Limits of the grid
   and 7 sites and found no routed one among the first at 8.
 * Proving a placement unroutable is often expensive, because the reason is
   topological. With straps on ``qb`` and ``Q``, the hit latch on the grid
-  blocked 31 placements at 7 sites, each check taking 0.2 to 27.5 s, and the
+  (its schematic before issue 5 moved the RESET_B NMOS to ``qb``) blocked 31
+  placements at 7 sites, each check taking 0.2 to 27.5 s, and the
   next check was undecided after 100,000,000 resource units (91 s). The
   scratch latch's first routing check at 11 sites, with straps on ``gb``,
   ``G``, ``m`` and ``x``, was undecided after 200,000,000 units (141 s). These

@@ -18,34 +18,34 @@ MACRO udpix_hitlatch_1
     ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.92 0.735 3.08 3.28 ;
-        RECT 2.92 0.5 3.08 3.255 ;
-        RECT 1.13 1.345 1.29 1.605 ;
-        RECT 2.615 0.945 3.18 1.155 ;
-        RECT 1.13 1.365 3.08 1.575 ;
-        RECT 2.92 2.625 3.175 2.835 ;
+        RECT 0.28 0.525 0.44 3.34 ;
+        RECT 0.28 0.44 0.44 3.255 ;
+        RECT 2.07 1.345 2.23 1.605 ;
+        RECT 0.275 1.365 2.23 1.575 ;
+        RECT 0.28 1.785 0.44 1.995 ;
+        RECT 0.28 2.625 0.44 2.835 ;
     END
   END Q
   PIN HIT
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1807 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2054 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.62 1.345 0.78 1.605 ;
-        RECT 0.18 1.365 0.95 1.575 ;
+        RECT 1.14 1.755 1.3 2.015 ;
+        RECT 0.96 1.785 1.73 1.995 ;
     END
   END HIT
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1807 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2054 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.1 1.755 2.26 2.015 ;
-        RECT 0.21 1.785 2.4 1.995 ;
+        RECT 2.58 1.73 2.74 1.995 ;
+        RECT 1.97 1.785 2.74 1.995 ;
     END
   END RESET_B
   PIN VDD
@@ -54,8 +54,8 @@ MACRO udpix_hitlatch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.28 2.68 0.44 3.78 ;
-        RECT 2.335 2.68 2.495 3.78 ;
+        RECT 2.92 2.68 3.08 3.78 ;
+        RECT 0.8 2.68 0.96 3.78 ;
         RECT 0 3.56 3.36 4 ;
     END
   END VDD
@@ -65,30 +65,22 @@ MACRO udpix_hitlatch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.335 0 2.495 0.76 ;
+        RECT 1.82 0 1.98 0.79 ;
+        RECT 0.795 0 0.955 1.1 ;
         RECT 0 -0.22 3.36 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.795 0.44 0.955 0.76 ;
-      RECT 1.31 2.205 1.47 3.23 ;
-      RECT 1.82 2.595 1.98 3.195 ;
-      RECT 2.58 1.755 2.74 2.415 ;
-      RECT 1.245 0.525 1.535 0.735 ;
-      RECT 1.245 2.625 1.535 2.835 ;
-      RECT 0.795 0.55 1.535 0.71 ;
-      RECT 1.31 2.23 2.74 2.39 ;
-      RECT 1.245 2.65 2.155 2.81 ;
-      RECT 0.28 0.44 0.44 1.155 ;
-      RECT 1.815 0.44 1.975 1.185 ;
-      RECT 1.815 0.55 1.975 0.71 ;
-      RECT 0.18 0.97 1.98 1.13 ;
-    LAYER Via1 ;
-      RECT 1.295 0.535 1.485 0.725 ;
-      RECT 1.295 2.635 1.485 2.825 ;
-    LAYER Metal2 ;
-      RECT 1.29 0.485 1.49 2.875 ;
+      RECT 2.335 2.175 2.495 3.08 ;
+      RECT 2.92 0.5 3.08 2.39 ;
+      RECT 0.62 1.755 0.78 2.415 ;
+      RECT 2.41 1.39 3.18 1.55 ;
+      RECT 0.62 2.23 3.08 2.39 ;
+      RECT 1.31 0.55 1.47 1.185 ;
+      RECT 2.41 0.5 2.57 1.155 ;
+      RECT 2.16 0.55 2.725 0.71 ;
+      RECT 1.31 0.97 2.57 1.13 ;
   END
 END udpix_hitlatch_1
 

@@ -8,8 +8,8 @@ export SYNTH_NETLIST_FILES = $(PROJECT)/block/counter/counter.v
 export SDC_FILE = $(PROJECT)/block/counter/constraint.sdc
 export PRE_FLOORPLAN_TCL = $(PROJECT)/block/counter/dont_touch.tcl
 
-export ADDITIONAL_LEFS = $(PROJECT)/build/lef/udpix_ebufn_2.lef
-export ADDITIONAL_GDS = $(PROJECT)/build/gds/udpix_ebufn_2.gds
+export ADDITIONAL_LEFS = $(PROJECT)/build/lef/udpix_ebufn_2.lef $(PROJECT)/build/lef/udpix_hitlatch_1.lef
+export ADDITIONAL_GDS = $(PROJECT)/build/gds/udpix_ebufn_2.gds $(PROJECT)/build/gds/udpix_hitlatch_1.gds
 export ADDITIONAL_TYP_LIBS = $(PROJECT)/build/lib/udpixel_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(PROJECT)/build/lib/udpixel_slow_1p08V_125C.lib
 

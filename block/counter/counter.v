@@ -9,7 +9,7 @@ module counter (HIT, CLEAR_B, RESET_B, CFG_CLK, CFG_D, CFG_Q, READ_B, BUS);
   output CFG_Q;
   output [7:0] BUS;
 
-  wire one, hit_in, hit_q, read_te_b, mask_q, mask_q_n, en_q_n;
+  wire hit_in, hit_q, read_te_b, mask_q, mask_q_n, en_q_n;
   wire [7:0] cnt_q, cnt_q_n;
 
   // configuration chain, stand-ins for udpix_dicefr_1
@@ -20,9 +20,8 @@ module counter (HIT, CLEAR_B, RESET_B, CFG_CLK, CFG_D, CFG_Q, READ_B, BUS);
   sg13g2_and2_1 gate_hit (.A(HIT), .B(mask_q_n), .X(hit_in));
   sg13g2_or2_1 gate_read (.A(READ_B), .B(en_q_n), .X(read_te_b));
 
-  // hit latch, stand-in for udpix_hitlatch_1 (D tied high)
-  sg13g2_tiehi tie_hit (.L_HI(one));
-  sg13g2_dlhrq_1 hitlatch (.D(one), .GATE(hit_in), .RESET_B(CLEAR_B), .Q(hit_q));
+  // hit latch, set while hit_in is high, cleared while CLEAR_B is low
+  udpix_hitlatch_1 hitlatch (.HIT(hit_in), .RESET_B(CLEAR_B), .Q(hit_q));
 
   // ripple counter, stand-ins for udpix_tffr_1 (D from Q_N)
   sg13g2_dfrbp_1 cnt0 (.CLK(hit_q), .D(cnt_q_n[0]), .RESET_B(RESET_B), .Q(cnt_q[0]), .Q_N(cnt_q_n[0]));

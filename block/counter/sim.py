@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 TESTBENCH = ROOT / "block" / "counter" / "tb_counter.v"
-MODEL = ROOT / "verilog" / "udpix_ebufn_2.v"
+MODELS = [ROOT / "verilog" / "udpix_ebufn_2.v", ROOT / "verilog" / "udpix_hitlatch_1.v"]
 KIT = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "verilog"
 TOP = "tb_counter"
 WALL_SECONDS = 600
@@ -136,9 +136,11 @@ def judge(lines, returncode, netlist):
         raise SimError(f"{netlist} FAIL, PASS line counts {passed[-1].group(1)} checks, {len(results)} printed")
 
 
-def simulate(netlist, out, model, limit_ns=None, wall_seconds=WALL_SECONDS):
-    """Run tb_counter on netlist in out; return the testbench lines or raise SimError."""
-    for path, what in ((netlist, "netlist"), (model, "model"), (TESTBENCH, "testbench")):
+def simulate(netlist, out, models, limit_ns=None, wall_seconds=WALL_SECONDS):
+    """Run tb_counter on netlist in out with the library's models; return the testbench lines or raise SimError."""
+    if not models:
+        raise SimError("no model of the library's cells")
+    for path, what in ((netlist, "netlist"), *((model, "model") for model in models), (TESTBENCH, "testbench")):
         if not Path(path).is_file():
             raise SimError(f"no {what} {path}")
     pdk_root = os.environ.get("PDK_ROOT") or ""
@@ -160,7 +162,7 @@ def simulate(netlist, out, model, limit_ns=None, wall_seconds=WALL_SECONDS):
     stripped.write_text(strip_specify(cells.read_text(errors="replace"), cells))
 
     # compile
-    sources = [Path(path).resolve() for path in (TESTBENCH, netlist, model)] + [stripped.resolve(), primitives]
+    sources = [Path(path).resolve() for path in (TESTBENCH, netlist, *models)] + [stripped.resolve(), primitives]
     compiled = run(["iverilog", "-g2012", "-s", TOP, "-o", "counter.vvp", *map(str, sources)], out, wall_seconds)
     (out / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
@@ -185,12 +187,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--model", type=Path, default=MODEL)
+    parser.add_argument("--model", type=Path, action="append", help="a library cell's model (default: verilog/)")
     parser.add_argument("--limit-ns", type=int, help="simulated time at which the testbench watchdog stops the run")
     parser.add_argument("--wall-seconds", type=float, default=WALL_SECONDS)
     args = parser.parse_args(argv)
     try:
-        simulate(args.netlist, args.out, args.model, args.limit_ns, args.wall_seconds)
+        simulate(args.netlist, args.out, args.model or MODELS, args.limit_ns, args.wall_seconds)
     except SimError as error:
         print(f"sim: {error}")
         return 1

@@ -37,7 +37,7 @@ def passing_lines():
 # whole runs
 
 def test_counter_passes(tmp_path):
-    lines = sim.simulate(NETLIST, tmp_path, sim.MODEL)
+    lines = sim.simulate(NETLIST, tmp_path, sim.MODELS)
     assert lines.count(f"counter: PASS, {len(sim.CHECKS)} checks") == 1
     assert (tmp_path / "sg13g2_stdcell.v").is_file()
 
@@ -55,7 +55,7 @@ def test_swapped_bus_bits_fail_at_read_37(tmp_path):
     shutil.copy(NETLIST, copy)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True, capture_output=True, timeout=30)
     with pytest.raises(sim.SimError, match=r"failed checks: read_37$"):
-        sim.simulate(copy, tmp_path / "run", sim.MODEL)
+        sim.simulate(copy, tmp_path / "run", sim.MODELS)
 
 
 def test_command_line_fails_with_exit_1(tmp_path):
@@ -69,50 +69,55 @@ def test_command_line_fails_with_exit_1(tmp_path):
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(sim.SimError, match="no netlist"):
-        sim.simulate(tmp_path / "counter.v", tmp_path, sim.MODEL)
+        sim.simulate(tmp_path / "counter.v", tmp_path, sim.MODELS)
 
 
 def test_missing_model_fails(tmp_path):
     with pytest.raises(sim.SimError, match="no model"):
-        sim.simulate(NETLIST, tmp_path, tmp_path / "udpix_ebufn_2.v")
+        sim.simulate(NETLIST, tmp_path, [sim.MODELS[0], tmp_path / "udpix_hitlatch_1.v"])
+
+
+def test_no_model_fails(tmp_path):
+    with pytest.raises(sim.SimError, match="no model of the library"):
+        sim.simulate(NETLIST, tmp_path, [])
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     (tmp_path / "nokit").mkdir()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(sim.SimError, match="no kit model"):
-        sim.simulate(NETLIST, tmp_path, sim.MODEL)
+        sim.simulate(NETLIST, tmp_path, sim.MODELS)
 
 
 def test_unset_pdk_root_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(sim.SimError, match="PDK_ROOT is not set"):
-        sim.simulate(NETLIST, tmp_path, sim.MODEL)
+        sim.simulate(NETLIST, tmp_path, sim.MODELS)
 
 
 def test_truncated_instance_fails_to_compile(tmp_path):
     with pytest.raises(sim.SimError, match=r"iverilog failed on .*garbled\.v:\d+"):
-        sim.simulate(garbled(tmp_path), tmp_path / "run", sim.MODEL)
+        sim.simulate(garbled(tmp_path), tmp_path / "run", sim.MODELS)
 
 
 def test_other_top_name_fails_to_compile(tmp_path):
     with pytest.raises(sim.SimError, match="iverilog failed on .*Unknown module type: counter"):
-        sim.simulate(renamed_top(tmp_path), tmp_path / "run", sim.MODEL)
+        sim.simulate(renamed_top(tmp_path), tmp_path / "run", sim.MODELS)
 
 
 # time limits
 
 def test_watchdog_one_ns_short_fails_and_one_ns_over_passes(tmp_path):
-    lines = sim.simulate(NETLIST, tmp_path / "free", sim.MODEL)
+    lines = sim.simulate(NETLIST, tmp_path / "free", sim.MODELS)
     finish_ns = int(next(FINISH.search(line) for line in lines if FINISH.search(line)).group(1)) // 1000
     with pytest.raises(sim.SimError, match=f"watchdog at {finish_ns - 1} ns"):
-        sim.simulate(NETLIST, tmp_path / "short", sim.MODEL, limit_ns=finish_ns - 1)
-    sim.simulate(NETLIST, tmp_path / "over", sim.MODEL, limit_ns=finish_ns + 1)
+        sim.simulate(NETLIST, tmp_path / "short", sim.MODELS, limit_ns=finish_ns - 1)
+    sim.simulate(NETLIST, tmp_path / "over", sim.MODELS, limit_ns=finish_ns + 1)
 
 
 def test_zero_delay_loop_stops_at_wall_limit(tmp_path):
     with pytest.raises(sim.SimError, match="vvp still running after 1 s"):
-        sim.simulate(CASES / "zero_delay_loop.v", tmp_path, sim.MODEL, wall_seconds=1)
+        sim.simulate(CASES / "zero_delay_loop.v", tmp_path, sim.MODELS, wall_seconds=1)
 
 
 # output judgement

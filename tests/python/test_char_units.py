@@ -639,7 +639,7 @@ def test_report_passes_a_delay_at_exactly_the_limit(tmp_path, monkeypatch, fake_
 def test_report_area_is_cell_over_kit(tmp_path, monkeypatch, fake_kit, ebufn):
     _, text = write_comparison(tmp_path, monkeypatch, fake_kit, ebufn, 1.0)
     # 9 sites against the kit's 10
-    assert "Area 16.330 um2 against 18.144 um2, ratio 0.900." in text
+    assert "Area 16.330 um2 against 18.144 um2 of sg13g2_ebufn_2, ratio 0.900." in text
 
 
 # command line

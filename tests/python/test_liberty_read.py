@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 LIBRARIES = [ROOT / "lib" / "udpixel_typ_1p20V_25C.lib", ROOT / "lib" / "udpixel_slow_1p08V_125C.lib"]
 CELL = "udpix_ebufn_2"
+LATCH = "udpix_hitlatch_1"
 NOISE = re.compile(r"warning|error", re.I)
 TIMEOUT_S = 60
 
@@ -67,11 +68,12 @@ def rtlil_module(log, name):
     return attributes, ports, cells, connections
 
 
-def read_cell(folder, option, library):
+def read_cell(folder, option, library, cell=CELL):
     code, log = yosys(folder, option, library)
     clean(code, log)
-    assert "Imported 1 cell types" in log
-    return rtlil_module(log, CELL)
+    count = len(re.findall(r"^  cell \(", library.read_text(), re.M))
+    assert f"Imported {count} cell types" in log
+    return rtlil_module(log, cell)
 
 
 # committed files
@@ -88,6 +90,21 @@ def test_yosys_reads_whitebox_with_three_state_z(tmp_path, library):
     assert buffers[0]["\\A"] == "\\A"
     assert buffers[0]["\\EN"] == inverters[0]["\\Y"]
     assert connections["\\Z"] == buffers[0]["\\Y"]
+
+
+@pytest.mark.parametrize("library", LIBRARIES, ids=lambda path: path.stem)
+def test_yosys_reads_whitebox_latch_with_clear(tmp_path, library):
+    _, ports, cells, connections = read_cell(tmp_path, "-wb", library, LATCH)
+    assert ports == {"HIT": "input", "RESET_B": "input", "Q": "output"}
+
+    # the latch group gives IQ and IQN, each a latch of its own with the clear as reset
+    latches = [cell for cell in cells if cell["type"] == "$_DLATCH_PP0_"]
+    inverters = [cell for cell in cells if cell["type"] == "$_NOT_" and cell.get("\\A") == "\\RESET_B"]
+    assert len(latches) == 2 and len(inverters) == 1, cells
+    for latch in latches:
+        assert latch["\\D"] == "1'1" and latch["\\E"] == "\\HIT" and latch["\\R"] == inverters[0]["\\Y"]
+    assert connections["\\Q"] == "\\IQ"
+    assert any(latch["\\Q"] == "\\IQ" for latch in latches)
 
 
 @pytest.mark.parametrize("library", LIBRARIES, ids=lambda path: path.stem)

@@ -11,8 +11,9 @@ grid of Metal1 nodes at every contact level of every grid line with gate pads,
 poly bars and optional Metal2 straps, is built beside the tracks and tested on
 toy cells (doc/generator.rst, Routing grid); the library cells stay on the
 tracks until they route on the grid at no greater width. The library has the
-three-state read-out driver `udpix_ebufn_2`, the layout and critical-charge
-bench of the hit latch `udpix_hitlatch_1`, whose Liberty is still open, and
+three-state read-out driver `udpix_ebufn_2` and the hit latch
+`udpix_hitlatch_1`, each with its layout, Liberty at the typical and slow
+corners and Verilog model, and both placed in the routed counter block, and
 the schematic of the counter bit `udpix_tffr_1`, which the generator does not
 route yet.
 
@@ -88,15 +89,16 @@ output-stage toy that stays a listed miss.
 
 | Cell | Sites | Placement alone | Unsat at | Blocked (width: count) | Solve, median of 3 (s) |
 |---|---|---|---|---|---|
-| udpix_ebufn_2 | 9 | 8 | 8 | 8: 1, 9: 14 | 56.9 (61.7 before this change) |
-| udpix_hitlatch_1 | 7 | 6 | 6 | 6: 1, 7: 2 | 11.5 (42.7 before this change) |
+| udpix_ebufn_2 | 9 | 8 | 8 | 8: 1, 9: 14 | 48.7 |
+| udpix_hitlatch_1 | 7 | 7 | 6 | 7: 2 | 7.3 |
 
 Each solve time is the median of 3 runs of
-`build/gen/udpixgen --cell NAME --out DIR`, pinned to one core after one
-warm-up run, for 715d8c3 and, before this change, for 60a50cf. The four
-measurements ran at once on four cores of this 8-core machine, while two
-other solver runs used two more, so they compare with each other and not with
-earlier figures. The cells' checks and their resource counts are in
+`build/gen/udpixgen --cell NAME --out DIR`, each cell pinned to its own core
+after one warm-up run, built from the working tree of the hit latch's
+Liberty change (issue 5) before its commit, with the two cells measured at
+once and nothing else running. The hit latch's schematic changed in that
+change (its RESET_B NMOS moved to `qb`), and its placement model alone now
+gives 7 sites. The cells' checks and their resource counts are in
 `reports/solve/`, and each check may use at most 200,000,000 resource units.
 
 Three scratch sequential cells in `tests/cases/gen/` measure the solve at

@@ -4,7 +4,7 @@ Each cell and its nearest kit cell are characterised by `python3 -m char --compa
 
 ## udpix_ebufn_2 beside sg13g2_ebufn_2
 
-Area 16.330 um2 against 18.144 um2, ratio 0.900.
+Area 16.330 um2 against 18.144 um2 of sg13g2_ebufn_2, ratio 0.900.
 
 | Corner | Figure | Middle point | At the middle | Greatest ratio | At |
 |---|---|---|---:|---:|---|
@@ -48,6 +48,61 @@ Area 16.330 um2 against 18.144 um2, ratio 0.900.
 | slow_1p08V_125C | TE_B capacitance | | 1.026 | | 5.295 fF against 5.162 fF |
 | slow_1p08V_125C | Z capacitance | | 1.124 | | 5.829 fF against 5.186 fF |
 | slow_1p08V_125C | leakage, mean of states | | 0.952 | | 875.0 pW against 919.2 pW |
+
+## udpix_hitlatch_1 beside sg13g2_dlhrq_1
+
+Area 12.701 um2 against 27.216 um2 of sg13g2_dlhrq_1, ratio 0.467.
+Area 12.701 um2 against 30.845 um2 of sg13g2_dlhq_1, ratio 0.412.
+
+sg13g2_dlhq_1 is the specification's area twin. Its pins do not fit the cell's benches, so only its area is set beside the cell.
+
+sg13g2_dlhrq_1 runs on the same benches with GATE as HIT, D tied high.
+
+| Corner | Figure | Middle point | At the middle | Greatest ratio | At |
+|---|---|---|---:|---:|---|
+| typ_1p20V_25C | HIT to Q rise delay | 329.4 ps, 64.8 fF | 0.807 | 0.947 | 2507.4 ps, 300.0 fF |
+| typ_1p20V_25C | RESET_B clear, Q falls delay | 329.4 ps, 64.8 fF | 0.971 | 1.068 | 18.6 ps, 1.0 fF |
+| typ_1p20V_25C | RESET_B release, Q rises delay | 329.4 ps, 64.8 fF | 1.015 | 1.065 | 329.4 ps, 1.0 fF |
+| typ_1p20V_25C | HIT to Q rise transition | 329.4 ps, 64.8 fF | 1.036 | 3.277 | 2507.4 ps, 1.0 fF |
+| typ_1p20V_25C | RESET_B clear, Q falls transition | 329.4 ps, 64.8 fF | 1.040 | 1.368 | 18.6 ps, 1.0 fF |
+| typ_1p20V_25C | RESET_B release, Q rises transition | 329.4 ps, 64.8 fF | 1.036 | 1.315 | 2507.4 ps, 1.0 fF |
+| typ_1p20V_25C | HIT to Q rise energy | 329.4 ps, 64.8 fF | 0.426 | 0.472 | 2507.4 ps, 300.0 fF |
+| typ_1p20V_25C | RESET_B clear, Q falls energy | 329.4 ps, 64.8 fF | 0.805 | 0.886 | 2507.4 ps, 180.0 fF |
+| typ_1p20V_25C | RESET_B release, Q rises energy | 329.4 ps, 64.8 fF | 1.177 | 1.190 | 329.4 ps, 300.0 fF |
+| typ_1p20V_25C | HIT capacitance | | 0.806 | | 2.399 fF against 2.977 fF |
+| typ_1p20V_25C | RESET_B capacitance | | 0.983 | | 2.682 fF against 2.727 fF |
+| typ_1p20V_25C | leakage, mean of states | | 0.388 | | 147.9 pW against 381.3 pW |
+| slow_1p08V_125C | HIT to Q rise delay | 329.4 ps, 64.8 fF | 0.797 | 0.945 | 2507.4 ps, 300.0 fF |
+| slow_1p08V_125C | RESET_B clear, Q falls delay | 329.4 ps, 64.8 fF | 0.982 | 1.076 | 18.6 ps, 1.0 fF |
+| slow_1p08V_125C | RESET_B release, Q rises delay | 329.4 ps, 64.8 fF | 1.009 | 1.044 | 329.4 ps, 1.0 fF |
+| slow_1p08V_125C | HIT to Q rise transition | 329.4 ps, 64.8 fF | 1.035 | 2.935 | 2507.4 ps, 1.0 fF |
+| slow_1p08V_125C | RESET_B clear, Q falls transition | 329.4 ps, 64.8 fF | 1.034 | 1.368 | 96.6 ps, 1.0 fF |
+| slow_1p08V_125C | RESET_B release, Q rises transition | 329.4 ps, 64.8 fF | 1.035 | 1.290 | 96.6 ps, 1.0 fF |
+| slow_1p08V_125C | HIT to Q rise energy | 329.4 ps, 64.8 fF | 0.434 | 0.446 | 2507.4 ps, 300.0 fF |
+| slow_1p08V_125C | RESET_B clear, Q falls energy | 329.4 ps, 64.8 fF | 0.794 | 0.849 | 2507.4 ps, 300.0 fF |
+| slow_1p08V_125C | RESET_B release, Q rises energy | 329.4 ps, 64.8 fF | 1.178 | 1.200 | 1263.0 ps, 300.0 fF |
+| slow_1p08V_125C | HIT capacitance | | 0.801 | | 2.302 fF against 2.874 fF |
+| slow_1p08V_125C | RESET_B capacitance | | 0.994 | | 2.601 fF against 2.617 fF |
+| slow_1p08V_125C | leakage, mean of states | | 0.349 | | 668.5 pW against 1916.2 pW |
+
+| Corner | Constraint | Slews | Cell (ps) | Kit (ps) |
+|---|---|---|---:|---:|
+| typ_1p20V_25C | RESET_B recovery, rising against HIT falling | 18.6 ps both | 55.9 | -18.0 |
+| typ_1p20V_25C | RESET_B recovery, rising against HIT falling | 2507.4 ps both | 1268.3 | -147.8 |
+| typ_1p20V_25C | RESET_B removal, rising against HIT falling | 18.6 ps both | -40.0 | 34.1 |
+| typ_1p20V_25C | RESET_B removal, rising against HIT falling | 2507.4 ps both | -589.9 | 174.8 |
+| typ_1p20V_25C | HIT least high pulse | 18.6 ps | 60.6 | 77.8 |
+| typ_1p20V_25C | HIT least high pulse | 1263.0 ps | 358.4 | 393.8 |
+| typ_1p20V_25C | RESET_B least low pulse | 18.6 ps | 52.7 | 76.0 |
+| typ_1p20V_25C | RESET_B least low pulse | 1263.0 ps | 351.2 | 365.8 |
+| slow_1p08V_125C | RESET_B recovery, rising against HIT falling | 18.6 ps both | 86.6 | -28.0 |
+| slow_1p08V_125C | RESET_B recovery, rising against HIT falling | 2507.4 ps both | 1361.2 | -191.2 |
+| slow_1p08V_125C | RESET_B removal, rising against HIT falling | 18.6 ps both | -60.0 | 55.9 |
+| slow_1p08V_125C | RESET_B removal, rising against HIT falling | 2507.4 ps both | -727.0 | 238.5 |
+| slow_1p08V_125C | HIT least high pulse | 18.6 ps | 92.7 | 123.9 |
+| slow_1p08V_125C | HIT least high pulse | 1263.0 ps | 556.3 | 575.8 |
+| slow_1p08V_125C | RESET_B least low pulse | 18.6 ps | 76.9 | 116.0 |
+| slow_1p08V_125C | RESET_B least low pulse | 1263.0 ps | 515.9 | 532.4 |
 
 Delays over the limit:
 
