@@ -149,8 +149,7 @@ def characterise(specs, corners, netlists, out, pdk_root, pool):
                 figures[spec.name, corner.name] = latch.collect(spec, corner, results)
             else:
                 figures[spec.name, corner.name] = collect(spec, corner, results, leakages[spec.name, corner.name])
-    count = len(leak_jobs) + sum(result.get("runs", 1) if isinstance(job, latch.LatchJob) else 1
-                                 for job, result in results.items())
+    count = len(leak_jobs) + sum(result.get("runs", 1) for result in results.values())
     return figures, count
 
 

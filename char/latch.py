@@ -196,7 +196,7 @@ def edge_run(job, spec, folder, pdk_root, core):
     timeline.edge(job.pin, job.input_rising, half, job.slew_ns)
     begin = half - ramp_ps(job.slew_ns) / 2
     window = WINDOW_PS + 30.0 * job.load_pf * 1e3
-    for _ in range(TRIES):
+    for tries in range(1, TRIES + 1):
         stop = timeline.end_ps() + window
         wave = wave_of(job, spec, timeline, stop, folder, pdk_root, core, (f"v({job.pin.lower()})",))
         out = wave[f"v({spec.output.lower()})"]
@@ -208,7 +208,7 @@ def edge_run(job, spec, folder, pdk_root, core):
     check_start(wave, spec, job.value, begin, vdd)
     times = wave["time"]
     result = {"charge": -measure.integral(times, wave["i(vvdd)"], begin * 1e-12),
-              "window": times[-1] - begin * 1e-12, "start": job.value * vdd, "end": out[-1]}
+              "window": times[-1] - begin * 1e-12, "start": job.value * vdd, "end": out[-1], "runs": tries}
     if final != job.value:
         delay, slew = measure.delay_and_slew(times, wave[f"v({job.pin.lower()})"], out, vdd, job.input_rising,
                                              bool(final), begin * 1e-12)
@@ -402,7 +402,7 @@ def leakage_run(job, spec, folder, pdk_root, core):
     level = values[f"v({output})"]
     if abs(level - job.value * vdd) > DISTURB * vdd:
         raise SpiceError(f"{folder}: the operating point holds Q at {level:.3f} V, not at {job.value}")
-    return {"leakage": values["power"]}
+    return {"leakage": values["power"], "runs": 2}
 
 
 def last_voltages(path):

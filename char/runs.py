@@ -128,7 +128,7 @@ def run_table(job, spec, folder, pdk_root, core):
     vdd = job.corner.vdd
     text, names = loaded_circuit(job, spec, pdk_root)
     window = first_window_ps(job)
-    for _ in range(TRIES):
+    for tries in range(1, TRIES + 1):
         stop = START_PS + ramp_ps(job.slew_ns) + window
         wave = simulate(folder, text, stop, pdk_root, names, step_ps(job.load_pf), core)
         times, out = wave["time"], wave[names[1]]
@@ -142,7 +142,7 @@ def run_table(job, spec, folder, pdk_root, core):
                                          job.output_rising, START_PS * 1e-12)
     supply = -measure.integral(times, wave["i(vvdd)"])
     return {"delay": delay, "slew": slew, "charge": supply, "start": out[0], "end": out[-1],
-            "window": times[-1]}
+            "window": times[-1], "runs": tries}
 
 
 def run_disable(job, spec, folder, pdk_root, core):
@@ -158,7 +158,7 @@ def run_disable(job, spec, folder, pdk_root, core):
     text = circuit(job, spec, "cell.spice", pdk_root, lines)
     names = (f"v({job.pin.lower()})", "i(vhold)")
     window = 500.0
-    for _ in range(TRIES):
+    for tries in range(1, TRIES + 1):
         stop = START_PS + ramp_ps(job.slew_ns) + window
         wave = simulate(folder, text, stop, pdk_root, names, STEP_PS, core)
         times = wave["time"]
@@ -177,7 +177,7 @@ def run_disable(job, spec, folder, pdk_root, core):
     half = measure.crossing(times, wave[names[0]], 0.5 * vdd, job.input_rising, START_PS * 1e-12)
     high = measure.crossing(times, current, measure.SLEW_HIGH * current[0], False, START_PS * 1e-12)
     low = measure.crossing(times, current, measure.SLEW_LOW * current[0], False, high)
-    return {"delay": end - half, "slew": low - high}
+    return {"delay": end - half, "slew": low - high, "runs": tries}
 
 
 def run_passive(job, spec, folder, pdk_root, core):

@@ -159,10 +159,11 @@ source netlist, not of the routed one, and the simulation fails at
 Results
 -------
 
-The figures come from the clean-clone ``.ci/run`` of commit 8b236d2 on an
-8-core machine, and the 2-core time from ``taskset -c 0,1 make block JOBS=2``
-in a clean clone of the same commit. Detailed routing takes most of the time
-(69 s of the 2-core run), then global routing with its pin access (25 s).
+The figures come from the clean-clone ``.ci/run`` of commit 7000446 on an
+8-core machine. The 2-core time is from ``taskset -c 0,1 make block JOBS=2``
+in a clean clone of 8b236d2, when ``sg13g2_dlhrq_1`` and a tie cell stood in
+for the hit latch. In that run detailed routing took most of the time (69 s),
+then global routing with its pin access (25 s).
 
 .. list-table::
    :header-rows: 1
@@ -170,11 +171,11 @@ in a clean clone of the same commit. Detailed routing takes most of the time
    * - Figure
      - Value
    * - instances
-     - 22, equal in the source and the final netlist
+     - 21, equal in the source and the final netlist
    * - ``signoff`` routed
-     - the block uses ``udpix_ebufn_2`` as now drawn, KLayout's DRC finds no
-       violation, and LVS matches 440 devices
+     - the block uses ``udpix_ebufn_2`` and ``udpix_hitlatch_1`` as now drawn,
+       KLayout's DRC finds no violation, and LVS matches 424 devices
    * - simulation of ``6_final.v``
      - 14 of 14 checks pass
    * - flow wall time
-     - 118 s on 8 cores, 162 s on 2 cores
+     - 65 s on 8 cores, 162 s on 2 cores (8b236d2)

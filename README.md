@@ -77,11 +77,12 @@ figures (36 a corner for `udpix_hitlatch_1`).
 | `doc/` | cell, generator, characterisation, radiation bench and block reference, and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
-In the clean-clone `.ci/run` of commit 2a85ef4 on this 8-core machine, the
-stages took 357 s (test), 53 s (cells), 1 s (extract), 46 s (char), 5 s (enable),
-73 s (block), 1 s (block-sim) and 23 s (signoff), 559 s in all. The test
-stage is over its budget of 3 minutes because of the scratch cells' solves:
-the scratch latch's least width without the gap sum took 293 s and without the
+In the clean-clone `.ci/run` of commit 7000446 on this 8-core machine, the
+stages took 311 s (test), 50 s (cells), 1 s (extract), 249 s (char), 4 s
+(enable), 65 s (block), 1 s (block-sim) and 22 s (signoff), 704 s in all.
+The test stage is over its budget of 3 minutes because of the scratch cells'
+solves. In the clean clone of 2a85ef4, whose test stage took 357 s, the
+scratch latch's least width without the gap sum took 293 s and without the
 neighbour rule 185 s, the two scratch cells that do not route 168 s and 134 s
 until their limit of one blocked placement, and the placement widths of all
 three 108 s. The routing grid's tests took 21 s together, 14 s of it for the
@@ -121,7 +122,15 @@ probe program outside the repository, returned unknown at 12 sites after
 take seconds to a minute each, so neither routes within 2 minutes, and both
 are rows of `signoff/pending` (doc/generator.rst, Limits of the model).
 
-The characterisation made 612 ngspice runs on 8 workers in 22.9 s, 153 for
-each cell and corner, half of them for sg13g2_ebufn_2. The block's flow took
-43 s on 8 cores there, and 162 s on 2 cores in a clean clone of 8b236d2
-(`taskset -c 0,1 make block JOBS=2`), before this change.
+In that run the characterisation counted 1759 ngspice runs on 8 workers in
+246.9 s. 612 of them were for udpix_ebufn_2 and sg13g2_ebufn_2 (153 for each
+cell and corner), and the rest for udpix_hitlatch_1 and sg13g2_dlhrq_1, of
+which the constraint searches took 567 (139 to 144 for each cell and corner).
+The count of that commit takes each leakage state of a latch as one run,
+where it is two ngspice runs. On 2 cores (`taskset -c 0,1 make char JOBS=2`
+in that clean clone) the same characterisation took 719 s, against the
+budget's 15 minutes and about 1,000 transients for all four cells of
+release 1. The block's flow took 65 s on 8 cores there,
+and 162 s on 2 cores in a clean clone of 8b236d2
+(`taskset -c 0,1 make block JOBS=2`), when the kit's latch stood in for the
+hit latch.
