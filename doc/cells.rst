@@ -204,12 +204,14 @@ releasing RESET_B with HIT high has only ``qb`` to discharge.
      - qb
      - 1.12 / 0.74
 
-The sizing was set against sg13g2_dlhrq_1 on the characterisation benches.
-With the RESET_B NMOS at ``ns`` and every pull-down 0.55 um, the clear was
-1.25 times the kit cell's at the smallest slew and load and the release of
-RESET_B with HIT high up to 1.39 times, in ``make char`` runs on the
-schematic before this change. Moving the RESET_B NMOS to ``qb`` and widening it and the HIT NMOS to
-0.74 um brought every delay within 1.08 times.
+The sizing was set against sg13g2_dlhrq_1 on the characterisation benches,
+in ``make char`` runs outside CI. On the schematic of dc8cc4c, with the
+RESET_B NMOS at ``ns`` and every pull-down 0.55 um, the clear was 1.25 times
+the kit cell's at the smallest slew and load. Widening the RESET_B PMOS to
+1.12 um brought the clear within 1.04 times, but the release of RESET_B with
+HIT high then took up to 1.39 times. Moving the RESET_B NMOS to ``qb``,
+widening it and the HIT NMOS to 0.74 um and keeping the RESET_B PMOS at
+0.84 um brought every delay within 1.08 times.
 
 The layout is 7 sites (3.36 um by 3.78 um, 12.701 um2), with the placement
 model unsat at 6 sites, as ``reports/solve/udpix_hitlatch_1.txt`` records.
@@ -230,8 +232,9 @@ sg13g2_dlhrq_1 with D tied high is the kit cell of the same function, and it
 runs on the same benches with GATE as HIT (doc/characterisation.rst,
 Latches). sg13g2_dlhq_1, the specification's area twin, has no clear, so only
 its area is compared. ``reports/kit_comparison.md`` holds every ratio, from the
-``make char`` run of this change. The delays at the middle grid point (slew
-329.4 ps, load 64.8 fF) are:
+``make char`` run whose Liberty files are committed at 7000446, and the clean
+clone of that commit rebuilt them within 1%. The delays at the middle grid
+point (slew 329.4 ps, load 64.8 fF) are:
 
 .. list-table::
    :header-rows: 1
