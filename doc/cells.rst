@@ -217,8 +217,8 @@ The layout is 7 sites (3.36 um by 3.78 um, 12.701 um2), with the placement
 model unsat at 6 sites, as ``reports/solve/udpix_hitlatch_1.txt`` records.
 For comparison, sg13g2_dlhq_1 is 17 sites and sg13g2_dlhrq_1 is 15. One
 vertical Metal2 strap joins the two rows of ``qb``, and every contact run is
-full. The strap was needed on the routing grid too, for the earlier NMOS
-order (doc/generator.rst, Limits of the grid).
+full. On the routing grid the cell has no layout at 7 sites, with or without
+straps (doc/generator.rst, Limits of the grid).
 
 .. figure:: pictures/udpix_hitlatch_1.png
 

@@ -465,7 +465,12 @@ Limits of the grid
   scratch latch's first routing check at 11 sites, with straps on ``gb``,
   ``G``, ``m`` and ``x``, was undecided after 200,000,000 units (141 s). These
   runs used probe programs outside the repository, linked with this
-  generator at 545de37, with the labels encoding.
+  generator at 545de37, with the labels encoding. The hit latch of issue 5,
+  with its RESET_B NMOS at ``qb``, has no layout on the grid either: in runs
+  of a copy of 431a122 whose recipe was set to the grid, all placements of
+  the placement model at 7 sites were blocked (28 with Metal1 and poly alone,
+  33 with straps on ``qb`` and ``Q``), and at 8 sites a routing check was
+  undecided after 200,000,000 units (135 s and 181 s).
 
 Limits of the model
 -------------------
