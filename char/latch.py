@@ -179,8 +179,7 @@ def check_start(wave, spec, value, before_ps, vdd):
     times = wave["time"]
     index = max(i for i, time in enumerate(times) if time <= before_ps * 1e-12)
     level = output[index]
-    right = level >= measure.SETTLED_SHARE * vdd if value else level <= (1 - measure.SETTLED_SHARE) * vdd
-    if not right:
+    if not measure.settled([level], vdd, bool(value)):
         raise SpiceError(f"Q is {level:.3f} V before the edge, where it should hold {value}")
 
 
@@ -214,8 +213,8 @@ def edge_run(job, spec, folder, pdk_root, core):
                                              bool(final), begin * 1e-12)
         result.update(delay=delay, slew=slew)
     else:
-        swing = max(out[i] for i, time in enumerate(times) if time >= begin * 1e-12) - \
-            min(out[i] for i, time in enumerate(times) if time >= begin * 1e-12)
+        later = [level for time, level in zip(times, out) if time >= begin * 1e-12]
+        swing = max(later) - min(later)
         if swing > DISTURB * vdd:
             raise SpiceError(f"Q moved {swing:.3f} V in a run that must leave it still")
     return result

@@ -14,7 +14,7 @@ def middle(group):
 
 
 def arc_delays(cell):
-    """{(related pin, output, timing type): {"rise": ns, "fall": ns}} of one cell group."""
+    """{(related pin, output, timing type, when): {"rise": ns, "fall": ns}} of one cell group."""
     delays = {}
     for pin in cell.find("pin"):
         for timing in pin.find("timing"):
@@ -22,7 +22,7 @@ def arc_delays(cell):
             kind = timing.attributes.get("timing_type", "combinational")
             if not related:
                 raise LibertyError(f"{cell.name}/{pin.name}: a timing group has no related_pin")
-            found = delays.setdefault((related, pin.name, kind), {})
+            found = delays.setdefault((related, pin.name, kind, timing.attributes.get("when", "")), {})
             for edge in ("rise", "fall"):
                 tables = timing.find(f"cell_{edge}")
                 if tables:
@@ -33,24 +33,23 @@ def arc_delays(cell):
 def specify_lines(cell):
     lines = []
     delays = arc_delays(cell)
-    for (related, output, kind), found in sorted(delays.items()):
-        if kind != "combinational" or set(found) == {"rise"} and (related, output, "clear") in delays:
+    for (related, output, kind, when), found in sorted(delays.items()):
+        if kind != "combinational" or when:
             continue
         if set(found) != {"rise", "fall"}:
             raise LibertyError(f"{cell.name}: {related} to {output} lacks a rise or fall table")
         lines.append(f"    ({related} => {output}) = ({found['rise']:.3f}, {found['fall']:.3f});")
-    for (related, output, kind), enable in sorted(delays.items()):
+    for (related, output, kind, when), enable in sorted(delays.items()):
         if kind != "three_state_enable":
             continue
-        disable = delays.get((related, output, "three_state_disable"))
+        disable = delays.get((related, output, "three_state_disable", when))
         if not disable or set(enable) != {"rise", "fall"} or set(disable) != {"rise", "fall"}:
             raise LibertyError(f"{cell.name}: {related} to {output} lacks an enable or disable table")
 
         # t01 t10 t0z tz1 t1z tz0; the enable pin moves Z only out of or into Z
         order = (enable["rise"], enable["fall"], disable["rise"], enable["rise"], disable["fall"], enable["fall"])
         lines.append(f"    ({related} => {output}) = ({', '.join(f'{value:.3f}' for value in order)});")
-    lines += latch_lines(cell, delays)
-    return lines
+    return lines + edge_lines(cell, delays) + conditional_lines(delays) + check_lines(cell)
 
 
 EDGES = {"rising_edge": ("posedge", "rise", "1'b1"), "clear": ("negedge", "fall", "1'b0")}
@@ -71,25 +70,37 @@ def constraint_middles(cell):
     return found
 
 
-def latch_lines(cell, delays):
-    """Edge-sensitive paths of a latch's enable and clear, and its pulse width, recovery and removal checks."""
+def edge_lines(cell, delays):
+    """Edge-sensitive paths of a latch's enable and clear."""
     lines = []
-    for (related, output, kind), found in sorted(delays.items()):
+    for (related, output, kind, _), found in sorted(delays.items()):
         if kind not in EDGES:
             continue
         edge, table, value = EDGES[kind]
         if set(found) != {table}:
             raise LibertyError(f"{cell.name}: the {kind} arc of {related} has no cell_{table} table alone")
         lines.append(f"    ({edge} {related} => ({output} +: {value})) = {found[table]:.3f};")
-        release = delays.get((related, output, "combinational"))
-        if kind == "clear" and release:
-            if set(release) != {"rise"}:
-                raise LibertyError(f"{cell.name}: the release of {related} has no cell_rise table alone")
-            groups = cell.find("latch")
-            if len(groups) != 1 or "enable" not in groups[0].attributes:
-                raise LibertyError(f"{cell.name}: a release arc needs one latch group with an enable")
-            enable = groups[0].attributes["enable"]
-            lines.append(f"    if ({enable}) (posedge {related} => ({output} +: 1'b1)) = {release['rise']:.3f};")
+    return lines
+
+
+def conditional_lines(delays):
+    """Combinational arcs under a when: an edge-sensitive path where only one output edge has a table."""
+    lines = []
+    for (related, output, kind, when), found in sorted(delays.items()):
+        if kind != "combinational" or not when:
+            continue
+        if len(found) == 1:
+            edge, value = next(iter(found.items()))
+            lines.append(f"    if ({when}) ({'posedge' if edge == 'rise' else 'negedge'} {related} => "
+                         f"({output} +: 1'b{int(edge == 'rise')})) = {value:.3f};")
+        else:
+            lines.append(f"    if ({when}) ({related} => {output}) = ({found['rise']:.3f}, {found['fall']:.3f});")
+    return lines
+
+
+def check_lines(cell):
+    """Pulse width, recovery and removal checks from the constraint groups."""
+    lines = []
     checks = constraint_middles(cell)
     for (kind, pin, related), (edge, value) in sorted(checks.items()):
         if kind == "min_pulse_width":

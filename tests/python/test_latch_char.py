@@ -676,12 +676,21 @@ def without_group(text, opening, marker=None):
 
 @pytest.mark.parametrize("opening, marker, message", [
     ("timing () {", "removal_falling", "RESET_B has a recovery against HIT and no removal"),
-    ("latch (IQ, IQN) {", None, "a release arc needs one latch group with an enable"),
-], ids=["no_removal", "no_latch_group"])
+    ("cell_fall (delay_5x5) {", None, "the clear arc of RESET_B has no cell_fall table alone"),
+], ids=["no_removal", "clear_without_its_table"])
 def test_specify_of_an_incomplete_latch_fails(written, tmp_path, opening, marker, message):
     liberty_path = tmp_path / "incomplete.lib"
     liberty_path.write_text(without_group(written[1].read_text(), opening, marker))
     with pytest.raises(LibertyError, match=message):
+        verilog.write_model(FUNCTION, liberty_path, tmp_path / f"{CELL}.v", "test")
+
+
+def test_release_without_its_when_is_an_incomplete_arc(written, tmp_path):
+    text = written[1].read_text()
+    assert text.count('        when : "HIT";\n') == 1
+    liberty_path = tmp_path / "unconditional.lib"
+    liberty_path.write_text(text.replace('        when : "HIT";\n', ""))
+    with pytest.raises(LibertyError, match="RESET_B to Q lacks a rise or fall table"):
         verilog.write_model(FUNCTION, liberty_path, tmp_path / f"{CELL}.v", "test")
 
 
