@@ -293,17 +293,21 @@ part that will carry the cover, and every such part has a row in
      - Conflicts hold within one net unless an edge joins the shapes, the
        outer levels keep M1.e, and every Metal2 island carries Mn.d.
      - ``two nodes of one net on neighbouring lines that no edge joins keep
-       M1.b``, ``the grid's levels sit on the contact pitch and keep M1.e from
-       the rails`` and ``a strap shorter than Mn.d needs is refused`` in
-       ``gen/tests/test_grid.cpp``.
+       M1.b``, ``the grid's levels sit on the contact pitch over the diffusions
+       and keep M1.e from the rails`` and ``a strap shorter than Mn.d needs is
+       refused`` in ``gen/tests/test_grid.cpp``.
    * - G4
      - high
      - A block's 0.21 um Via1 landing on a pin comes 0.155 um from another
        net's wire on the next level, so the cell passes and the block finds no
        access.
-     - Each pin's stretch keeps the levels beside it clear of other nets along
-       its whole length.
-     - ``a pin's stretch keeps the levels beside it clear of other nets`` in
+     - Each pin's stretch keeps every level whose Metal1 a landing anywhere
+       along it would come within M1.b of (a level less than 0.365 um away)
+       clear of other nets along its whole length, and the channel levels are
+       placed with most gaps at 0.365 um or more.
+     - ``a pin's stretch keeps a level nearer than a block landing needs
+       clear, and leaves a farther one free`` and ``the channel levels clear
+       a block landing from each other where the channel leaves room`` in
        ``gen/tests/test_grid.cpp``. The block's ``routed`` check judges no grid
        cell yet (``library:grid:kit_drc``).
    * - G5
@@ -313,10 +317,16 @@ part that will carry the cover, and every such part has a row in
        measurement stop the fault's rebuild.
      - The bound subtracts levels taken by full runs at both strip sides, and
        resource limits come from measured counts of the scratch cells.
-     - ``the implied rules keep the least width on the grid`` in
-       ``gen/tests/test_grid.cpp``. Not built yet: the subtraction and the
-       measurements (``library:grid:track_bound``,
-       ``library:grid:scratch_cells``).
+     - ``the implied rules keep the least width on the grid`` and ``the bound
+       at contact lines refuses an output stage between four crossing nets,
+       and keeps the least width`` in ``gen/tests/test_grid.cpp``: the
+       placement model counts, at each contact line, the levels that the
+       diffusions there take, all that fit where the run is full. On the
+       scratch toggle flip-flop it leaves 250 of 1118 placements at 18 sites.
+       The scratch cells' routing checks on the grid are measured in the
+       README; the resource limits stay at 200,000,000 units, since no check
+       of the scratch latch or DICE latch was decided within it
+       (``library:grid:scratch_cells``).
    * - G6
      - high
      - A probe with fixed line positions found the scratch toggle flip-flop
@@ -326,16 +336,24 @@ part that will carry the cover, and every such part has a row in
        only where needed, conflicts as x bounds, spans where a check cannot be
        decided.
      - Conflicts as x bounds and short runs are built and tested in
-       ``gen/tests/test_grid.cpp``. The output-stage toy ``toy_tff_out`` is in
-       ``gen/tests/test_grid.cpp`` with its row in ``signoff/pending``. Not
-       built yet: channel-edge strips and spans (``library:grid:strips``,
-       ``library:grid:spans``).
+       ``gen/tests/test_grid.cpp``, and supplies keep full runs only in driver
+       stages (``on the grid a supply run of a driver stage is full, and of
+       another stage may be short``). The output-stage toy ``toy_tff_out``
+       routes at 7 sites with 6 proven unsat after 32 blocked placements
+       (``the counter bit's output stage routes on the grid``), with the
+       channel levels 0.375 um apart, the stretch rule by distance and full
+       supply runs in driver stages only; which of the three it needs was not
+       isolated. Not built yet: channel-edge
+       strips and spans (``library:grid:strips``, ``library:grid:spans``).
    * - G7
      - high
      - A bound that subtracts levels for a channel-edge supply run leaves a
        driver's supply line no free level where a routing has two.
      - The bound subtracts only levels taken at both strip sides.
-     - Not built yet: the bound counts every level (``library:grid:track_bound``).
+     - Strips sit at their rail side only, so the levels that a full run
+       takes are certain and the contact-line bound subtracts them all. With
+       channel-edge strips the bound must subtract only what both sides take
+       (``library:grid:strips``).
    * - G8
      - high
      - Gates 0.36 um from the rail break pSD.i and pSD.j, and a channel poly

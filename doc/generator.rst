@@ -245,7 +245,11 @@ that needs a short run.
    * - tracks
      - at each gate, the nets other than its own gate nets that have terminals
        on both sides are no more than the tracks (Metal1, and Metal2 for nets
-       that may use it)
+       that may use it). On the grid also at each contact line: the nets that
+       have terminals on both sides, other than its diffusions' nets and a
+       whole gate's net that a poly bar may carry past it, are no more than
+       the levels less one for each diffusion on the line and, where its run
+       is full, every level that fits the diffusion
    * - order
      - a gate lies at least one gate and Gat.b right of every gate before it
    * - gaps
@@ -254,6 +258,16 @@ that needs a short run.
    * - neighbours
      - each column has at most one left and one right neighbour, exactly one
        unless it is first or last, and a left neighbour lies before it
+
+The contact-line bound binds where an output stage would sit between nets
+that cross it: ``toy_fence`` puts an inverter to a 1.12 um and 0.74 um output
+between two pass columns that share four nets, and with that order forced the
+placement model has no placement at 7 or 8 sites with the bound and has one
+without it, while the least width of the free order is 6 sites either way
+(``the bound at contact lines refuses an output stage between four crossing
+nets, and keeps the least width`` in ``gen/tests/test_grid.cpp``). On the
+scratch toggle flip-flop on the grid it leaves 250 of the placement model's
+1118 placements at 18 sites, its least width with and without the bound.
 
 The gap sum and the neighbour rule are also tested on the scratch cells of
 ``gen/tests/test_scratch.cpp``: the placement model's least width with and
@@ -281,12 +295,49 @@ gate edge to a contact), at least 0.51 um apart across a diffusion break
 diffusion reaches 0.15 um past its contact line, so widening a gap moves the
 diffusion end with it.
 
-Metal1 levels lie at the contact pitch of 0.34 um, which is also the Metal1
-width plus M1.b. They are counted up from the lowest NMOS contact (0.63 um,
-Cnt.c above the diffusion that starts at 0.48 um) and down from the highest
-PMOS contact (3.15 um), so every contact sits on a level. Eight levels fit
-(0.63, 0.97, 1.31, 1.65, 2.13, 2.47, 2.81 and 3.15 um), each clear of both
-rails by M1.e.
+Over the diffusions, Metal1 levels lie at the contact pitch of 0.34 um, which
+is also the Metal1 width plus M1.b. They are counted up from the lowest NMOS
+contact (0.63 um, Cnt.c above the diffusion that starts at 0.48 um) while the
+row's widest finger holds a contact there, and down from the highest PMOS
+contact (3.15 um) likewise, so every contact sits on a level. Between the two
+sets, in the channel, lie as many levels as keep 0.34 um apart. Their places
+are chosen from the fingers, in this order of weight:
+
+1. every split column holds its two pads, one 0.48 um (two pad halves and
+   Gat.b) above the other, inside the column's pad range (0.22 um from both
+   diffusions);
+2. the most gaps that leave a block's Via1 landing (0.21 um high) M1.b from
+   the Metal1 of the next level, which needs 0.365 um;
+3. the most pairs of a column and a level at which the column can take a pad;
+4. the largest least gap.
+
+The search tries every split of the channel's spare height among the gaps in
+5 nm steps, or in coarser steps where that would be more than 1,000,000
+splits. A cell with split columns whose pairs fit no level count keeps the
+most levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Levels (um)
+     - Why
+   * - ``udpix_hitlatch_1``
+     - 0.63, 0.97, 1.345, 1.72, 2.095, 2.47, 2.81, 3.15
+     - three channel levels, each gap 0.375 um
+   * - ``udpix_ebufn_2``
+     - 0.63, 0.97, 1.465, 1.96, 2.47, 2.81, 3.15
+     - its split enable columns (1.12 um PMOS over 0.74 um NMOS) take pads
+       only from 1.44 to 1.96 um, so the channel holds two levels 0.495 um
+       apart, not three
+   * - ``toy_inv``
+     - 0.63, 0.985, 1.35, 1.715, 2.08, 2.445, 2.81, 3.15
+     - five channel levels, five of six gaps 0.365 um
+
+Before, the levels lay on the contact pitch from rail to rail (0.63, 0.97,
+1.31, 1.65, 2.13, 2.47, 2.81 and 3.15 um): a 1.12 um PMOS over a 0.74 um
+NMOS then had one pad level, and every pin's stretch closed both levels
+beside it.
 
 .. list-table::
    :header-rows: 1
@@ -303,8 +354,11 @@ rails by M1.e.
      - an edge from a diffusion to the Metal1 node of its line at each level
        that fits the diffusion there
      - a diffusion's contacts form one run, joined by Metal1 on the line, with
-       at least one contact, and every contact that fits on outputs, supplies
-       and the recipe's ``full_nets``
+       at least one contact, and every contact that fits on outputs, on the
+       supplies of driver stages and on the recipe's ``full_nets``. A driver
+       stage is the set of fingers joined through diffusion nets other than
+       the supplies that holds a pin among those nets, and a shared supply
+       diffusion is full when either finger is in one
    * - gate pad
      - an edge from a gate to a Metal1 node on its gate line or on a
        neighbouring line, at a level that keeps the pad 0.22 um (Cnt.e and
@@ -357,10 +411,13 @@ gap that needs it.
 
 Every pin holds a stretch of Metal1 on one level, at least 0.77 um long
 (0.48 um and a block's Via1 landing of 0.29 um). A block's via may land
-anywhere on it, and its 0.21 um landing comes within M1.b of the levels above
-and below, so those levels over the stretch hold only the pin's own run,
-passing straight through on a line, and the lines just past its ends keep
-0.255 um from the stretch where they use those levels. Where the recipe names
+anywhere on it, and its 0.21 um landing comes within M1.b of a level above or
+below that lies less than 0.365 um away. Such a level over the stretch holds
+only the pin's own run, passing straight through on a line, and the lines just
+past the stretch's ends keep from it, where they use that level, the x that
+M1.b needs past the landing's corner (0.255 um for a level 0.34 um away,
+0.22 um for one 0.355 um away). A level 0.365 um away or more stays free. The
+channel levels are placed so that most of their gaps are that wide. Where the recipe names
 Metal2 nets, no strap lies in a corridor from the stretch up or down to the
 cell edge.
 
@@ -433,44 +490,42 @@ cells of the same functions are 3 sites (``sg13g2_inv_1``) and 4 sites
 Limits of the grid
 ~~~~~~~~~~~~~~~~~~
 
-* Metal1 and poly alone are planar for nets that have no gate. In the hit
-  latch, ``XN0`` and ``XN1`` lie in parallel between ``qb`` and ``ns``, so in
-  every order of the NMOS row one of the two nets sits between two diffusions
-  of the other on the row's lower edge, and ``qb`` must reach the PMOS row.
-  No placement routes on Metal1 and poly, and the cell needs straps on ``qb``
-  or ``ns``.
-* The levels are fixed by the contacts. Columns of 1.12 um PMOS and 0.74 um
-  NMOS (the output devices of ``udpix_ebufn_2`` and the counter bit) leave one
-  channel level (1.65 um) for pads, so a split column of such fingers has no
-  room for both of its pads, and ``udpix_ebufn_2`` has no layout on the grid.
+* Pads and wire ends sit on line x. The hit latch's layout on the track model
+  (7 sites, Metal1 and poly alone) puts three of its four gate contacts 85 nm
+  off their gate lines, and ends the ``HIT`` and ``RESET_B`` stretches, which
+  share one height, at the edges of their contacts. On the grid, with Metal1
+  and poly alone, it routes at 8 sites after all 35 placements at 7 were
+  blocked, in 1550 s on one core (``library:grid:udpix_hitlatch_1``), and the
+  kit's KLayout deck, run by hand, passed that layout.
+* ``udpix_ebufn_2``'s split enable columns now hold both pads, but its pn and
+  nn nets must pass the Z column. The track model's layout carries pn on a
+  horizontal Metal2 trunk, and sg13g2_ebufn_2 links its enable gates with
+  channel poly across the cuts of its split columns. The grid has vertical
+  Metal2 straps only and poly bars between neighbouring whole gates only, and
+  the cell has no layout on it at 9 sites (``library:grid:udpix_ebufn_2``).
 * No library cell is routed on the grid, so signoff's DRC and LVS judge no
   grid layout in CI. The kit's KLayout deck (``run_drc.py``), run by hand,
-  passed ``toy_inv``, ``toy_inv2`` and ``toy_nand2`` as the grid draws them,
-  and ``toy_inv2`` with a strap on ``m``. Its first run found a Gat.b notch
-  between a pad on a neighbouring line and its gate, which the jog as high as
-  the pad now closes.
+  passed ``toy_inv``, ``toy_inv2`` and ``toy_nand2`` as the grid draws them
+  before this change's levels, and ``toy_inv2`` with a strap on ``m``. Its
+  first run found a Gat.b notch between a pad on a neighbouring line and its
+  gate, which the jog as high as the pad now closes.
 * Diffusion strips sit at their rail side only, poly runs in the channel only,
   no poly crosses the cut of a split column, and Metal2 runs only as vertical
-  straps.
-* Every pin's stretch keeps the levels beside it clear, and at the contact
-  pitch a block's landing reaches within M1.b of both, so a pin takes three
-  levels over its stretch. The counter bit's output stage as a toy
-  (``toy_tff_out``, three columns and four pins) blocked every placement at 6
-  and 7 sites and found no routed one among the first at 8.
+  straps. The contact-line bound of the placement model holds for this grid
+  only: with channel-edge strips, poly across cuts or horizontal Metal2 a net
+  could pass a contact line without a Metal1 node of it.
 * Proving a placement unroutable is often expensive, because the reason is
-  topological. With straps on ``qb`` and ``Q``, the hit latch on the grid
-  (its schematic before issue 5 moved the RESET_B NMOS to ``qb``) blocked 31
-  placements at 7 sites, each check taking 0.2 to 27.5 s, and the
-  next check was undecided after 100,000,000 resource units (91 s). The
-  scratch latch's first routing check at 11 sites, with straps on ``gb``,
-  ``G``, ``m`` and ``x``, was undecided after 200,000,000 units (141 s). These
-  runs used probe programs outside the repository, linked with this
-  generator at 545de37, with the labels encoding. The hit latch of issue 5,
-  with its RESET_B NMOS at ``qb``, has no layout on the grid either: in runs
-  of a copy of 431a122 whose recipe was set to the grid, all placements of
-  the placement model at 7 sites were blocked (28 with Metal1 and poly alone,
-  33 with straps on ``qb`` and ``Q``), and at 8 sites a routing check was
-  undecided after 200,000,000 units (135 s and 181 s).
+  topological, and shrinking seldom drops a literal (cores of 14 of 14 on
+  ``toy_tff_out``, 19 of 19 on the hit latch), so each core blocks one
+  placement. On the scratch cells no routing check was decided within
+  200,000,000 units (the README's table on the grid). The labels encoding
+  decided one unsat placement of the hit latch in 80,566,420 units (100 s) and
+  the flow encoding in 119,222,643 (226 s), in probe programs outside the
+  repository linked with this change's generator.
+* ``toy_latch``, the 12-device transmission-gate latch, with Metal1 and poly
+  alone: every placement at 9 sites blocked (33), and the first check at
+  10 undecided after 100,000,000 units (39 s), in a probe program linked with
+  this change's generator.
 
 Limits of the model
 -------------------

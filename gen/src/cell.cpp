@@ -6,6 +6,7 @@
 #include <functional>
 #include <numeric>
 #include <set>
+#include <tuple>
 
 namespace udp {
 
@@ -49,6 +50,7 @@ CellNetlist::CellNetlist(const Kit& kit_, const Subckt& schematic, const Recipe&
 {
     read_schematic(schematic);
     read_recipe();
+    find_drivers();
 
     // gates keep clear of the ties and of the implant edges
     nbase = std::max(row.tie_half + rules.poly_act + rules.endcap, row.psd_tie_half + rules.psd_tie);
@@ -139,6 +141,26 @@ void CellNetlist::read_schematic(const Subckt& schematic)
             throw SolveError(name + ": port " + net.name + " has no device");
 }
 
+// fingers joined through diffusion nets other than the supplies form a stage, and a stage with a
+// pin among its diffusion nets drives that pin
+void CellNetlist::find_drivers()
+{
+    std::vector<int> parent(fingers.size());
+    std::iota(parent.begin(), parent.end(), 0);
+    std::function<int(int)> root = [&](int f) { return parent[f] == f ? f : parent[f] = root(parent[f]); };
+    for (size_t a = 0; a < fingers.size(); a++)
+        for (size_t b = a + 1; b < fingers.size(); b++)
+            for (int net : {fingers[a].drain, fingers[a].source})
+                if (!nets[net].supply && (net == fingers[b].drain || net == fingers[b].source))
+                    parent[root(int(a))] = root(int(b));
+    std::set<int> driving;
+    for (size_t f = 0; f < fingers.size(); f++)
+        if (nets[fingers[f].drain].pin || nets[fingers[f].source].pin)
+            driving.insert(root(int(f)));
+    for (size_t f = 0; f < fingers.size(); f++)
+        fingers[f].drives = driving.count(root(int(f))) > 0;
+}
+
 void CellNetlist::read_recipe()
 {
     std::map<std::string, int> finger_index;
@@ -226,8 +248,9 @@ void CellNetlist::read_recipe()
             throw SolveError(name + ": recipe keeps full runs on " + net_name + ", which is not a net");
         nets[it->second].full = true;
     }
+    // on the grid a supply keeps full runs in driver stages only, which the grid sets per finger
     for (auto& net : nets)
-        if (net.supply || (net.pin && net.diffusions > 0) || !recipe.short_runs)
+        if ((net.supply && !recipe.grid) || (net.pin && net.diffusions > 0) || !recipe.short_runs)
             net.full = true;
     if (recipe.max_sites <= 0)
         throw SolveError(name + ": recipe gives no upper bound on the width");
@@ -304,9 +327,11 @@ void CellNetlist::find_tracks()
     tracks = best;
 }
 
-// Metal1 levels on the contact pitch, counted up from the lowest nmos contact and down from the
-// highest pmos contact, so that contacts sit on levels; the two sets meet where the most levels fit,
-// and of equal counts where their gap lies nearest the N-well edge
+// Metal1 levels: over each row's diffusions on the contact pitch, counted up from the lowest nmos
+// contact and down from the highest pmos contact while the widest finger of the row holds a contact
+// there, and in the channel between them as many levels as keep the pitch. The channel levels are
+// placed so that every split column holds its two pads, then with the most gaps that clear a block's
+// via landing on a pin, then with the most levels where a column can take a pad, then most evenly
 void CellNetlist::find_levels()
 {
     const int pitch = std::max(rules.m1_width + rules.m1_space, rules.cont + rules.cont_space);
@@ -314,35 +339,119 @@ void CellNetlist::find_levels()
     const int high = row.height - low;
     const int nfirst = nbase + rules.cont_act + rules.cont / 2;
     const int pfirst = ptop - rules.cont_act - rules.cont / 2;
+    const int enclose = rules.cont_act + rules.cont / 2;
     if (nfirst < low || pfirst > high)
         throw SolveError(name + ": the lowest or highest contact lies too near a rail for a Metal1 level");
-    std::vector<int> up, down;
-    for (int y = nfirst; y <= high; y += pitch)
-        up.push_back(y);
-    for (int y = pfirst; y >= low; y -= pitch)
-        down.push_back(y);
+
+    std::vector<int> nlevels, plevels;
+    for (int y = nfirst; y + enclose <= nbase + widest(NROW); y += pitch)
+        nlevels.push_back(y);
+    for (int y = pfirst; y - enclose >= ptop - widest(PROW); y -= pitch)
+        plevels.push_back(y);
+    if (nlevels.empty() || plevels.empty())
+        throw SolveError(name + ": a row's widest finger holds no contact");
+    const int lo = nlevels.back(), hi = plevels.back();
+    if (hi - lo < pitch)
+        throw SolveError(name + ": the widest fingers leave less than a Metal1 pitch between the rows");
+
+    const int pad_half = rules.cont / 2 + rules.cont_poly;
+    const int pad_clear = pad_half + pad_keep;
+    const int pad_pitch = 2 * pad_half + rules.poly_space;
+    const int landing_clear = pin_height / 2 + rules.m1_width / 2 + rules.m1_space;
+    struct Range {
+        int low, high;
+        bool split;
+    };
+    std::vector<Range> pads;
+    for (int i = 0; i < columns(); i++)
+        pads.push_back({nbase + width_of(NROW, i) + pad_clear, ptop - width_of(PROW, i) - pad_clear,
+                        gate_parts(i).size() == 2});
+
+    // score of a channel placement, compared as a tuple
+    auto score = [&](const std::vector<int>& ys) {
+        int split_ok = 1, capable = 0, clear = 0, least = hi - lo;
+        for (auto& r : pads) {
+            int first = -1, last = -1;
+            for (int y : ys)
+                if (y >= r.low && y <= r.high) {
+                    capable++;
+                    if (first < 0)
+                        first = y;
+                    last = y;
+                }
+            if (r.split && (first < 0 || last - first < pad_pitch))
+                split_ok = 0;
+        }
+        int below = lo;
+        for (size_t k = 0; k <= ys.size(); k++) {
+            int above = k < ys.size() ? ys[k] : hi;
+            clear += above - below >= landing_clear;
+            least = std::min(least, above - below);
+            below = above;
+        }
+        return std::make_tuple(split_ok, clear, capable, least);
+    };
 
     std::vector<int> best;
-    int best_gap = 0;
-    for (size_t taken = 0; taken <= up.size(); taken++) {
-        std::vector<int> ys(up.begin(), up.begin() + taken);
-        int floor = taken ? ys.back() + pitch : low;
-        std::vector<int> top;
-        for (int y : down)
-            if (y >= floor)
-                top.push_back(y);
-        int below = taken ? ys.back() : low, above = top.empty() ? high : top.back();
-        int gap = std::abs((below + above) / 2 - row.nwell_bottom);
-        ys.insert(ys.end(), top.rbegin(), top.rend());
-        if (ys.size() > best.size() || (ys.size() == best.size() && gap < best_gap)) {
-            best = ys;
-            best_gap = gap;
+    auto best_score = std::make_tuple(-1, -1, -1, -1);
+    for (int count = (hi - lo) / pitch - 1; count >= 0; count--) {
+        // gaps of pitch plus a share of the slack, in steps that keep the search small
+        int slack = hi - lo - (count + 1) * pitch;
+        int step = rules.grid;
+        auto compositions = [&](int units) {
+            double n = 1;
+            for (int k = 1; k <= count; k++)
+                n = n * (units + k) / k;
+            return n;
+        };
+        while (compositions(slack / step) > 1000000)
+            step += rules.grid;
+        int units = slack / step;
+        std::vector<int> extra(count + 1, 0);
+        std::vector<int> found;
+        auto found_score = std::make_tuple(-1, -1, -1, -1);
+        std::function<void(int, int)> place = [&](int k, int left) {
+            if (k == count) {
+                extra[k] = left;
+                std::vector<int> ys;
+                int y = lo;
+                for (int j = 0; j < count; j++) {
+                    y += pitch + extra[j] * step;
+                    ys.push_back(y);
+                }
+                auto sc = score(ys);
+                if (sc > found_score) {
+                    found_score = sc;
+                    found = ys;
+                }
+                return;
+            }
+            for (int e = 0; e <= left; e++) {
+                extra[k] = e;
+                place(k + 1, left - e);
+            }
+        };
+        place(0, units);
+        if (best.empty() && count == (hi - lo) / pitch - 1) {
+            best = found;
+            best_score = found_score;
         }
+        if (std::get<0>(found_score) > std::get<0>(best_score)) {
+            best = found;
+            best_score = found_score;
+        }
+        if (std::get<0>(best_score) == 1)
+            break;
     }
-    for (int y : best)
+
+    levels = nlevels;
+    levels.insert(levels.end(), best.begin(), best.end());
+    levels.insert(levels.end(), plevels.rbegin(), plevels.rend());
+    for (int y : levels)
         if (y % rules.grid != 0)
             throw SolveError(name + ": a Metal1 level lies off the grid");
-    levels = best;
+    if (levels.front() < low || levels.back() > high)
+        throw SolveError(name + ": a Metal1 level lies too near a rail");
 }
 
 std::vector<std::pair<GatePart, int>> CellNetlist::gate_parts(int column) const

@@ -48,6 +48,7 @@ struct Finger {
     bool pmos = false;
     int drain = 0, gate = 0, source = 0;
     int width = 0, length = 0;
+    bool drives = false;             // in a stage whose diffusion nets include a pin
 };
 
 struct Net {
@@ -104,6 +105,7 @@ private:
     void find_twins();
     void find_tracks();
     void find_levels();
+    void find_drivers();
 };
 
 }

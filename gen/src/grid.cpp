@@ -42,7 +42,7 @@ struct Grid {
     int gate_half, contact_reach, mid_reach, break_pitch, edge_line;
     int wire, cap;
     int pad_half, pad_pitch, pad_gate, pad_clear, pad_reach_y, bar_clear, poly_half;
-    int stretch_span, stretch_end;
+    int stretch_span;
     int strap_pitch, strap_reach, strap_span, landing_half_x, landing_half_y, landing_beside;
     bool any_metal2 = false;
     int flow_max = 0;
@@ -99,18 +99,23 @@ struct Grid {
             y.push_back(m.u(level));
         m.levels = y;
 
-        // a block's via landing on a stretch against the Metal1 of a neighbouring level
+        // a block's via landing on a stretch of the outer levels against the rails
         int landing_half_y = cell.pin_height / 2;
-        int pitch = cell.levels.size() > 1 ? cell.levels[1] - cell.levels[0] : 0;
-        for (size_t k = 1; k < cell.levels.size(); k++)
-            pitch = std::min(pitch, cell.levels[k] - cell.levels[k - 1]);
-        int gap = pitch - landing_half_y - R.m1_width / 2;
-        int beside = gap >= R.m1_space ? 0 : root_up(long(R.m1_space) * R.m1_space - long(gap) * gap);
-        beside = (beside + R.grid - 1) / R.grid * R.grid;
-        stretch_end = m.u(R.m1_width + beside);
         int rail_gap = cell.levels.front() - landing_half_y - cell.row.rail / 2;
         if (rail_gap < R.m1_wide_space || cell.row.height - cell.row.rail / 2 - cell.levels.back() - landing_half_y < R.m1_wide_space)
             throw SolveError(cell.name + ": a block via on the outer Metal1 level would come too near a rail");
+    }
+
+    // least x from a stretch's end line to a line that uses level kk, where a block's landing on
+    // level k comes within M1.b of that level's Metal1; -1 where the two levels lie far enough apart
+    int landing_end(int k, int kk) const
+    {
+        int gap = std::abs(cell.levels[k] - cell.levels[kk]) - cell.pin_height / 2 - R.m1_width / 2;
+        if (gap >= R.m1_space)
+            return -1;
+        int beside = gap <= 0 ? R.m1_space : root_up(long(R.m1_space) * R.m1_space - long(gap) * gap);
+        beside = (beside + R.grid - 1) / R.grid * R.grid;
+        return m.u(R.m1_width + beside);
     }
 
     const GridLine& line(int l) const { return m.lines[l]; }
@@ -415,6 +420,16 @@ void Grid::diffusion()
                 for (size_t q = 0; q < t.nets.size(); q++)
                     if (cell.nets[t.nets[q]].full)
                         s.add(z3::implies(t.present && t.is[q], t.full));
+
+                // a supply run of a driver stage is full, from either finger of a shared diffusion
+                z3::expr driver = c.bool_val(f.drives);
+                if (side == 1)
+                    for (int j = 0; j < n; j++)
+                        if (j != i && cell.at(r, j).drives)
+                            driver = driver || (m.adj[i][j] && m.share[r][j]);
+                for (size_t q = 0; q < t.nets.size(); q++)
+                    if (cell.nets[t.nets[q]].supply)
+                        s.add(z3::implies(t.present && t.is[q] && driver.simplify(), t.full));
 
                 // a contact keeps Cnt.f from the gates on both sides of its line
                 z3::expr contacted = any_used(t.contacts);
@@ -943,6 +958,9 @@ void Grid::stretches()
                     int kk = k + dk;
                     if (kk < 0 || kk >= K)
                         continue;
+                    int end_clear = landing_end(k, kk);
+                    if (end_clear < 0)
+                        continue;
                     int beside = metal(int(l), kk);
                     z3::expr run = m.edges[vertical[l][std::max(k, kk)]].used;
                     s.add(z3::implies(inside && node(beside).used, node(beside).on[v] && run && !any_used(hleft[beside]) &&
@@ -952,9 +970,9 @@ void Grid::stretches()
                         if (p.between >= 0)
                             continue;
                         if (p.a == int(l))
-                            s.add(z3::implies(p.when && re && used(p.b, kk), distance(p.a, p.b) >= stretch_end));
+                            s.add(z3::implies(p.when && re && used(p.b, kk), distance(p.a, p.b) >= end_clear));
                         if (p.b == int(l))
-                            s.add(z3::implies(p.when && le && used(p.a, kk), distance(p.a, p.b) >= stretch_end));
+                            s.add(z3::implies(p.when && le && used(p.a, kk), distance(p.a, p.b) >= end_clear));
                     }
                 }
             }

@@ -19,8 +19,9 @@ struct Implied {
     bool order = true;    // gates keep their least pitch across columns
     bool gaps = true;     // the gaps that flips and sharing give, summed, fit the width
     bool neighbours = true; // one left and one right neighbour a column, as boolean constraints
+    bool lines = true;    // on the grid, nets crossing each contact line against the levels its diffusions leave
 
-    static Implied all(bool on) { return on ? Implied{} : Implied{false, false, false, false, false, false, false}; }
+    static Implied all(bool on) { return on ? Implied{} : Implied{false, false, false, false, false, false, false, false}; }
 };
 
 // one placement: the order, flips and sharing that the routing model assumes

@@ -321,6 +321,88 @@ void add_x_rules(Model& m)
     }
 }
 
+// on the grid, the nets that must cross a column's left or right contact line, besides the nets of
+// its diffusions there and a net that a poly bar may carry past it, each take a Metal1 node of that
+// line. a diffusion there takes one level in its row, and every level that fits it where its run is
+// full. a left line exists where the left gap is broken in a row, and holds diffusions in those rows
+template <typename Touches, typename OnSide, typename Contacted>
+void add_contact_line_bound(Model& m, Touches touches, OnSide on_side, Contacted contacted)
+{
+    const CellNetlist& cell = m.cell;
+    const int n = cell.columns();
+    const int K = int(cell.levels.size());
+    const int enclose = cell.rules.cont_act + cell.rules.cont / 2;
+    auto fit = [&](int r, int width) {
+        int count = 0;
+        for (int y : cell.levels)
+            count += r == NROW ? y - enclose >= cell.nbase && y + enclose <= cell.nbase + width
+                               : y + enclose <= cell.ptop && y - enclose >= cell.ptop - width;
+        return count;
+    };
+    auto whole_gate = [&](int column) { return cell.gate_parts(column).size() == 1 ? cell.gate_parts(column)[0].second : -1; };
+
+    for (int i = 0; i < n; i++) {
+        for (int side = 0; side < 2; side++) {
+            auto net_at = [&](int r, int v) { return side == 0 ? m.left_net(r, i, v) : m.right_net(r, i, v); };
+            z3::expr free = m.num(K);
+            for (int r = 0; r < 2; r++) {
+                const Finger& f = cell.at(r, i);
+                z3::expr levels = m.num(fit(r, f.width));
+                z3::expr driver = m.c.bool_val(f.drives);
+                for (int j = 0; j < n && side == 1; j++) {
+                    if (j == i)
+                        continue;
+                    z3::expr shared = m.adj[i][j] && m.share[r][j];
+                    levels = z3::ite(shared, m.num(fit(r, std::min(f.width, cell.at(r, j).width))), levels);
+                    if (cell.at(r, j).drives)
+                        driver = driver || shared;
+                }
+                for (size_t v = 0; v < cell.nets.size(); v++) {
+                    const Net& net = cell.nets[v];
+                    z3::expr present = side == 0 ? !m.share[r][i] : contacted(r, i, int(v));
+                    z3::expr here = (net_at(r, int(v)) && present).simplify();
+                    if (here.is_false())
+                        continue;
+                    z3::expr full = (m.c.bool_val(net.full) || (m.c.bool_val(net.supply) && driver)).simplify();
+                    free = free - z3::ite(here, z3::ite(full, levels, m.num(1)), m.num(0));
+                }
+            }
+
+            z3::expr crossing = m.num(0);
+            for (size_t v = 0; v < cell.nets.size(); v++) {
+                if (cell.nets[v].supply)
+                    continue;
+                z3::expr own = m.c.bool_val(false);
+                for (int r = 0; r < 2; r++)
+                    own = own || net_at(r, int(v));
+                if (whole_gate(i) == int(v))
+                    for (int j = 0; j < n; j++)
+                        if (j != i && whole_gate(j) == int(v))
+                            own = own || (side == 0 ? m.adj[j][i] : m.adj[i][j]);
+                // the column's gate and its other side lie beyond the line
+                z3::expr inner = on_side(i, 1 - side, int(v));
+                for (auto& [part, gate_net] : cell.gate_parts(i))
+                    if (gate_net == int(v))
+                        inner = m.c.bool_val(true);
+                z3::expr left = side == 1 ? inner : m.c.bool_val(false);
+                z3::expr right = side == 0 ? inner : m.c.bool_val(false);
+                for (int k = 0; k < n; k++) {
+                    if (k == i)
+                        continue;
+                    z3::expr there = touches(k, int(v));
+                    left = left || (m.before[k][i] && there);
+                    right = right || (m.before[i][k] && there);
+                }
+                z3::expr crosses = (left && right && !own).simplify();
+                if (!crosses.is_false())
+                    crossing = crossing + z3::ite(crosses, m.num(1), m.num(0));
+            }
+            // a column shared in both rows on its left has no left line
+            m.solver.add(side == 0 ? z3::implies(!m.both[i], crossing <= free) : crossing <= free);
+        }
+    }
+}
+
 // the nets that must cross the line through a gate, besides the gate's own nets, each take a track
 // there on Metal1, or on Metal2 where the recipe allows it. on the grid each holds a Metal1 node of
 // the gate line, because grid edges join neighbouring lines only, or a strap's Metal2 node there
@@ -379,6 +461,8 @@ void add_track_bound(Model& m)
         m.solver.add(plain <= tracks);
         m.solver.add(all <= (any_metal2 ? 2 * tracks : tracks));
     }
+    if (grid && m.implied.lines)
+        add_contact_line_bound(m, touches, on_side, contacted);
 }
 
 // each column but the first keeps a gap from its left neighbour that its own flips and sharing fix,

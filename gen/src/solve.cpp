@@ -575,6 +575,12 @@ void CellModel::Impl::grid_details(SolveReport& rep) const
 
     for (int column : m.placement.order)
         rep.order.push_back(cell.at(PROW, column).name + "/" + cell.at(NROW, column).name);
+    auto level_list = [&]() {
+        std::ostringstream out;
+        for (size_t k = 0; k < cell.levels.size(); k++)
+            out << (k ? " " : "") << cell.levels[k] / 1000.0;
+        return out.str();
+    };
     int metal2_allowed = int(std::count_if(cell.nets.begin(), cell.nets.end(), [](const Net& x) { return x.metal2; }));
     rep.freedoms = {"column order within each stage",
                     "stage order, " + std::to_string(cell.recipe.left_of.size()) + " fixed pairs, as given or mirrored",
@@ -582,8 +588,8 @@ void CellModel::Impl::grid_details(SolveReport& rep) const
                     "diffusion shared or broken at each boundary",
                     "x of every gate and contact line",
                     "net of each Metal1 node on " + std::to_string(cell.levels.size()) +
-                        " levels of every grid line, and each edge between neighbours",
-                    "contact run of each diffusion, full on outputs, supplies and the recipe's nets",
+                        " levels of every grid line (y " + level_list() + " um), and each edge between neighbours",
+                    "contact run of each diffusion, full on outputs, the supplies of their stages and the recipe's nets",
                     "gate pad on the gate line or a neighbouring line, at a channel level",
                     "poly bar between neighbouring gates of one net, at a channel level",
                     "vertical Metal2 straps on " + std::to_string(metal2_allowed) + " nets",

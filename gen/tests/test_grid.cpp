@@ -11,6 +11,7 @@
 #include "kit.hpp"
 #include "kit_fixture.hpp"
 #include "model.hpp"
+#include "recipe.hpp"
 #include "spice.hpp"
 
 using namespace udp;
@@ -77,17 +78,138 @@ int bare_level(const CellNetlist& cell)
 
 }
 
-TEST_CASE("the grid's levels sit on the contact pitch and keep M1.e from the rails")
+// a library cell's recipe on the grid, its straps taken as Metal2 nets
+CellNetlist library_cell(const std::string& name)
+{
+    Recipe r = recipes().at(name)();
+    r.grid = true;
+    for (auto& [net, count] : r.straps)
+        r.metal2_nets.push_back(net);
+    r.straps.clear();
+    return CellNetlist(test_kit(), read_subckt(std::string(UDP_CELLS_DIR) + "/" + name + ".spice", name), r);
+}
+
+TEST_CASE("the grid's levels sit on the contact pitch over the diffusions and keep M1.e from the rails")
 {
     CellNetlist cell(test_kit(), toy_cell("toy_inv"), on_grid(one_stage("toy_inv", {{"XP0", "XN0"}})));
     const Rules& R = cell.rules;
+    const int pitch = R.m1_width + R.m1_space;
     REQUIRE(cell.levels.size() == 8);
     CHECK(cell.levels.front() == cell.nbase + R.cont_act + R.cont / 2);
     CHECK(cell.levels.back() == cell.ptop - R.cont_act - R.cont / 2);
+    CHECK(cell.levels[7] - cell.levels[6] == pitch);
     CHECK(cell.levels.front() - R.m1_width / 2 - cell.row.rail / 2 >= R.m1_wide_space);
     CHECK(cell.row.height - cell.row.rail / 2 - cell.levels.back() - R.m1_width / 2 >= R.m1_wide_space);
     for (size_t k = 1; k < cell.levels.size(); k++)
-        CHECK(cell.levels[k] - cell.levels[k - 1] >= R.m1_width + R.m1_space);
+        CHECK(cell.levels[k] - cell.levels[k - 1] >= pitch);
+}
+
+TEST_CASE("the channel levels clear a block landing from each other where the channel leaves room")
+{
+    CellNetlist cell = library_cell("udpix_hitlatch_1");
+    const Rules& R = cell.rules;
+    int clear = cell.pin_height / 2 + R.m1_width / 2 + R.m1_space;
+    // 0.63 and 0.97 over the nmos diffusions, three in the channel, 2.47 to 3.15 over the pmos ones
+    REQUIRE(cell.levels == std::vector<int>{630, 970, 1345, 1720, 2095, 2470, 2810, 3150});
+    for (size_t k = 2; k < 6; k++)
+        CHECK(cell.levels[k] - cell.levels[k - 1] >= clear);
+}
+
+TEST_CASE("the levels hold both pads of each split column")
+{
+    CellNetlist cell = library_cell("udpix_ebufn_2");
+    const Rules& R = cell.rules;
+    const int pad_half = R.cont / 2 + R.cont_poly;
+    const int pad_clear = pad_half + cell.pad_keep;
+    const int pad_pitch = 2 * pad_half + R.poly_space;
+    int split = 0;
+    for (int i = 0; i < cell.columns(); i++) {
+        if (cell.gate_parts(i).size() != 2)
+            continue;
+        split++;
+        int low = cell.nbase + cell.width_of(NROW, i) + pad_clear, high = cell.ptop - cell.width_of(PROW, i) - pad_clear;
+        std::vector<int> fit;
+        for (int y : cell.levels)
+            if (y >= low && y <= high)
+                fit.push_back(y);
+        INFO("column " << i);
+        REQUIRE(fit.size() >= 2);
+        CHECK(fit.back() - fit.front() >= pad_pitch);
+    }
+    CHECK(split == 2);
+    // the pair takes the channel, which then holds two levels, not three
+    CHECK(cell.levels.size() == 7);
+}
+
+TEST_CASE("a driver stage is the set of fingers that reaches a pin through diffusion")
+{
+    CellNetlist latch = library_cell("udpix_hitlatch_1");
+    for (auto& f : latch.fingers) {
+        INFO(f.name);
+        CHECK(f.drives == (f.name == "XP3" || f.name == "XN3"));
+    }
+    CellNetlist driver = library_cell("udpix_ebufn_2");
+    for (auto& f : driver.fingers) {
+        INFO(f.name);
+        bool inverter = f.name == "XP0" || f.name == "XN0" || f.name == "XP1" || f.name == "XN1";
+        CHECK(f.drives == !inverter);
+    }
+}
+
+TEST_CASE("on the grid a supply run of a driver stage is full, and of another stage may be short")
+{
+    Recipe r = on_grid(one_stage("toy_inv2", two));
+    CellNetlist cell(test_kit(), toy_cell("toy_inv2"), r);
+    CellModel placer(test_kit(), toy_cell("toy_inv2"), r);
+    auto placements = placer.placements(7, 64);
+    // both pmos supplies at the outer ends: the inverter to m on the left, the one to Y on the right
+    auto chosen = std::find_if(placements.begin(), placements.end(), [&](const Placement& p) {
+        int left = p.order[0], right = p.order[1];
+        return cell.at(PROW, left).name == "XP0" && !p.share[PROW][right] && p.flip[PROW][left] && !p.flip[PROW][right];
+    });
+    REQUIRE(chosen != placements.end());
+    z3::context c;
+    Model m(cell, c, 7, Implied::all(true), true);
+    for (auto& literal : m.assume(*chosen))
+        m.solver.add(literal);
+    z3::params params(c);
+    params.set("rlimit", 50000000u);
+    m.solver.set(params);
+
+    int vdd = cell.net_index.at("VDD");
+    int seen = 0;
+    for (auto& t : m.diffusions) {
+        if (t.row != PROW || t.line != m.line_of(t.column, t.side == 0 ? LEFT_LINE : RIGHT_LINE))
+            continue;
+        bool outer = (t.column == chosen->order[0] && t.side == 0) || (t.column == chosen->order[1] && t.side == 1);
+        if (!outer)
+            continue;
+        seen++;
+        bool driver = cell.at(PROW, t.column).drives;
+        INFO(cell.at(PROW, t.column).name);
+        z3::expr_vector short_run(c);
+        short_run.push_back(t.on(vdd) && !t.full);
+        CHECK(m.solver.check(short_run) == (driver ? z3::unsat : z3::sat));
+    }
+    CHECK(seen == 2);
+}
+
+TEST_CASE("the bound at contact lines refuses an output stage between four crossing nets, and keeps the least width")
+{
+    const std::vector<Column> pass_out_pass = {{"XP0", "XN0"}, {"XP2", "XN2"}, {"XP1", "XN1"}};
+    Implied without;
+    without.lines = false;
+    Recipe forced = on_grid(in_order("toy_fence", pass_out_pass, 10));
+    CellModel bound(test_kit(), toy_cell("toy_fence"), forced);
+    CellModel loose(test_kit(), toy_cell("toy_fence"), forced);
+    loose.set_implied(without);
+    for (int sites : {7, 8}) {
+        INFO(sites << " sites");
+        CHECK(bound.placements(sites, 1).empty());
+        CHECK(!loose.placements(sites, 1).empty());
+    }
+    keeps_least_width("toy_fence", on_grid(one_stage("toy_fence", pass_out_pass)),
+                      {{"all", Implied{}}, {"without the contact-line bound", without}});
 }
 
 TEST_CASE("an inverter routes on the grid with its proof at W - 1")
@@ -143,25 +265,36 @@ TEST_CASE("two nodes of one net on neighbouring lines that no edge joins keep M1
     }
 }
 
-TEST_CASE("a pin's stretch keeps the levels beside it clear of other nets")
+// a stretch's left end at one node, or false where the stretch cannot start there
+z3::expr stretch_from(Probe& p, const std::string& net, LineKind kind, int level)
+{
+    for (auto& s : p.m->stretches)
+        if (s.net == p.net(net))
+            for (auto& [node, flag] : s.left_end)
+                if (p.m->nodes[node].line == p.m->line_of(0, kind) && p.m->nodes[node].level == level)
+                    return flag;
+    return p.c.bool_val(false);
+}
+
+TEST_CASE("a pin's stretch keeps a level nearer than a block landing needs clear, and leaves a farther one free")
 {
     Recipe r = on_grid(one_stage("toy_inv", {{"XP0", "XN0"}}));
     Probe p("toy_inv", r, 6, false);
-    int a = p.net("A");
-    const Stretch* stretch = nullptr;
-    for (auto& s : p.m->stretches)
-        if (s.net == a)
-            stretch = &s;
-    REQUIRE(stretch);
-    z3::expr at = p.c.bool_val(false);
-    int level = 3;
-    for (auto& [node, flag] : stretch->left_end)
-        if (p.m->nodes[node].line == p.m->line_of(0, LEFT_LINE) && p.m->nodes[node].level == level)
-            at = flag;
-    REQUIRE(!at.is_false());
-    CHECK(p.check(at) == z3::sat);
-    p.m->solver.add(p.node(0, LEFT_LINE, level + 1).on[p.net("Y")]);
-    CHECK(p.check(at) == z3::unsat);
+    const std::vector<int>& y = p.cell.levels;
+    const Rules& R = p.cell.rules;
+    int clear = p.cell.pin_height / 2 + R.m1_width / 2 + R.m1_space;
+
+    // levels 0 and 1 lie 0.355 um apart, under the 0.365 um a landing needs, and 3 and 4 0.365 um
+    REQUIRE(y[1] - y[0] < clear);
+    REQUIRE(y[4] - y[3] >= clear);
+    z3::expr near = stretch_from(p, "A", GATE_LINE, 1);
+    z3::expr far = stretch_from(p, "A", LEFT_LINE, 3);
+    REQUIRE(!near.is_false());
+    REQUIRE(!far.is_false());
+    // a stretch on level 1 passes the contact line whose contact sits on level 0
+    CHECK(p.check(near) == z3::unsat);
+    CHECK(p.check(far) == z3::sat);
+    CHECK(p.check(far && p.node(0, LEFT_LINE, 4).on[p.net("Y")]) == z3::sat);
 }
 
 TEST_CASE("a strap shorter than Mn.d needs is refused")
@@ -255,14 +388,15 @@ TEST_CASE("the implied rules keep the least width on the grid")
                       {{"all", Implied::all(true)}, {"none", Implied::all(false)}});
 }
 
-// the counter bit's output stage as a toy; it stays a listed miss while its search finds no routed placement
-TEST_CASE("the counter bit's output stage routes on the grid", "[!mayfail]")
+// the counter bit's output stage as a toy, which routes at 7 sites after its 32 placements at 6 are blocked
+TEST_CASE("the counter bit's output stage routes on the grid")
 {
     Recipe r = on_grid(one_stage("toy_tff_out", {{"XP9", "XN9"}, {"XP11", "XN11"}, {"XP12", "XN12"}}), true);
     r.rlimit = 20000000;
-    r.max_blocked = 20;
+    r.max_blocked = 40;
     CellModel model(test_kit(), toy_cell("toy_tff_out"), r);
     SolveReport report = model.solve();
+    CHECK(report.sites == 7);
     CHECK(report.below_width.result == "unsat");
 }
 

@@ -44,6 +44,38 @@ std::optional<SolveReport> solve_scratch(const std::string& cell, int max_blocke
     }
 }
 
+// the scratch recipe on the routing grid, its strapped nets taking straps there
+Recipe on_grid(const std::string& cell, int max_blocked)
+{
+    Recipe recipe = scratch_recipe(cell);
+    recipe.grid = true;
+    for (auto& [net, count] : recipe.straps)
+        recipe.metal2_nets.push_back(net);
+    recipe.straps.clear();
+    recipe.max_blocked = max_blocked;
+    return recipe;
+}
+
+// solves one scratch cell on the grid and prints its counts, or the limit that stopped it; each check
+// goes to the log as the solve runs
+void solve_on_grid(const std::string& cell, int max_blocked)
+{
+    Recipe recipe = on_grid(cell, max_blocked);
+    CellModel model(kit(), toy_cell(cell), recipe);
+    auto start = std::chrono::steady_clock::now();
+    std::cout << cell << " on the grid: limit " << max_blocked << " blocked, " << recipe.rlimit << " units a check\n";
+    try {
+        SolveReport report = model.solve();
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        std::cout << cell << " on the grid: " << report.sites << " sites, placement alone " << report.placement_sites
+                  << ", blocked " << report.below_width.blocked << " at " << report.below_width.sites << ", "
+                  << seconds << " s\n";
+    } catch (const SolveError& e) {
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        std::cout << cell << " on the grid: stopped after " << seconds << " s: " << e.what() << "\n";
+    }
+}
+
 int placement_width(const std::string& cell, Implied implied)
 {
     CellModel model(kit(), toy_cell(cell), scratch_recipe(cell));
@@ -122,4 +154,52 @@ TEST_CASE("the scratch toggle flip-flop routes within one blocked placement", "[
     auto report = solve_scratch("scratch_tff", 1);
     REQUIRE(report);
     CHECK(report->below_width.result == "unsat");
+}
+
+// the README's table on the routing grid, run by tag: the whole search, and the first placement of
+// the placement model at its least width checked alone at increasing widths
+TEST_CASE("the scratch latch on the grid with twenty blocked placements", "[.][scratch-grid]") { solve_on_grid("scratch_latch", 20); }
+TEST_CASE("the scratch DICE latch on the grid with twenty blocked placements", "[.][scratch-grid]") { solve_on_grid("scratch_dice", 20); }
+TEST_CASE("the scratch toggle flip-flop on the grid with twenty blocked placements", "[.][scratch-grid]") { solve_on_grid("scratch_tff", 20); }
+
+TEST_CASE("one placement of the scratch toggle flip-flop on the grid", "[.][scratch-grid]")
+{
+    Recipe recipe = on_grid("scratch_tff", 20);
+    CellModel model(kit(), toy_cell("scratch_tff"), recipe);
+    int least = placement_width("scratch_tff", Implied{});
+    REQUIRE(least > 0);
+    Placement first = model.placements(least, 1).at(0);
+    for (int sites = least; sites <= least + 4; sites++) {
+        auto start = std::chrono::steady_clock::now();
+        std::string outcome;
+        bool routed = false;
+        try {
+            Check check = model.check_placement(sites, first, false);
+            outcome = check.result + ", " + std::to_string(check.rlimit_count) + " units";
+            routed = check.result == "sat";
+        } catch (const SolveError& e) {
+            outcome = e.what();
+        }
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        std::cout << "scratch_tff on the grid, placement 1 of " << least << " sites, at " << sites << " sites: "
+                  << outcome << ", " << seconds << " s\n";
+        if (routed)
+            break;
+    }
+}
+
+// placements of the toggle flip-flop at its least width on the grid, with and without the contact-line bound
+TEST_CASE("placements of the scratch toggle flip-flop on the grid with and without the contact-line bound", "[.][scratch-grid]")
+{
+    for (bool lines : {true, false}) {
+        CellModel model(kit(), toy_cell("scratch_tff"), on_grid("scratch_tff", 20));
+        Implied implied;
+        implied.lines = lines;
+        model.set_implied(implied);
+        auto start = std::chrono::steady_clock::now();
+        size_t count = model.placements(18, 5000).size();
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        std::cout << "scratch_tff on the grid at 18 sites, contact-line bound " << (lines ? "on" : "off") << ": "
+                  << count << " placements, " << seconds << " s\n";
+    }
 }

@@ -114,7 +114,28 @@ from 715d8c3, each on its own core, with the resource limit of udpix_ebufn_2
 | scratch_dice | 20 | 10 | not found: 20 placements blocked at 17 | 17 | | 1123 |
 | scratch_tff | 26 | 13 | not found: 20 placements blocked at 18 | 18 | | 887 |
 
-In those runs the placement model proved each width below its own in under a
+The same three cells on the routing grid ran as `build/gen/gen_tests "NAME"`
+for the test cases tagged `[scratch-grid]`, each strapped net of the recipe
+taking straps on the grid, built from the working tree of the routing grid's
+levels and contact-line bound (issue 22) before its commit, each on its own
+core beside other solves, at 200,000,000 units a check and at most 20 blocked
+placements a width.
+
+| Cell | Placement alone (sites) | First routing check | Seconds |
+|---|---|---|---|
+| scratch_latch | 11 | undecided at 11 sites | 139.4 |
+| scratch_dice | 17 | undecided at 17 sites | 171.2 |
+| scratch_tff | 18 | undecided at 18 sites | 223.3 |
+
+The first placement of the toggle flip-flop's placement model at 18 sites,
+checked alone at 18, 19, 20, 21 and 22 sites, was undecided at each (161.9,
+157.4, 156.0, 124.8 and 136.6 s). No check finished, so these runs give no
+core and no count to set resource limits from. At 18 sites the placement
+model of the flip-flop has 250 placements with the contact-line bound and
+1118 without it (`placements of the scratch toggle flip-flop on the grid
+with and without the contact-line bound`, 8.0 s and 20.4 s).
+
+In the track model's runs the placement model proved each width below its own in under a
 second (0.12 s at 16 sites for the DICE latch, 0.73 s at 17 for the toggle
 flip-flop). The placement model of 60a50cf, run on the DICE latch from a
 probe program outside the repository, returned unknown at 12 sites after
