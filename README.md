@@ -77,16 +77,16 @@ figures (36 a corner for `udpix_hitlatch_1`).
 | `doc/` | cell, generator, characterisation, radiation bench and block reference, and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
-In the clean-clone `.ci/run` of commit 7000446 on this 8-core machine, the
-stages took 311 s (test), 50 s (cells), 1 s (extract), 249 s (char), 4 s
-(enable), 65 s (block), 1 s (block-sim) and 22 s (signoff), 704 s in all.
+In the clean-clone `.ci/run` of commit 4978fe8 on this 8-core machine, the
+stages took 345 s (test), 46 s (cells), 1 s (extract), 218 s (char), 5 s
+(enable), 71 s (block), 0 s (block-sim) and 21 s (signoff), 708 s in all.
 The test stage is over its budget of 3 minutes because of the scratch cells'
-solves. In the clean clone of 2a85ef4, whose test stage took 357 s, the
-scratch latch's least width without the gap sum took 293 s and without the
-neighbour rule 185 s, the two scratch cells that do not route 168 s and 134 s
-until their limit of one blocked placement, and the placement widths of all
-three 108 s. The routing grid's tests took 21 s together, 14 s of it for the
-output-stage toy that stays a listed miss.
+solves and the grid's output-stage toy: in that run the scratch latch's least
+width without the gap sum took 277 s and without the neighbour rule 156 s,
+the two scratch cells that do not route 140 s and 114 s until their limit of
+one blocked placement, the placement widths of all three 99 s, and
+`toy_tff_out` on the routing grid 140 s. The grid's other tests took under
+18 s together.
 
 | Cell | Sites | Placement alone | Unsat at | Blocked (width: count) | Solve, median of 3 (s) |
 |---|---|---|---|---|---|
@@ -117,7 +117,7 @@ from 715d8c3, each on its own core, with the resource limit of udpix_ebufn_2
 The same three cells on the routing grid ran as `build/gen/gen_tests "NAME"`
 for the test cases tagged `[scratch-grid]`, each strapped net of the recipe
 taking straps on the grid, built from the working tree of the routing grid's
-levels and contact-line bound (issue 22) before its commit, each on its own
+levels and contact-line bound before its commit as 4978fe8, each on its own
 core beside other solves, at 200,000,000 units a check and at most 20 blocked
 placements a width.
 
