@@ -492,11 +492,38 @@ Limits of the grid
 
 * Pads and wire ends sit on line x. The hit latch's layout on the track model
   (7 sites, Metal1 and poly alone) puts three of its four gate contacts 85 nm
-  off their gate lines, and ends the ``HIT`` and ``RESET_B`` stretches, which
-  share one height, at the edges of their contacts. On the grid, with Metal1
-  and poly alone, it routes at 8 sites after all 35 placements at 7 were
-  blocked, in 1550 s on one core (``library:grid:udpix_hitlatch_1``), and the
-  kit's KLayout deck, run by hand, passed that layout.
+  off their gate lines, and its ``HIT`` and ``RESET_B`` stretches, which share
+  one height, end between lines, one of them at the edge of its contact. On
+  the grid, with Metal1 and poly alone, the cell routes at 8 sites after all
+  35 placements at 7 were blocked, in 1550 s on one core
+  (``library:grid:udpix_hitlatch_1``), and the kit's KLayout deck, run by
+  hand, passed that layout. Probe runs on the track model's placement at 7
+  sites, with relaxations that are not in the generator, show what the grid
+  lacks there:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Grid of this change, and
+       - Routing check (units, s)
+     * - nothing else
+       - unsat (66,019,002, 82)
+     * - no pin stretches
+       - sat (5,574,001, 2.3)
+     * - each stretch's span between its end lines 0.42 um shorter
+       - unsat (162,240,101, 482)
+     * - spacing next to a pad on a gate line without a vertical run eased by
+         85 nm and a cap, and a pad's clearance to other gates by 85 nm
+       - unsat (69,285,608, 80)
+     * - both, the span 0.34 um shorter
+       - unsat (126,532,674, 397)
+     * - both, the span 0.42 um shorter
+       - sat (21,796,601, 8.1)
+
+  The grid therefore needs both pads off their gate line, with the wire ended
+  at the contact, and stretches that reach past their end lines, before the
+  hit latch fits 7 sites. The probes were linked with this change's generator
+  and run at 1,000,000,000 units a check.
 * ``udpix_ebufn_2``'s split enable columns now hold both pads, but its pn and
   nn nets must pass the Z column. The track model's layout carries pn on a
   horizontal Metal2 trunk, and sg13g2_ebufn_2 links its enable gates with
@@ -520,8 +547,14 @@ Limits of the grid
   placement. On the scratch cells no routing check was decided within
   200,000,000 units (the README's table on the grid). The labels encoding
   decided one unsat placement of the hit latch in 80,566,420 units (100 s) and
-  the flow encoding in 119,222,643 (226 s), in probe programs outside the
-  repository linked with this change's generator.
+  the flow encoding in 119,222,643 (226 s), and on the scratch latch's first
+  check at 11 sites both stopped undecided at 200,000,000 units, labels after
+  128 s and flow after 375 s. With z3's ``smt.relevancy`` at 0, five
+  placements of the hit latch at 7 sites took 3.8 to 114 s against 6.2 to
+  83 s with the default (233 s against 182 s in all), and the scratch latch's
+  and DICE latch's first checks stayed undecided at 1,000,000,000 units (693 s
+  and 949 s), so the default stays. These runs used probe programs outside the
+  repository, linked with this change's generator.
 * ``toy_latch``, the 12-device transmission-gate latch, with Metal1 and poly
   alone: every placement at 9 sites blocked (33), and the first check at
   10 undecided after 100,000,000 units (39 s), in a probe program linked with
