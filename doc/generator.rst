@@ -334,6 +334,12 @@ most levels.
      - 0.63, 0.985, 1.35, 1.715, 2.08, 2.445, 2.81, 3.15
      - five channel levels, five of six gaps 0.365 um
 
+The tests ``the channel levels clear a block landing from each other where
+the channel leaves room``, ``the levels hold both pads of each split column``,
+``a split column whose channel has no room for two pads leaves the most
+levels`` and ``a row whose widest finger holds no contact is refused on the
+grid`` in ``gen/tests/test_grid.cpp`` hold these choices.
+
 Before, the levels lay on the contact pitch from rail to rail (0.63, 0.97,
 1.31, 1.65, 2.13, 2.47, 2.81 and 3.15 um): a 1.12 um PMOS over a 0.74 um
 NMOS then had one pad level, and every pin's stretch closed both levels

@@ -141,6 +141,25 @@ TEST_CASE("the levels hold both pads of each split column")
     CHECK(cell.levels.size() == 7);
 }
 
+TEST_CASE("a split column whose channel has no room for two pads leaves the most levels")
+{
+    Recipe r = on_grid(one_stage("toy_split_wide", {{"XP0", "XN0"}, {"XP1", "XN1"}}));
+    CellNetlist cell(test_kit(), toy_cell("toy_split_wide"), r);
+    REQUIRE(cell.gate_parts(0).size() == 2);
+    const Rules& R = cell.rules;
+    const int pad_half = R.cont / 2 + R.cont_poly;
+    int low = cell.nbase + cell.width_of(NROW, 0) + pad_half + cell.pad_keep;
+    int high = cell.ptop - cell.width_of(PROW, 0) - pad_half - cell.pad_keep;
+    CHECK(high - low < 2 * pad_half + R.poly_space);
+    CHECK(cell.levels.size() == 8);
+}
+
+TEST_CASE("a row whose widest finger holds no contact is refused on the grid")
+{
+    Recipe r = on_grid(one_stage("narrow_nmos", {{"XP0", "XN0"}}));
+    CHECK_THROWS_WITH(CellNetlist(test_kit(), toy_cell("narrow_nmos"), r), ContainsSubstring("holds no contact"));
+}
+
 TEST_CASE("a driver stage is the set of fingers that reaches a pin through diffusion")
 {
     CellNetlist latch = library_cell("udpix_hitlatch_1");
