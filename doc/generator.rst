@@ -443,11 +443,11 @@ recipe's ``labels`` selects one, labels by default.
 * Flow: every edge carries an integer flow, and every used node and present
   terminal takes one unit, so each hangs from its net's root through used
   edges.
+* Labels: every used node but a root takes exactly one parent across a used
+  edge, at a lower label.
 
 In both, gates and diffusions may pass the connection on, so a net may cross
 another's Metal1 on a poly bar and come back to Metal1 at another pad.
-* Labels: every used node but a root takes exactly one parent across a used
-  edge, at a lower label.
 
 Both give the same least widths on ``toy_inv2`` and ``toy_nand2`` (``flow and
 labels give the same least widths on the grid``). Labels add a few percent of
