@@ -325,8 +325,8 @@ void add_x_rules(Model& m)
 // its diffusions there and a net that a poly bar may carry past it, each take a Metal1 node of that
 // line. a diffusion there takes one level in its row, and every level that fits it where its run is
 // full. a left line exists where the left gap is broken in a row, and holds diffusions in those rows
-template <typename Touches, typename OnSide, typename Contacted>
-void add_contact_line_bound(Model& m, Touches touches, OnSide on_side, Contacted contacted)
+template <typename Beyond, typename OnSide, typename Contacted>
+void add_contact_line_bound(Model& m, Beyond beyond, OnSide on_side, Contacted contacted)
 {
     const CellNetlist& cell = m.cell;
     const int n = cell.columns();
@@ -386,13 +386,7 @@ void add_contact_line_bound(Model& m, Touches touches, OnSide on_side, Contacted
                         inner = m.c.bool_val(true);
                 z3::expr left = side == 1 ? inner : m.c.bool_val(false);
                 z3::expr right = side == 0 ? inner : m.c.bool_val(false);
-                for (int k = 0; k < n; k++) {
-                    if (k == i)
-                        continue;
-                    z3::expr there = touches(k, int(v));
-                    left = left || (m.before[k][i] && there);
-                    right = right || (m.before[i][k] && there);
-                }
+                beyond(i, int(v), left, right);
                 z3::expr crosses = (left && right && !own).simplify();
                 if (!crosses.is_false())
                     crossing = crossing + z3::ite(crosses, m.num(1), m.num(0));
@@ -435,6 +429,17 @@ void add_track_bound(Model& m)
         return any;
     };
 
+    // the net touches a column left of column i, or right of it
+    auto beyond = [&](int i, int net, z3::expr& left, z3::expr& right) {
+        for (int k = 0; k < n; k++) {
+            if (k == i)
+                continue;
+            z3::expr here = touches(k, net);
+            left = left || (m.before[k][i] && here);
+            right = right || (m.before[i][k] && here);
+        }
+    };
+
     for (int i = 0; i < n; i++) {
         z3::expr plain = m.num(0), all = m.num(0);
         for (size_t net = 0; net < cell.nets.size(); net++) {
@@ -446,13 +451,7 @@ void add_track_bound(Model& m)
             if (own)
                 continue;
             z3::expr left = on_side(i, 0, int(net)), right = on_side(i, 1, int(net));
-            for (int k = 0; k < n; k++) {
-                if (k == i)
-                    continue;
-                z3::expr here = touches(k, int(net));
-                left = left || (m.before[k][i] && here);
-                right = right || (m.before[i][k] && here);
-            }
+            beyond(i, int(net), left, right);
             z3::expr crossing = z3::ite((left && right).simplify(), m.num(1), m.num(0));
             all = all + crossing;
             if (grid || !cell.nets[net].metal2)
@@ -462,7 +461,7 @@ void add_track_bound(Model& m)
         m.solver.add(all <= (any_metal2 ? 2 * tracks : tracks));
     }
     if (grid && m.implied.lines)
-        add_contact_line_bound(m, touches, on_side, contacted);
+        add_contact_line_bound(m, beyond, on_side, contacted);
 }
 
 // each column but the first keeps a gap from its left neighbour that its own flips and sharing fix,
