@@ -283,9 +283,10 @@ part that will carry the cover, and every such part has a row in
        unsat.
      - Gate pads also on the neighbouring lines through a poly jog, and a
        conflict between lines is a bound on their x distance.
-     - ``an inverter routes on the grid with its proof at W - 1`` and ``two
+     - ``an inverter routes on the grid with its proof at W - 1``, ``two
        shapes on neighbouring lines clear M1.b exactly one grid unit wider``
-       in ``gen/tests/test_grid.cpp``.
+       and ``a placement and its mirror image route alike on the grid`` in
+       ``gen/tests/test_grid.cpp``.
    * - G3
      - high
      - A same-net U-turn leaves a 0.095 um notch, a wire on the lowest level
@@ -306,8 +307,10 @@ part that will carry the cover, and every such part has a row in
        clear of other nets along its whole length, and the channel levels are
        placed with most gaps at 0.365 um or more.
      - ``a pin's stretch keeps a level nearer than a block landing needs
-       clear, and leaves a farther one free`` and ``the channel levels clear
-       a block landing from each other where the channel leaves room`` in
+       clear, and leaves a farther one free``, ``a pin's stretch reaches past
+       its end node and keeps M1.b from the next shape on its level`` and
+       ``the channel levels clear a block landing from each other where the
+       channel leaves room`` in
        ``gen/tests/test_grid.cpp``. The block's ``routed`` check judges no grid
        cell yet (``library:grid:kit_drc``).
    * - G5
@@ -339,11 +342,13 @@ part that will carry the cover, and every such part has a row in
        ``gen/tests/test_grid.cpp``, and supplies keep full runs only in driver
        stages (``on the grid a supply run of a driver stage is full, and of
        another stage may be short``). The output-stage toy ``toy_tff_out``
-       routes at 7 sites with 6 proven unsat after 32 blocked placements
-       (``the counter bit's output stage routes on the grid``), with the
-       channel levels 0.375 um apart, the stretch rule by distance and full
-       supply runs in driver stages only; which of the three it needs was not
-       isolated. Not built yet: channel-edge
+       routes at 6 sites after 10 blocked placements there, and 5 sites has
+       no placement (``the counter bit's output stage routes on the grid``).
+       In 4978fe8, with the channel levels 0.375 um apart, the stretch rule by
+       distance and full supply runs in driver stages only, it routed at 7
+       sites after 32 blocked at 6; the stretches' reach and the pad
+       conflicts in the order of their near pair took it to 6. Which change
+       it needs was not isolated. Not built yet: channel-edge
        strips and spans (``library:grid:strips``, ``library:grid:spans``).
    * - G7
      - high

@@ -386,7 +386,11 @@ part, each a gate of its own. A pad of the PMOS part holds the part's poly
 down to the pad's lower edge, a pad of the NMOS part holds its poly up to the
 pad's upper edge, and the two ends keep Gat.b.
 
-Spacing is a conflict between used shapes. Two Metal1 nodes of neighbouring
+Spacing is a conflict between used shapes. A conflict between two lines
+holds under each pair of near lines that may hold them, in the order that pair
+gives; an earlier form took the order of the first pair it found, which kept
+pads off a gate line beside a shared neighbour's gate on one side only, so a
+placement could route where its mirror image did not. Two Metal1 nodes of neighbouring
 lines on one level that no edge joins keep the centre distance that M1.b
 needs, whether or not they are of one net, because the deck's M1.b is a rule
 on notches too. A contact whose Metal1 does not run on past both ends of one
@@ -423,7 +427,15 @@ only the pin's own run, passing straight through on a line, and the lines just
 past the stretch's ends keep from it, where they use that level, the x that
 M1.b needs past the landing's corner (0.255 um for a level 0.34 um away,
 0.22 um for one 0.355 um away). A level 0.365 um away or more stays free. The
-channel levels are placed so that most of their gaps are that wide. Where the recipe names
+channel levels are placed so that most of their gaps are that wide.
+
+A stretch's Metal1 may reach past the node at either end, where its wire
+stops, by a free length that makes up the 0.77 um. The reach keeps M1.b from
+every used node on its level beyond it, counting that node's cap or Via1
+landing, keeps the landing's clearance from used nodes of a level less than
+0.365 um away and from Via1 landings of the levels beside, and keeps half of
+M1.b from the cell edge. A stretch whose wire goes on past its end node
+reaches no further there. Where the recipe names
 Metal2 nets, no strap lies in a corridor from the stretch up or down to the
 cell edge.
 
@@ -451,7 +463,7 @@ another's Metal1 on a poly bar and come back to Metal1 at another pad.
 
 Both give the same least widths on ``toy_inv2`` and ``toy_nand2`` (``flow and
 labels give the same least widths on the grid``). Labels add a few percent of
-assertions and solved the toys up to four times faster.
+assertions and solved each toy faster, by 1.3 to 7 times.
 
 .. list-table::
    :header-rows: 1
@@ -465,33 +477,34 @@ assertions and solved the toys up to four times faster.
    * - ``toy_inv``
      - flow / labels
      - 4 / 4
-     - 1 / 1
-     - 1138 / 1193
-     - 0.14 / 0.11
+     - 4 / 1
+     - 1459 / 1514
+     - 3.19 / 0.44
    * - ``toy_inv2``
      - flow / labels
-     - 5 / 5
-     - 1 / 1
-     - 3053 / 3161
-     - 0.94 / 0.49
+     - 4 / 4
+     - 0 / 0
+     - 4470 / 4578
+     - 2.34 / 1.87
    * - ``toy_nand2``
      - flow / labels
-     - 5 / 5
-     - 1 / 1
-     - 3656 / 3764
-     - 1.98 / 0.47
+     - 4 / 4
+     - 0 / 0
+     - 5759 / 5867
+     - 0.74 / 0.47
    * - ``toy_oai21``, straps on ``qb``
      - flow / labels
-     - undecided at 6 sites after 50,000,000 units
+     - undecided at 5 sites after 50,000,000 units
      -
      -
-     - 150 / 79
+     - 51 / 33
 
-The figures come from ``build/gen/gen_tests "[grid-measure]"`` built from
-commit 545de37, on one core while three other solver runs shared the
-machine. The sg13g2
-cells of the same functions are 3 sites (``sg13g2_inv_1``) and 4 sites
-(``sg13g2_nand2_1``), so the grid's toys are one site wider.
+The figures come from ``build/gen/gen_tests "[grid-measure]"``, built from the
+working tree of the stretches' reach before its commit (the commit after
+0374e1b that adds ``a pin's stretch reaches past its end node``), on one core
+while other solver runs shared the machine. At 545de37 the toys were 4, 5
+and 5 sites. The sg13g2 cells of the same functions are 3 sites
+(``sg13g2_inv_1``) and 4 sites (``sg13g2_nand2_1``).
 
 Limits of the grid
 ~~~~~~~~~~~~~~~~~~
@@ -500,17 +513,18 @@ Limits of the grid
   (7 sites, Metal1 and poly alone) puts three of its four gate contacts 85 nm
   off their gate lines, and its ``HIT`` and ``RESET_B`` stretches, which share
   one height, end between lines, one of them at the edge of its contact. On
-  the grid, with Metal1 and poly alone, the cell routes at 8 sites after all
-  35 placements at 7 were blocked, in 1550 s on one core
-  (``library:grid:udpix_hitlatch_1``), and the kit's KLayout deck, run by
-  hand, passed that layout. Probe runs on the track model's placement at 7
-  sites, with relaxations that are not in the generator, show what the grid
-  lacks there:
+  the grid of 4978fe8, with Metal1 and poly alone, the cell routed at 8 sites
+  after all 35 placements at 7 were blocked, in 1550 s on one core, and the
+  kit's KLayout deck, run by hand, passed that layout. With stretches that
+  reach past their end nodes, a routing check at 7 sites is undecided after
+  200,000,000 units (``library:grid:udpix_hitlatch_1``). Probe runs on the
+  track model's placement at 7 sites, with relaxations that are not in the
+  generator, show what the grid lacks there:
 
   .. list-table::
      :header-rows: 1
 
-     * - Grid of this change, and
+     * - Grid of 4978fe8, and
        - Routing check (units, s)
      * - nothing else
        - unsat (66,019,002, 82)
@@ -525,13 +539,15 @@ Limits of the grid
        - unsat (126,532,674, 397)
      * - both, the span 0.42 um shorter
        - sat (21,796,601, 8.1)
+     * - stretches that reach past their end nodes, and pad conflicts in the
+         order of their near pair (the generator after 4978fe8)
+       - unsat (289,377,937, 369)
 
-  The grid therefore needs both pads off their gate line, with the wire ended
-  at the contact, and stretches that reach past their end lines, before the
-  hit latch fits 7 sites. The probes were linked with this change's generator
-  and run at 1,000,000,000 units a check.
+  The grid therefore needs pads off their gate line, with the wire ended at
+  the contact, besides the stretches' reach, before the hit latch fits 7
+  sites. The probes were run at 1,000,000,000 units a check.
 * ``udpix_ebufn_2``'s split enable columns now hold both pads, but its pn and
-  nn nets must pass the Z column. The track model's layout carries pn on a
+  nn nets must pass the Z column, and no placement routes at 9 sites. The track model's layout carries pn on a
   horizontal Metal2 trunk, and sg13g2_ebufn_2 links its enable gates with
   channel poly across the cuts of its split columns. The grid has vertical
   Metal2 straps only and poly bars between neighbouring whole gates only, and

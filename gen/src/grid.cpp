@@ -154,6 +154,7 @@ struct Grid {
     void roots();
     void area();
     void stretches();
+    void reach(const Stretch& st, int l, int k, const z3::expr& le, const z3::expr& re);
     void counts();
 
     z3::expr any_used(const std::vector<int>& list) const
@@ -163,27 +164,19 @@ struct Grid {
             terms.push_back(m.edges[e].used);
         return any_of(c, terms);
     }
-    bool is_near(int a, int b, z3::expr& when) const
+    // keeps lines a and b units apart in x under cond, wherever a pair of near lines holds them, in
+    // the order that pair gives
+    void apart(int a, int b, const z3::expr& cond, int units)
     {
-        for (auto& p : m.near_lines)
-            if (p.between < 0 && ((p.a == a && p.b == b) || (p.a == b && p.b == a))) {
-                when = p.when;
-                return true;
-            }
-        for (auto& p : m.near_lines)
-            if (p.between >= 0 && ((p.a == a && p.b == b) || (p.a == b && p.b == a))) {
-                when = p.when;
-                return true;
-            }
-        return false;
-    }
-    // x distance of two near lines, whichever lies left
-    z3::expr apart(int a, int b, int units) const
-    {
-        for (auto& p : m.near_lines)
+        for (auto& p : m.near_lines) {
             if (p.a == a && p.b == b)
-                return distance(a, b) >= units;
-        return distance(b, a) >= units;
+                s.add(z3::implies(p.when && cond, distance(a, b) >= units));
+            else if (p.a == b && p.b == a)
+                s.add(z3::implies(p.when && cond, distance(b, a) >= units));
+            else
+                continue;
+            m.conflicts++;
+        }
     }
 };
 
@@ -645,7 +638,8 @@ void Grid::poly_conflicts()
             int other = pair.a == lp ? pair.b : pair.b == lp ? pair.a : -1;
             if (other < 0 || line(other).kind != GATE_LINE || other == gate_line(p))
                 continue;
-            s.add(z3::implies(pair.when && up, apart(lp, other, pad_gate)));
+            z3::expr d = pair.a == lp ? distance(lp, other) : distance(other, lp);
+            s.add(z3::implies(pair.when && up, d >= pad_gate));
             m.conflicts++;
         }
 
@@ -668,11 +662,7 @@ void Grid::poly_conflicts()
                 m.conflicts++;
                 continue;
             }
-            z3::expr when(c);
-            if (is_near(lp, lq, when)) {
-                s.add(z3::implies(when && up && uq, apart(lp, lq, pad_pitch)));
-                m.conflicts++;
-            }
+            apart(lp, lq, up && uq, pad_pitch);
         }
     }
 
@@ -695,13 +685,8 @@ void Grid::poly_conflicts()
                 m.conflicts++;
                 continue;
             }
-            for (int end : {gl, hl}) {
-                z3::expr when(c);
-                if (is_near(lp, end, when)) {
-                    s.add(z3::implies(when && bar.used && m.edges[p].used, apart(lp, end, pad_gate)));
-                    m.conflicts++;
-                }
-            }
+            for (int end : {gl, hl})
+                apart(lp, end, bar.used && m.edges[p].used, pad_gate);
         }
     }
 }
@@ -930,6 +915,10 @@ void Grid::stretches()
         st.right = m.var(name_of("stretch.right", v));
         st.level = m.var(name_of("stretch.level", v));
         st.up = m.flag(name_of("stretch.up", v));
+        st.reach_left = m.var(name_of("stretch.reach_left", v));
+        st.reach_right = m.var(name_of("stretch.reach_right", v));
+        s.add(st.reach_left >= 0 && st.reach_left <= stretch_span);
+        s.add(st.reach_right >= 0 && st.reach_right <= stretch_span);
         auto in = [&](int l, int k) { return m.flag(name_of("in", v, l, k)); };
         z3::expr_vector lefts(c), rights(c);
         for (size_t l = 0; l < m.lines.size(); l++) {
@@ -951,6 +940,8 @@ void Grid::stretches()
                 lefts.push_back(le);
                 rights.push_back(re);
                 st.left_end.push_back({node_id, le});
+                st.right_end.push_back({node_id, re});
+                reach(st, int(l), k, le, re);
 
                 // the landing over the stretch against neighbouring levels: only the pin's own run may
                 // pass, straight through on the line
@@ -966,20 +957,12 @@ void Grid::stretches()
                     s.add(z3::implies(inside && node(beside).used, node(beside).on[v] && run && !any_used(hleft[beside]) &&
                                                                        !any_used(hright[beside]) && !m.cap_left[beside] &&
                                                                        !m.cap_right[beside]));
-                    for (auto& p : m.near_lines) {
-                        if (p.between >= 0)
-                            continue;
-                        if (p.a == int(l))
-                            s.add(z3::implies(p.when && re && used(p.b, kk), distance(p.a, p.b) >= end_clear));
-                        if (p.b == int(l))
-                            s.add(z3::implies(p.when && le && used(p.a, kk), distance(p.a, p.b) >= end_clear));
-                    }
                 }
             }
         }
         s.add(z3::atmost(lefts, 1) && z3::atleast(lefts, 1));
         s.add(z3::atmost(rights, 1) && z3::atleast(rights, 1));
-        s.add(st.right - st.left >= stretch_span);
+        s.add(st.right + st.reach_right - (st.left - st.reach_left) >= stretch_span);
 
         // no strap in the corridor from the stretch up or down to the cell edge, so that a block's
         // Metal2 reaches the pin wherever the cell is placed
@@ -988,11 +971,51 @@ void Grid::stretches()
                 for (int k = 0; k < K; k++) {
                     z3::expr side = (st.up && k >= st.level - 1) || (!st.up && k <= st.level + 1);
                     z3::expr x = line(int(l)).x;
-                    s.add(z3::implies(node(m.strap_at[l][k]).used && side,
-                                      x + strap_pitch <= st.left || x >= st.right + strap_pitch));
+                    s.add(z3::implies(node(m.strap_at[l][k]).used && side, x + strap_pitch <= st.left - st.reach_left ||
+                                                                              x >= st.right + st.reach_right + strap_pitch));
                 }
         }
         m.stretches.push_back(st);
+    }
+}
+
+// a stretch's Metal1 may reach past the node at either end, where the wire stops, to make up its
+// length; the reach keeps M1.b from every shape on its level beyond, the landing's clearance from the
+// levels beside, and half of M1.b from the cell edge
+void Grid::reach(const Stretch& st, int l, int k, const z3::expr& le, const z3::expr& re)
+{
+    const int v = metal(l, k);
+    const int half = m.u(R.m1_width / 2), edge = m.u((R.m1_space / 2 + R.grid - 1) / R.grid * R.grid);
+    s.add(z3::implies(re && any_used(hright[v]), st.reach_right == 0));
+    s.add(z3::implies(le && any_used(hleft[v]), st.reach_left == 0));
+    s.add(z3::implies(re, line(l).x + half + st.reach_right + edge <= m.width));
+    s.add(z3::implies(le, line(l).x - half - st.reach_left >= edge));
+    for (size_t o = 0; o < m.lines.size(); o++) {
+        if (int(o) == l)
+            continue;
+        z3::expr right_of = distance(l, int(o)) > 0;
+        z3::expr d_right = distance(l, int(o)), d_left = distance(int(o), l);
+        int w = metal(int(o), k);
+        z3::expr wide_left = m.cap_left[w] || m.via_at[w], wide_right = m.cap_right[w] || m.via_at[w];
+        s.add(z3::implies(re && right_of && node(w).used,
+                          d_right >= wire + st.reach_right + z3::ite(wide_left, m.num(cap), m.num(0))));
+        s.add(z3::implies(le && !right_of && node(w).used,
+                          d_left >= wire + st.reach_left + z3::ite(wide_right, m.num(cap), m.num(0))));
+        for (int dk : {-1, 1}) {
+            int kk = k + dk;
+            if (kk < 0 || kk >= K)
+                continue;
+            int end_clear = landing_end(k, kk);
+            if (end_clear >= 0) {
+                s.add(z3::implies(re && right_of && used(int(o), kk), d_right >= end_clear + st.reach_right));
+                s.add(z3::implies(le && !right_of && used(int(o), kk), d_left >= end_clear + st.reach_left));
+            }
+            if (any_metal2) {
+                const z3::expr& via = m.via_at[metal(int(o), kk)];
+                s.add(z3::implies(re && right_of && via && st.reach_right > 0, d_right >= landing_beside + st.reach_right));
+                s.add(z3::implies(le && !right_of && via && st.reach_left > 0, d_left >= landing_beside + st.reach_left));
+            }
+        }
     }
 }
 

@@ -99,11 +99,20 @@ CellView draw_grid(const Model& m, const z3::model& solution)
     }
     sheet.gate_lines();
 
-    // each pin's label at the left end of its stretch
-    for (auto& st : m.stretches)
+    // each pin's stretch reaches past its end nodes, and its label sits at the left end
+    for (auto& st : m.stretches) {
         for (auto& [k, flag] : st.left_end)
-            if (sheet.truth(flag))
-                sheet.label_at[st.net] = {line_x[m.nodes[k].line], level_y(m.nodes[k].level)};
+            if (sheet.truth(flag)) {
+                long cx = line_x[m.nodes[k].line], cy = level_y(m.nodes[k].level);
+                sheet.metal1(st.net, cx - half - sheet.nm(st.reach_left), cy - half, cx, cy + half);
+                sheet.label_at[st.net] = {cx, cy};
+            }
+        for (auto& [k, flag] : st.right_end)
+            if (sheet.truth(flag)) {
+                long cx = line_x[m.nodes[k].line], cy = level_y(m.nodes[k].level);
+                sheet.metal1(st.net, cx, cy - half, cx + half + sheet.nm(st.reach_right), cy + half);
+            }
+    }
     return sheet.finish(ends);
 }
 

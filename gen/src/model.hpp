@@ -141,11 +141,15 @@ struct GateNode {
 
 // a pin's stretch of Metal1 on one level, kept for a block via
 struct Stretch {
-    explicit Stretch(z3::context& c) : left(c.int_val(0)), right(left), level(left), up(c.bool_val(true)) {}
+    explicit Stretch(z3::context& c)
+        : left(c.int_val(0)), right(left), reach_left(left), reach_right(left), level(left), up(c.bool_val(true))
+    {
+    }
     int net = -1;
     z3::expr left, right;                 // x of its end lines
+    z3::expr reach_left, reach_right;     // Metal1 past the end lines' nodes
     z3::expr level, up;                   // its level, and whether its Metal2 corridor runs up
-    std::vector<std::pair<int, z3::expr>> left_end;  // metal node at the left end, flag
+    std::vector<std::pair<int, z3::expr>> left_end, right_end;  // metal node at each end, flag
 };
 
 // two lines that can lie closer than the widest spacing the grid needs; a lies left of b

@@ -306,14 +306,38 @@ TEST_CASE("a pin's stretch keeps a level nearer than a block landing needs clear
     // levels 0 and 1 lie 0.355 um apart, under the 0.365 um a landing needs, and 3 and 4 0.365 um
     REQUIRE(y[1] - y[0] < clear);
     REQUIRE(y[4] - y[3] >= clear);
-    z3::expr near = stretch_from(p, "A", GATE_LINE, 1);
+    z3::expr near = stretch_from(p, "A", LEFT_LINE, 1);
+    z3::expr between = stretch_from(p, "A", GATE_LINE, 1);
     z3::expr far = stretch_from(p, "A", LEFT_LINE, 3);
     REQUIRE(!near.is_false());
     REQUIRE(!far.is_false());
-    // a stretch on level 1 passes the contact line whose contact sits on level 0
+    // a stretch on level 1 may not start over the contact line whose contact sits on level 0, and may
+    // start between the contact lines, reaching past its end nodes
     CHECK(p.check(near) == z3::unsat);
+    CHECK(p.check(between) == z3::sat);
     CHECK(p.check(far) == z3::sat);
     CHECK(p.check(far && p.node(0, LEFT_LINE, 4).on[p.net("Y")]) == z3::sat);
+}
+
+TEST_CASE("a pin's stretch reaches past its end node and keeps M1.b from the next shape on its level")
+{
+    Recipe r = on_grid(one_stage("toy_inv", {{"XP0", "XN0"}}));
+    const int reach = 20;
+    for (int apart : {68 + reach, 67 + reach}) {
+        Probe p("toy_inv", r, 6, false);
+        const Stretch* st = nullptr;
+        for (auto& s : p.m->stretches)
+            if (s.net == p.net("A"))
+                st = &s;
+        REQUIRE(st);
+        z3::expr start = stretch_from(p, "A", GATE_LINE, 3);
+        REQUIRE(!start.is_false());
+        // the output's contact column runs through level 3 on the left line
+        p.m->solver.add(start && st->reach_left == reach && p.node(0, LEFT_LINE, 3).on[p.net("Y")]);
+        p.m->solver.add(p.x(0, GATE_LINE) - p.x(0, LEFT_LINE) == apart);
+        INFO(apart << " units apart");
+        CHECK(p.check() == (apart == 68 + reach ? z3::sat : z3::unsat));
+    }
 }
 
 TEST_CASE("a strap shorter than Mn.d needs is refused")
@@ -336,6 +360,22 @@ TEST_CASE("a recipe that gives the grid track straps is refused")
     r.straps.clear();
     r.metal2_nets = {"VSS"};
     CHECK_THROWS_WITH(CellNetlist(test_kit(), toy_cell("toy_inv"), r), ContainsSubstring("supply"));
+}
+
+TEST_CASE("a placement and its mirror image route alike on the grid")
+{
+    // toy_inv2 at 4 sites has one placement and its mirror image; before pad conflicts took the order
+    // of their near lines from the pair that held, only one of the two routed
+    Recipe r = on_grid(one_stage("toy_inv2", two));
+    CellModel model(test_kit(), toy_cell("toy_inv2"), r);
+    Implied implied = Implied::all(true);
+    implied.mirror = false;
+    model.set_implied(implied);
+    auto placements = model.placements(4, 8);
+    REQUIRE(placements.size() == 2);
+    CHECK(placements[0].order[0] == placements[1].order[1]);
+    for (auto& placement : placements)
+        CHECK(model.check_placement(4, placement, false).result == "sat");
 }
 
 TEST_CASE("the grid routes a gap shared in both rows, broken in both and broken in one row only")
@@ -407,15 +447,15 @@ TEST_CASE("the implied rules keep the least width on the grid")
                       {{"all", Implied::all(true)}, {"none", Implied::all(false)}});
 }
 
-// the counter bit's output stage as a toy, which routes at 7 sites after its 32 placements at 6 are blocked
+// the counter bit's output stage as a toy, which routes at 6 sites after 10 placements there are blocked
 TEST_CASE("the counter bit's output stage routes on the grid")
 {
     Recipe r = on_grid(one_stage("toy_tff_out", {{"XP9", "XN9"}, {"XP11", "XN11"}, {"XP12", "XN12"}}), true);
     r.rlimit = 20000000;
-    r.max_blocked = 40;
+    r.max_blocked = 20;
     CellModel model(test_kit(), toy_cell("toy_tff_out"), r);
     SolveReport report = model.solve();
-    CHECK(report.sites == 7);
+    CHECK(report.sites == 6);
     CHECK(report.below_width.result == "unsat");
 }
 

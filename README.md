@@ -127,6 +127,9 @@ placements a width.
 | scratch_dice | 17 | undecided at 17 sites | 171.2 |
 | scratch_tff | 18 | undecided at 18 sites | 223.3 |
 
+With the stretches' reach of the commit after 0374e1b, built from its working
+tree before the commit, the same three first checks were again undecided at
+200,000,000 units (235, 288 and 357 s, with other runs sharing the machine).
 The first placement of the toggle flip-flop's placement model at 18 sites,
 checked alone at 18, 19, 20, 21 and 22 sites, was undecided at each (161.9,
 157.4, 156.0, 124.8 and 136.6 s). No check finished, so these runs give no
