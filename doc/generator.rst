@@ -554,8 +554,10 @@ Limits of the grid
   the cell has no layout on it at 9 sites (``library:grid:udpix_ebufn_2``).
 * No library cell is routed on the grid, so signoff's DRC and LVS judge no
   grid layout in CI. The kit's KLayout deck (``run_drc.py``), run by hand,
-  passed ``toy_inv``, ``toy_inv2`` and ``toy_nand2`` as the grid draws them
-  before this change's levels, and ``toy_inv2`` with a strap on ``m``. Its
+  passed ``toy_inv``, ``toy_inv2`` and ``toy_nand2`` as the grid drew them
+  before the channel levels of 4978fe8, ``toy_inv2`` with a strap on ``m``,
+  and ``toy_inv2`` at 4 sites and ``toy_tff_out`` at 6 with stretches that
+  reach past their end nodes (cbb69c3). Its
   first run found a Gat.b notch between a pad on a neighbouring line and its
   gate, which the jog as high as the pad now closes.
 * Diffusion strips sit at their rail side only, poly runs in the channel only,

@@ -77,16 +77,16 @@ figures (36 a corner for `udpix_hitlatch_1`).
 | `doc/` | cell, generator, characterisation, radiation bench and block reference, and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
-In the clean-clone `.ci/run` of commit 4978fe8 on this 8-core machine, the
-stages took 345 s (test), 46 s (cells), 1 s (extract), 218 s (char), 5 s
-(enable), 71 s (block), 0 s (block-sim) and 21 s (signoff), 708 s in all.
+In the clean-clone `.ci/run` of commit cbb69c3 on this 8-core machine, the
+stages took 332 s (test), 52 s (cells), 1 s (extract), 232 s (char), 5 s
+(enable), 57 s (block), 0 s (block-sim) and 18 s (signoff), 697 s in all.
 The test stage is over its budget of 3 minutes because of the scratch cells'
 solves and the grid's output-stage toy: in that run the scratch latch's least
-width without the gap sum took 277 s and without the neighbour rule 156 s,
-the two scratch cells that do not route 140 s and 114 s until their limit of
-one blocked placement, the placement widths of all three 99 s, and
-`toy_tff_out` on the routing grid 140 s. The grid's other tests took under
-18 s together.
+width without the gap sum took 259 s and without the neighbour rule 171 s,
+the two scratch cells that do not route 143 s and 129 s until their limit of
+one blocked placement, the placement widths of all three 117 s, and
+`toy_tff_out` on the routing grid 93 s. The grid's other tests took 32 s
+together.
 
 | Cell | Sites | Placement alone | Unsat at | Blocked (width: count) | Solve, median of 3 (s) |
 |---|---|---|---|---|---|
