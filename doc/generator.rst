@@ -334,8 +334,10 @@ most levels.
      - 0.63, 0.985, 1.35, 1.715, 2.08, 2.445, 2.81, 3.15
      - five channel levels, five of six gaps 0.365 um
 
-The tests ``the channel levels clear a block landing from each other where
-the channel leaves room``, ``the levels hold both pads of each split column``,
+The tests ``the grid's levels sit on the contact pitch over the diffusions and
+keep M1.e from the rails`` (``toy_inv``), ``the channel levels clear a block
+landing from each other where the channel leaves room`` (the hit latch),
+``the levels hold both pads of each split column`` (``udpix_ebufn_2``),
 ``a split column whose channel has no room for two pads leaves the most
 levels`` and ``a row whose widest finger holds no contact is refused on the
 grid`` in ``gen/tests/test_grid.cpp`` hold these choices.

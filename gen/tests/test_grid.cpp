@@ -95,6 +95,8 @@ TEST_CASE("the grid's levels sit on the contact pitch over the diffusions and ke
     const Rules& R = cell.rules;
     const int pitch = R.m1_width + R.m1_space;
     REQUIRE(cell.levels.size() == 8);
+    // five channel levels, five of their six gaps 0.365 um
+    CHECK(cell.levels == std::vector<int>{630, 985, 1350, 1715, 2080, 2445, 2810, 3150});
     CHECK(cell.levels.front() == cell.nbase + R.cont_act + R.cont / 2);
     CHECK(cell.levels.back() == cell.ptop - R.cont_act - R.cont / 2);
     CHECK(cell.levels[7] - cell.levels[6] == pitch);
@@ -138,7 +140,7 @@ TEST_CASE("the levels hold both pads of each split column")
     }
     CHECK(split == 2);
     // the pair takes the channel, which then holds two levels, not three
-    CHECK(cell.levels.size() == 7);
+    CHECK(cell.levels == std::vector<int>{630, 970, 1465, 1960, 2470, 2810, 3150});
 }
 
 TEST_CASE("a split column whose channel has no room for two pads leaves the most levels")
