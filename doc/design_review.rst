@@ -342,8 +342,8 @@ part that will carry the cover, and every such part has a row in
        ``gen/tests/test_grid.cpp``, and supplies keep full runs only in driver
        stages (``on the grid a supply run of a driver stage is full, and of
        another stage may be short``). The output-stage toy ``toy_tff_out``
-       routes at 6 sites after 10 blocked placements there, and 5 sites has
-       no placement (``the counter bit's output stage routes on the grid``).
+       routes at 6 sites, and 5 sites has no placement (``the counter bit's
+       output stage routes on the grid``).
        In 4978fe8, with the channel levels 0.375 um apart, the stretch rule by
        distance and full supply runs in driver stages only, it routed at 7
        sites after 32 blocked at 6; the stretches' reach and the pad

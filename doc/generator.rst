@@ -465,7 +465,7 @@ another's Metal1 on a poly bar and come back to Metal1 at another pad.
 
 Both give the same least widths on ``toy_inv2`` and ``toy_nand2`` (``flow and
 labels give the same least widths on the grid``). Labels add a few percent of
-assertions and solved each toy faster, by 1.3 to 7 times.
+assertions and solved each toy faster, by 2.9 to 6 times.
 
 .. list-table::
    :header-rows: 1
@@ -479,32 +479,33 @@ assertions and solved each toy faster, by 1.3 to 7 times.
    * - ``toy_inv``
      - flow / labels
      - 4 / 4
-     - 4 / 1
+     - 3 / 1
      - 1459 / 1514
-     - 3.19 / 0.44
+     - 2.28 / 0.52
    * - ``toy_inv2``
      - flow / labels
      - 4 / 4
      - 0 / 0
      - 4470 / 4578
-     - 2.34 / 1.87
+     - 2.72 / 0.45
    * - ``toy_nand2``
      - flow / labels
      - 4 / 4
      - 0 / 0
      - 5759 / 5867
-     - 0.74 / 0.47
+     - 1.15 / 0.39
    * - ``toy_oai21``, straps on ``qb``
      - flow / labels
      - undecided at 5 sites after 50,000,000 units
      -
      -
-     - 51 / 33
+     - 46 / 27
 
 The figures come from ``build/gen/gen_tests "[grid-measure]"``, built from the
-working tree of the stretches' reach before its commit (the commit after
-0374e1b that adds ``a pin's stretch reaches past its end node``), on one core
-while other solver runs shared the machine. At 545de37 the toys were 4, 5
+working tree after cbb69c3 with the reach's spacing fix (the commit that adds
+``a pin's wire may go on past its stretch's end node at the least line
+distance``), before its commit, on one core while other solver runs shared
+the machine. At 545de37 the toys were 4, 5
 and 5 sites. The sg13g2 cells of the same functions are 3 sites
 (``sg13g2_inv_1``) and 4 sites (``sg13g2_nand2_1``).
 
@@ -518,10 +519,13 @@ Limits of the grid
   the grid of 4978fe8, with Metal1 and poly alone, the cell routed at 8 sites
   after all 35 placements at 7 were blocked, in 1550 s on one core, and the
   kit's KLayout deck, run by hand, passed that layout. With stretches that
-  reach past their end nodes, a routing check at 7 sites is undecided after
-  200,000,000 units (``library:grid:udpix_hitlatch_1``). Probe runs on the
-  track model's placement at 7 sites, with relaxations that are not in the
-  generator, show what the grid lacks there:
+  reach past their end nodes, as the generator after cbb69c3 draws them, the
+  grid routes it at 7 sites after 2 blocked placements, and signoff's DRC,
+  LVS, PEX, LEF and abutment checks passed that layout in a trial clone, but
+  the solve takes 201.6 s on one core (``library:grid:udpix_hitlatch_1``).
+  Probe runs on the track model's own placement at 7 sites, with relaxations
+  that are not in the generator, showed what the grid of 4978fe8 lacked
+  there:
 
   .. list-table::
      :header-rows: 1
@@ -542,12 +546,13 @@ Limits of the grid
      * - both, the span 0.42 um shorter
        - sat (21,796,601, 8.1)
      * - stretches that reach past their end nodes, and pad conflicts in the
-         order of their near pair (the generator after 4978fe8)
+         order of their near pair (cbb69c3)
        - unsat (289,377,937, 369)
 
-  The grid therefore needs pads off their gate line, with the wire ended at
-  the contact, besides the stretches' reach, before the hit latch fits 7
-  sites. The probes were run at 1,000,000,000 units a check.
+  The probes were run at 1,000,000,000 units a check. cbb69c3 kept a reach's
+  end M1.b from the next node on its level even where the stretch's wire went
+  on past its end node; without that, the search found another placement at
+  7 sites that routes.
 * ``udpix_ebufn_2``'s split enable columns now hold both pads, but its pn and
   nn nets must pass the Z column, and no placement routes at 9 sites. The track model's layout carries pn on a
   horizontal Metal2 trunk, and sg13g2_ebufn_2 links its enable gates with

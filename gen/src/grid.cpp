@@ -986,8 +986,11 @@ void Grid::reach(const Stretch& st, int l, int k, const z3::expr& le, const z3::
 {
     const int v = metal(l, k);
     const int half = m.u(R.m1_width / 2), edge = m.u((R.m1_space / 2 + R.grid - 1) / R.grid * R.grid);
-    s.add(z3::implies(re && any_used(hright[v]), st.reach_right == 0));
-    s.add(z3::implies(le && any_used(hleft[v]), st.reach_left == 0));
+    // where the wire goes on past the end node, the reach is nil and the wire's own spacing holds
+    const z3::expr on_right = any_used(hright[v]), on_left = any_used(hleft[v]);
+    const z3::expr stops_right = re && !on_right, stops_left = le && !on_left;
+    s.add(z3::implies(re && on_right, st.reach_right == 0));
+    s.add(z3::implies(le && on_left, st.reach_left == 0));
     s.add(z3::implies(re, line(l).x + half + st.reach_right + edge <= m.width));
     s.add(z3::implies(le, line(l).x - half - st.reach_left >= edge));
     for (size_t o = 0; o < m.lines.size(); o++) {
@@ -997,9 +1000,9 @@ void Grid::reach(const Stretch& st, int l, int k, const z3::expr& le, const z3::
         z3::expr d_right = distance(l, int(o)), d_left = distance(int(o), l);
         int w = metal(int(o), k);
         z3::expr wide_left = m.cap_left[w] || m.via_at[w], wide_right = m.cap_right[w] || m.via_at[w];
-        s.add(z3::implies(re && right_of && node(w).used,
+        s.add(z3::implies(stops_right && right_of && node(w).used,
                           d_right >= wire + st.reach_right + z3::ite(wide_left, m.num(cap), m.num(0))));
-        s.add(z3::implies(le && !right_of && node(w).used,
+        s.add(z3::implies(stops_left && !right_of && node(w).used,
                           d_left >= wire + st.reach_left + z3::ite(wide_right, m.num(cap), m.num(0))));
         for (int dk : {-1, 1}) {
             int kk = k + dk;

@@ -342,6 +342,31 @@ TEST_CASE("a pin's stretch reaches past its end node and keeps M1.b from the nex
     }
 }
 
+TEST_CASE("a pin's wire may go on past its stretch's end node at the least line distance")
+{
+    Recipe r = on_grid(one_stage("toy_inv", {{"XP0", "XN0"}}));
+    Probe p("toy_inv", r, 6, false);
+    const Stretch* st = nullptr;
+    for (auto& s : p.m->stretches)
+        if (s.net == p.net("A"))
+            st = &s;
+    REQUIRE(st);
+    const int level = 3;
+    z3::expr end = p.c.bool_val(false);
+    for (auto& [node, flag] : st->right_end)
+        if (p.m->nodes[node].line == p.m->line_of(0, GATE_LINE) && p.m->nodes[node].level == level)
+            end = flag;
+    REQUIRE(!end.is_false());
+    int gate = p.m->node_at[p.m->line_of(0, GATE_LINE)][level];
+    z3::expr joined = p.c.bool_val(false);
+    for (int e : p.m->nodes[gate].edges)
+        if (p.m->edges[e].kind == HORIZONTAL && p.m->nodes[p.m->edges[e].b].line == p.m->line_of(0, RIGHT_LINE))
+            joined = p.m->edges[e].used;
+    p.m->solver.add(end && joined);
+    // the right line holds a contact, so it lies 0.255 um from the gate at least
+    CHECK(p.check(p.x(0, RIGHT_LINE) - p.x(0, GATE_LINE) == 51) == z3::sat);
+}
+
 TEST_CASE("a strap shorter than Mn.d needs is refused")
 {
     Recipe r = on_grid(one_stage("toy_inv", {{"XP0", "XN0"}}));
@@ -449,12 +474,10 @@ TEST_CASE("the implied rules keep the least width on the grid")
                       {{"all", Implied::all(true)}, {"none", Implied::all(false)}});
 }
 
-// the counter bit's output stage as a toy, which routes at 6 sites after 10 placements there are blocked
+// the counter bit's output stage as a toy, which routes at 6 sites, where 5 have no placement
 TEST_CASE("the counter bit's output stage routes on the grid")
 {
     Recipe r = on_grid(one_stage("toy_tff_out", {{"XP9", "XN9"}, {"XP11", "XN11"}, {"XP12", "XN12"}}), true);
-    r.rlimit = 20000000;
-    r.max_blocked = 20;
     CellModel model(test_kit(), toy_cell("toy_tff_out"), r);
     SolveReport report = model.solve();
     CHECK(report.sites == 6);
