@@ -2,6 +2,7 @@
 #include <chrono>
 #include <iostream>
 #include <memory>
+#include <stdexcept>
 #include <string>
 
 #include <catch2/catch_test_macros.hpp>
@@ -56,6 +57,13 @@ struct Probe {
     }
 
     int net(const std::string& name) const { return cell.net_index.at(name); }
+    const Stretch& stretch(const std::string& pin) const
+    {
+        for (auto& s : m->stretches)
+            if (s.net == net(pin))
+                return s;
+        throw std::runtime_error("no stretch for " + pin);
+    }
     const Node& node(int column, LineKind kind, int level) const { return m->nodes[m->node_at[m->line_of(column, kind)][level]]; }
     z3::expr x(int column, LineKind kind) const { return m->lines[m->line_of(column, kind)].x; }
     z3::check_result check() { return m->solver.check(); }
@@ -289,11 +297,9 @@ TEST_CASE("two nodes of one net on neighbouring lines that no edge joins keep M1
 // a stretch's left end at one node, or false where the stretch cannot start there
 z3::expr stretch_from(Probe& p, const std::string& net, LineKind kind, int level)
 {
-    for (auto& s : p.m->stretches)
-        if (s.net == p.net(net))
-            for (auto& [node, flag] : s.left_end)
-                if (p.m->nodes[node].line == p.m->line_of(0, kind) && p.m->nodes[node].level == level)
-                    return flag;
+    for (auto& [node, flag] : p.stretch(net).left_end)
+        if (p.m->nodes[node].line == p.m->line_of(0, kind) && p.m->nodes[node].level == level)
+            return flag;
     return p.c.bool_val(false);
 }
 
@@ -327,15 +333,10 @@ TEST_CASE("a pin's stretch reaches past its end node and keeps M1.b from the nex
     const int reach = 20;
     for (int apart : {68 + reach, 67 + reach}) {
         Probe p("toy_inv", r, 6, false);
-        const Stretch* st = nullptr;
-        for (auto& s : p.m->stretches)
-            if (s.net == p.net("A"))
-                st = &s;
-        REQUIRE(st);
         z3::expr start = stretch_from(p, "A", GATE_LINE, 3);
         REQUIRE(!start.is_false());
         // the output's contact column runs through level 3 on the left line
-        p.m->solver.add(start && st->reach_left == reach && p.node(0, LEFT_LINE, 3).on[p.net("Y")]);
+        p.m->solver.add(start && p.stretch("A").reach_left == reach && p.node(0, LEFT_LINE, 3).on[p.net("Y")]);
         p.m->solver.add(p.x(0, GATE_LINE) - p.x(0, LEFT_LINE) == apart);
         INFO(apart << " units apart");
         CHECK(p.check() == (apart == 68 + reach ? z3::sat : z3::unsat));
@@ -346,14 +347,9 @@ TEST_CASE("a pin's wire may go on past its stretch's end node at the least line 
 {
     Recipe r = on_grid(one_stage("toy_inv", {{"XP0", "XN0"}}));
     Probe p("toy_inv", r, 6, false);
-    const Stretch* st = nullptr;
-    for (auto& s : p.m->stretches)
-        if (s.net == p.net("A"))
-            st = &s;
-    REQUIRE(st);
     const int level = 3;
     z3::expr end = p.c.bool_val(false);
-    for (auto& [node, flag] : st->right_end)
+    for (auto& [node, flag] : p.stretch("A").right_end)
         if (p.m->nodes[node].line == p.m->line_of(0, GATE_LINE) && p.m->nodes[node].level == level)
             end = flag;
     REQUIRE(!end.is_false());
