@@ -77,16 +77,18 @@ figures (36 a corner for `udpix_hitlatch_1`).
 | `doc/` | cell, generator, characterisation, radiation bench and block reference, and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
-In the clean-clone `.ci/run` of commit cbb69c3 on this 8-core machine, the
-stages took 332 s (test), 52 s (cells), 1 s (extract), 232 s (char), 5 s
-(enable), 57 s (block), 0 s (block-sim) and 18 s (signoff), 697 s in all.
+In the clean-clone `.ci/run` of commit 121e987 on this 8-core machine, the
+stages took 432 s (test), 47 s (cells), 2 s (extract), 259 s (char), 4 s
+(enable), 65 s (block), 1 s (block-sim) and 21 s (signoff), 831 s in all.
 The test stage is over its budget of 3 minutes because of the scratch cells'
-solves and the grid's output-stage toy: in that run the scratch latch's least
-width without the gap sum took 259 s and without the neighbour rule 171 s,
-the two scratch cells that do not route 143 s and 129 s until their limit of
-one blocked placement, the placement widths of all three 117 s, and
-`toy_tff_out` on the routing grid 93 s. The grid's other tests took 32 s
-together.
+solves: in that run the scratch latch's least width without the gap sum took
+352 s and without the neighbour rule 237 s, the two scratch cells that do not
+route 201 s and 180 s until their limit of one blocked placement, and the
+placement widths of all three 156 s, against 259 s, 171 s, 143 s, 129 s and
+117 s for the same tests in the run of cbb69c3. Those tests solve on the
+track model, whose terms the commits between leave as they were (the library
+cells' solve reports rebuilt byte-identical). `toy_tff_out` on the routing grid took 72 s, and the grid's other tests
+69 s together.
 
 | Cell | Sites | Placement alone | Unsat at | Blocked (width: count) | Solve, median of 3 (s) |
 |---|---|---|---|---|---|
