@@ -519,7 +519,7 @@ Limits of the grid
   the grid of 4978fe8, with Metal1 and poly alone, the cell routed at 8 sites
   after all 35 placements at 7 were blocked, in 1550 s on one core, and the
   kit's KLayout deck, run by hand, passed that layout. With stretches that
-  reach past their end nodes, as the generator after cbb69c3 draws them, the
+  reach past their end nodes, as the generator of 5d888ab draws them, the
   grid routes it at 7 sites after 2 blocked placements, and signoff's DRC,
   LVS, PEX, LEF and abutment checks passed that layout in a trial clone, but
   the solve takes 201.6 s on one core (``library:grid:udpix_hitlatch_1``).

@@ -339,14 +339,13 @@ void CellNetlist::find_levels()
     const int high = row.height - low;
     const int nfirst = nbase + rules.cont_act + rules.cont / 2;
     const int pfirst = ptop - rules.cont_act - rules.cont / 2;
-    const int enclose = rules.cont_act + rules.cont / 2;
     if (nfirst < low || pfirst > high)
         throw SolveError(name + ": the lowest or highest contact lies too near a rail for a Metal1 level");
 
     std::vector<int> nlevels, plevels;
-    for (int y = nfirst; y + enclose <= nbase + widest(NROW); y += pitch)
+    for (int y = nfirst; holds_contact(NROW, y, widest(NROW)); y += pitch)
         nlevels.push_back(y);
-    for (int y = pfirst; y - enclose >= ptop - widest(PROW); y -= pitch)
+    for (int y = pfirst; holds_contact(PROW, y, widest(PROW)); y -= pitch)
         plevels.push_back(y);
     if (nlevels.empty() || plevels.empty())
         throw SolveError(name + ": a row's widest finger holds no contact");
@@ -452,6 +451,13 @@ void CellNetlist::find_levels()
             throw SolveError(name + ": a Metal1 level lies off the grid");
     if (levels.front() < low || levels.back() > high)
         throw SolveError(name + ": a Metal1 level lies too near a rail");
+}
+
+bool CellNetlist::holds_contact(int row, int y, int width) const
+{
+    const int enclose = rules.cont_act + rules.cont / 2;
+    return row == NROW ? y - enclose >= nbase && y + enclose <= nbase + width
+                       : y + enclose <= ptop && y - enclose >= ptop - width;
 }
 
 std::vector<std::pair<GatePart, int>> CellNetlist::gate_parts(int column) const

@@ -96,6 +96,7 @@ struct CellNetlist {
     const Finger& at(int row, int column) const { return fingers[finger[row][column]]; }
     std::vector<std::pair<GatePart, int>> gate_parts(int column) const;
     int width_of(int row, int column) const { return at(row, column).width; }
+    bool holds_contact(int row, int y, int width) const;  // a contact centred at y fits a finger this wide
     int widest(int row) const;
 
 private:

@@ -373,12 +373,9 @@ void Grid::diffusion()
                 landed.emplace_back();
 
                 // contacts on the levels that fit, each a contact edge to the line's metal node
-                const int w = m.u(f.width);
                 std::vector<z3::expr> fits;
                 for (int k = 0; k < K; k++) {
-                    bool inside = r == NROW ? y[k] >= nbase + enclose && y[k] + enclose <= nbase + w
-                                            : y[k] <= ptop - enclose && y[k] - enclose >= ptop - w;
-                    if (!inside)
+                    if (!cell.holds_contact(r, cell.levels[k], f.width))
                         continue;
                     int need = r == NROW ? y[k] + enclose - nbase : ptop - (y[k] - enclose);
                     int e = add_edge(CONTACT, t.node, metal(t.line, k), name_of(base + ".c", k), t.present && t.height >= need);
@@ -415,14 +412,10 @@ void Grid::diffusion()
                         s.add(z3::implies(t.present && t.is[q], t.full));
 
                 // a supply run of a driver stage is full, from either finger of a shared diffusion
-                z3::expr driver = c.bool_val(f.drives);
-                if (side == 1)
-                    for (int j = 0; j < n; j++)
-                        if (j != i && cell.at(r, j).drives)
-                            driver = driver || (m.adj[i][j] && m.share[r][j]);
+                z3::expr driver = m.in_driver(r, i, side);
                 for (size_t q = 0; q < t.nets.size(); q++)
                     if (cell.nets[t.nets[q]].supply)
-                        s.add(z3::implies(t.present && t.is[q] && driver.simplify(), t.full));
+                        s.add(z3::implies(t.present && t.is[q] && driver, t.full));
 
                 // a contact keeps Cnt.f from the gates on both sides of its line
                 z3::expr contacted = any_used(t.contacts);

@@ -216,6 +216,7 @@ struct Model {
     z3::expr side_net(int row, int column, int side, int net) const;  // side 0 is left
     z3::expr left_net(int row, int column, int net) const { return side_net(row, column, 0, net); }
     z3::expr right_net(int row, int column, int net) const { return side_net(row, column, 1, net); }
+    z3::expr in_driver(int row, int column, int side) const;  // the diffusion there belongs to a driver stage
     z3::expr neighbours(int i, int j) const;
     // the nets that one side of a finger can carry, and when it carries each
     void side_candidates(int row, int column, int side, std::vector<int>& nets, std::vector<z3::expr>& is) const;

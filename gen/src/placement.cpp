@@ -65,6 +65,17 @@ int Model::u(long nm) const
 
 int Model::track_y(int track) const { return int(u(cell.tracks[track])); }
 
+// a column's left diffusion is its own finger's, and its right one also its right neighbour's where
+// they share it
+z3::expr Model::in_driver(int row, int column, int side) const
+{
+    z3::expr driver = c.bool_val(cell.at(row, column).drives);
+    for (int j = 0; j < cell.columns() && side == 1; j++)
+        if (j != column && cell.at(row, j).drives)
+            driver = driver || (adj[column][j] && share[row][j]);
+    return driver.simplify();
+}
+
 // the drain lies left of the gate unless the finger is flipped
 z3::expr Model::side_net(int row, int column, int side, int net) const
 {
@@ -331,36 +342,26 @@ void add_contact_line_bound(Model& m, Beyond beyond, OnSide on_side, Contacted c
     const CellNetlist& cell = m.cell;
     const int n = cell.columns();
     const int K = int(cell.levels.size());
-    const int enclose = cell.rules.cont_act + cell.rules.cont / 2;
     auto fit = [&](int r, int width) {
-        int count = 0;
-        for (int y : cell.levels)
-            count += r == NROW ? y - enclose >= cell.nbase && y + enclose <= cell.nbase + width
-                               : y + enclose <= cell.ptop && y - enclose >= cell.ptop - width;
-        return count;
+        return int(std::count_if(cell.levels.begin(), cell.levels.end(), [&](int y) { return cell.holds_contact(r, y, width); }));
     };
     auto whole_gate = [&](int column) { return cell.gate_parts(column).size() == 1 ? cell.gate_parts(column)[0].second : -1; };
 
     for (int i = 0; i < n; i++) {
         for (int side = 0; side < 2; side++) {
-            auto net_at = [&](int r, int v) { return side == 0 ? m.left_net(r, i, v) : m.right_net(r, i, v); };
             z3::expr free = m.num(K);
             for (int r = 0; r < 2; r++) {
                 const Finger& f = cell.at(r, i);
                 z3::expr levels = m.num(fit(r, f.width));
-                z3::expr driver = m.c.bool_val(f.drives);
-                for (int j = 0; j < n && side == 1; j++) {
-                    if (j == i)
-                        continue;
-                    z3::expr shared = m.adj[i][j] && m.share[r][j];
-                    levels = z3::ite(shared, m.num(fit(r, std::min(f.width, cell.at(r, j).width))), levels);
-                    if (cell.at(r, j).drives)
-                        driver = driver || shared;
-                }
+                for (int j = 0; j < n && side == 1; j++)
+                    if (j != i)
+                        levels = z3::ite(m.adj[i][j] && m.share[r][j], m.num(fit(r, std::min(f.width, cell.at(r, j).width))),
+                                         levels);
+                z3::expr driver = m.in_driver(r, i, side);
                 for (size_t v = 0; v < cell.nets.size(); v++) {
                     const Net& net = cell.nets[v];
                     z3::expr present = side == 0 ? !m.share[r][i] : contacted(r, i, int(v));
-                    z3::expr here = (net_at(r, int(v)) && present).simplify();
+                    z3::expr here = (m.side_net(r, i, side, int(v)) && present).simplify();
                     if (here.is_false())
                         continue;
                     z3::expr full = (m.c.bool_val(net.full) || (m.c.bool_val(net.supply) && driver)).simplify();
@@ -374,7 +375,7 @@ void add_contact_line_bound(Model& m, Beyond beyond, OnSide on_side, Contacted c
                     continue;
                 z3::expr own = m.c.bool_val(false);
                 for (int r = 0; r < 2; r++)
-                    own = own || net_at(r, int(v));
+                    own = own || m.side_net(r, i, side, int(v));
                 if (whole_gate(i) == int(v))
                     for (int j = 0; j < n; j++)
                         if (j != i && whole_gate(j) == int(v))
