@@ -161,15 +161,15 @@ def prologue(spec, levels, value, vdd, fast_ns, load_pf):
     return timeline, at
 
 
-def deck_lines(job, spec, timeline, pdk_root):
+def deck_lines(job, spec, timeline, pdk_root, header=None):
     output = spec.output.lower()
     lines = timeline.lines() + [f"cload {output} 0 {job.load_pf * 1e3:g}f"]
-    return circuit(job, spec, "cell.spice", pdk_root, lines)
+    return circuit(job, spec, "cell.spice", pdk_root, lines, header)
 
 
-def wave_of(job, spec, timeline, stop_ps, folder, pdk_root, core, extra=()):
+def wave_of(job, spec, timeline, stop_ps, folder, pdk_root, core, extra=(), header=None):
     names = (f"v({spec.output.lower()})", "i(vvdd)", *extra)
-    text = deck_lines(job, spec, timeline, pdk_root)
+    text = deck_lines(job, spec, timeline, pdk_root, header)
     return simulate(folder, text, stop_ps, pdk_root, names, step_ps(job.load_pf), core)
 
 
@@ -259,20 +259,28 @@ def constraint_timeline(job, spec, margin_ps, related_ns, vdd):
     return timeline, constrained, begin
 
 
+def promised(job, spec):
+    """The value that a constraint check promises: a pulse moves Q, recovery sets it and removal keeps it clear."""
+    if job.kind == "pulse":
+        return Rule(spec).next(dict(dict(job.state), **{job.pin: int(job.input_rising)}), job.value)
+    return {"recovery": 1, "removal": 0}[job.kind]
+
+
+def constraint_wave(job, spec, margin_ps, related_ns, folder, pdk_root, core, header=None):
+    """One run at one margin: the wave, the constrained edge's half time and the time from which Q is judged."""
+    vdd = job.corner.vdd
+    timeline, constrained, begin = constraint_timeline(job, spec, margin_ps, related_ns, vdd)
+    stop = timeline.end_ps() + WINDOW_PS + 30.0 * job.load_pf * 1e3
+    wave = wave_of(job, spec, timeline, stop, folder, pdk_root, core, (f"v({job.pin.lower()})",), header)
+    check_start(wave, spec, job.value, begin, vdd)
+    return wave, constrained, begin
+
+
 def constraint_trial(job, spec, margin_ps, related_ns, folder, pdk_root, core):
     """One run at one margin: (Q right at the end, delay from the constrained edge or None, Q's peak swing)."""
     vdd = job.corner.vdd
-    rule = Rule(spec)
-    timeline, constrained, begin = constraint_timeline(job, spec, margin_ps, related_ns, vdd)
-    if job.kind == "pulse":
-        expected = rule.next(dict(dict(job.state), **{job.pin: int(job.input_rising)}), job.value)
-    elif job.kind == "recovery":
-        expected = 1
-    else:
-        expected = 0
-    stop = timeline.end_ps() + WINDOW_PS + 30.0 * job.load_pf * 1e3
-    wave = wave_of(job, spec, timeline, stop, folder, pdk_root, core, (f"v({job.pin.lower()})",))
-    check_start(wave, spec, job.value, begin, vdd)
+    expected = promised(job, spec)
+    wave, constrained, begin = constraint_wave(job, spec, margin_ps, related_ns, folder, pdk_root, core)
     times, out = wave["time"], wave[f"v({spec.output.lower()})"]
     right = measure.settled(out, vdd, bool(expected))
     delay = None

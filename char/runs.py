@@ -73,12 +73,13 @@ def tie_lines(spec, vdd):
     return [f"vtie_{pin.lower()} {spec.node(pin)} 0 {level * vdd:g}" for pin, level in sorted(spec.ties.items())]
 
 
-def circuit(job, spec, netlist, pdk_root, lines):
+def circuit(job, spec, netlist, pdk_root, lines, header=None):
+    """A deck's circuit: the corner's models, or the header lines that stand in for them, the cell and lines."""
     corner = job.corner
     nodes = " ".join(spec.node(port) for port in spec.ports)
     return "\n".join([
         f"* {job.cell} {job.kind} {job.pin} {'rise' if job.input_rising else 'fall'} at {corner.name}",
-        *corner_lines(corner, pdk_root),
+        *(corner_lines(corner, pdk_root) if header is None else header),
         f".include {netlist}",
         f"vvdd vdd 0 {corner.vdd:g}",
         "vvss vss 0 0",

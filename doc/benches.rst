@@ -115,3 +115,77 @@ names the commit), 36 runs per corner:
 
 The least, 11.5 fC at qb holding 0 at the slow corner, meets the spec row of
 at least 5 fC.
+
+Constraints under load
+----------------------
+
+``benches/latch_load.py`` applies each recovery, removal and least pulse of a
+latch's Liberty cell at its own slews and value, with a lumped capacitor on Q
+at each load of Q's delay tables above the least and at ``max_capacitance``,
+and checks that Q ends in the state that the check promises. The Liberty
+gives these constraints no load axis, so OpenSTA applies them at any load up
+to ``max_capacitance``. ``signoff run`` runs it as the ``hitlatch_load`` bench
+at both corners on the extracted netlist against
+``build/lib/udpixel_CORNER.lib``, and the spec row
+``hitlatch_constraints_loaded`` of ``signoff/udpixel.toml`` allows no miss.
+``make latch-load`` runs it on ``build/extracted/`` and ``build/lib/`` and
+writes ``build/latch_load/latch_load.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Start
+     - Edges
+     - Promised Q
+   * - recovery
+     - HIT high, RESET_B low, Q at 0
+     - RESET_B rises, HIT falls the table value later
+     - 1
+   * - removal
+     - HIT high, RESET_B low, Q at 0
+     - HIT falls, RESET_B rises the table value later
+     - 0
+   * - HIT pulse
+     - HIT low, RESET_B high, Q at 0
+     - a high pulse of the table width
+     - 1
+   * - RESET_B pulse
+     - HIT low, RESET_B high, Q at 1
+     - a low pulse of the table width
+     - 0
+
+Each run is the characteriser's constraint run (doc/characterisation.rst,
+Latches) with the bench's load on Q: the write and settle steps last 300 ps
+plus 10 ps per fF, and the run ends 600 ps plus 30 ps per fF after the last
+edge, when Q must lie within 2% of the promised rail. A run that fails, or a
+start state that is wrong before the edges, fails the bench. It prints the
+number of points and of misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Test in ``tests/python/test_latch_load.py``
+   * - a HIT pulse of 5 ps misses and one of 1 ns holds with 0.3 pF on Q, on
+       the schematic
+     - ``test_short_pulse_misses_and_ample_pulse_holds_on_the_schematic``
+   * - every point and load read from the Liberty file, rows as the
+       constrained and columns as the related slew
+     - ``test_every_constraint_point_and_load_of_the_liberty`` and the test
+       after it
+   * - a missing, repeated, short or garbled table, a missing
+       ``max_capacitance``, file or cell fails
+     - ``test_missing_constraint_group_fails`` and the five tests after it
+   * - the loads, with ``max_capacitance`` just above the least load and at it
+     - ``test_loads_above_the_least_up_to_max_capacitance`` and the two tests
+       after it
+   * - the start and promised state of each check, the miss count, the report
+     - ``test_each_check_starts_from_the_other_state_and_promises_its_own``
+       and the three tests after it
+
+On the extracted netlist of 69c712e against that commit's ``lib/``, the bench
+left Q in the old state at 70 of 128 points, 35 at each corner: every HIT and
+RESET_B pulse of the Liberty's width with 64.8 fF or more, the 18.6 ps pulses
+with 23.4 fF, and the recoveries with a fast HIT at every load. The spec row
+stays open in ``signoff/pending``.

@@ -42,7 +42,10 @@ Verilog (doc/block.rst), `make enable` simulates the TE_B enable
 and release arcs of `udpix_ebufn_2` beside sg13g2_ebufn_2 on their extracted
 netlists (`benches/ebufn_enable.py`), `make qcrit` finds the critical charge
 of every storage node at both corners into `build/qcrit/qcrit.md`
-(`benches/qcrit.py`, doc/benches.rst), `make pictures` draws each built layout into `doc/pictures/` with
+(`benches/qcrit.py`, doc/benches.rst), `make latch-load` applies each
+Liberty constraint of the hit latch with the larger loads on Q at both corners
+into `build/latch_load/latch_load.md` (`benches/latch_load.py`,
+doc/benches.rst), `make pictures` draws each built layout into `doc/pictures/` with
 `scripts/cell_picture.py` for doc/cells.rst, and `make views` copies the built LEF,
 solve reports, Liberty files and Verilog models to `lef/`, `reports/solve/`,
 `lib/` and `verilog/`. Build steps write only under
@@ -59,7 +62,9 @@ that list holds a row. A row whose reason starts with `tool:` is a fault of
 the sign-off command itself, with the project's own check that stands in for it.
 The `qcrit` bench of `signoff/udpixel.toml` runs `benches/qcrit.py` on each
 corner's extracted netlist, and prints its ngspice run count beside the
-figures (36 a corner for `udpix_hitlatch_1`).
+figures (36 a corner for `udpix_hitlatch_1`). Its `hitlatch_load` bench runs
+`benches/latch_load.py` against each corner's built Liberty file for the
+project's own spec row `hitlatch_constraints_loaded`.
 
 ## Layout
 
