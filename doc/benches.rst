@@ -87,7 +87,9 @@ the searches.
      - ``test_bisection_ends_within_five_percent`` and the two tests after it
 
 Results of ``udpix_hitlatch_1``, from ``make qcrit`` (``reports/qcrit.md``
-names the commit), 36 runs per corner:
+names the commit), 36 runs per corner. Its storage nodes are ``qb`` and
+``qf``; Q is driven from ``qb`` outside the loop, so a strike on Q moves the
+output and not the stored value.
 
 .. list-table::
    :header-rows: 1
@@ -96,25 +98,25 @@ names the commit), 36 runs per corner:
      - Stored value
      - Typical (fC)
      - Slow (fC)
-   * - Q
+   * - qf
      - 1
-     - 36.5
-     - 26.4
-   * - Q
+     - 15.96
+     - 11.97
+   * - qf
      - 0
-     - 50.5
-     - 34.0
+     - 28.39
+     - 18.43
    * - qb
      - 1
-     - 22.9
-     - 14.9
+     - 27.38
+     - 18.43
    * - qb
      - 0
-     - 16.0
-     - 11.5
+     - 20.54
+     - 15.40
 
-The least, 11.5 fC at qb holding 0 at the slow corner, meets the spec row of
-at least 5 fC.
+The least, 11.97 fC at ``qf`` holding 1 at the slow corner, meets the spec
+row of at least 5 fC.
 
 Constraints under load
 ----------------------
@@ -184,8 +186,6 @@ number of points and of misses.
      - ``test_each_check_starts_from_the_other_state_and_promises_its_own``
        and the three tests after it
 
-On the extracted netlist of 69c712e against that commit's ``lib/``, the bench
-left Q in the old state at 70 of 128 points, 35 at each corner: every HIT and
-RESET_B pulse of the Liberty's width with 64.8 fF or more, the 18.6 ps pulses
-with 23.4 fF, and the recoveries with a fast HIT at every load. The spec row
-stays open in ``signoff/pending``.
+Results of ``udpix_hitlatch_1``, from ``make latch-load``
+(``reports/latch_load.md`` names the commit and gives Q's end level at each
+point and load): no miss in 128 points, 64 at each corner.

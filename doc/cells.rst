@@ -178,12 +178,15 @@ that Yosys ``read_liberty -wb`` and OpenSTA both read.
      - supply
      - rails on Metal1
 
-An OAI21 drives ``qb = !(RESET_B & (HIT | Q))`` and an inverter drives
-Q from ``qb``, so Q feeds back into the OAI21 and holds a hit until RESET_B
-falls. RESET_B low pulls ``qb`` high through its own PMOS, whatever HIT is.
-The RESET_B NMOS sits at ``qb`` and the HIT and Q NMOS in parallel below it
-at ``ns``, so while RESET_B is low the open HIT device holds ``ns`` at VSS and
-releasing RESET_B with HIT high has only ``qb`` to discharge.
+An OAI21 drives ``qb = !(RESET_B & (HIT | qf))``, a small inverter drives
+``qf`` from ``qb`` and closes the loop, and the output inverter drives Q from
+``qb``. The load on Q is outside the loop, so a set or a clear holds once
+``qf`` has moved, at any load up to ``max_capacitance`` (doc/benches.rst,
+Constraints under load). RESET_B low pulls ``qb`` high through its own PMOS,
+whatever HIT is. The RESET_B NMOS sits at ``qb`` and the HIT and ``qf`` NMOS
+in parallel below it at ``ns``, so while RESET_B is low the open HIT device
+holds ``ns`` at VSS and releasing RESET_B with HIT high has only ``qb`` to
+discharge.
 
 .. list-table::
    :header-rows: 1
@@ -193,32 +196,32 @@ releasing RESET_B with HIT high has only ``qb`` to discharge.
      - W (um)
    * - XP0 / XN0
      - HIT
-     - 0.84 / 0.74
+     - 0.84 / 0.84
    * - XP1 / XN1
-     - Q
+     - qf
      - 0.84 / 0.55
    * - XP2 / XN2
      - RESET_B
-     - 0.84 / 0.74
+     - 1.06 / 0.84
+   * - XP4 / XN4
+     - qb
+     - 0.42 / 0.42
    * - XP3 / XN3
      - qb
      - 1.12 / 0.74
 
-The sizing was set against sg13g2_dlhrq_1 on the characterisation benches,
-in ``make char`` runs outside CI. On the schematic of dc8cc4c, with the
-RESET_B NMOS at ``ns`` and every pull-down 0.55 um, the clear was 1.25 times
-the kit cell's at the smallest slew and load. Widening the RESET_B PMOS to
-1.12 um brought the clear within 1.04 times, but the release of RESET_B with
-HIT high then took up to 1.39 times. Moving the RESET_B NMOS to ``qb``,
-widening it and the HIT NMOS to 0.74 um and keeping the RESET_B PMOS at
-0.84 um brought every delay within 1.08 times.
+The sizing was set against sg13g2_dlhrq_1 on the characterisation benches.
+The feedback inverter adds its gates to ``qb``, and the RESET_B PMOS at
+1.06 um with the RESET_B and HIT NMOS at 0.84 um keeps the clear and the
+release within 1.042 times the kit cell's delays.
 
-The layout is 7 sites (3.36 um by 3.78 um, 12.701 um2), with the placement
-model unsat at 6 sites, as ``reports/solve/udpix_hitlatch_1.txt`` records.
-For comparison, sg13g2_dlhq_1 is 17 sites and sg13g2_dlhrq_1 is 15. One
-vertical Metal2 strap joins the two rows of ``qb``, and every contact run is
-full. On the routing grid the cell has no layout at 7 sites, with or without
-straps (doc/generator.rst, Limits of the grid).
+The layout is 8 sites (3.84 um by 3.78 um, 14.515 um2), with the placement
+model unsat at 7 sites, as ``reports/solve/udpix_hitlatch_1.txt`` records.
+For comparison, sg13g2_dlhq_1 is 17 sites and sg13g2_dlhrq_1 is 15. Vertical
+Metal2 straps join the two rows of ``qb`` and of ``qf``, and every contact run
+is full. The routing grid has not been run on this schematic; the earlier
+8-device schematic routed on it at 7 sites, over the solve budget
+(doc/generator.rst, Limits of the grid).
 
 .. figure:: pictures/udpix_hitlatch_1.png
 
@@ -231,10 +234,9 @@ Timing
 sg13g2_dlhrq_1 with D tied high is the kit cell of the same function, and it
 runs on the same benches with GATE as HIT (doc/characterisation.rst,
 Latches). sg13g2_dlhq_1, the specification's area twin, has no clear, so only
-its area is compared. ``reports/kit_comparison.md`` holds every ratio, from the
-``make char`` run whose Liberty files are committed at 7000446, and the clean
-clone of that commit rebuilt them within 1%. The delays at the middle grid
-point (slew 329.4 ps, load 64.8 fF) are:
+its area is compared. ``reports/kit_comparison.md`` holds every ratio, from
+the ``make char`` run whose Liberty files are committed with this schematic.
+The delays at the middle grid point (slew 329.4 ps, load 64.8 fF) are:
 
 .. list-table::
    :header-rows: 1
@@ -245,30 +247,31 @@ point (slew 329.4 ps, load 64.8 fF) are:
      - Slow (ps)
      - Kit, slow (ps)
    * - HIT to Q, rise
-     - 355.3
+     - 352.0
      - 440.1
-     - 528.8
+     - 521.9
      - 663.6
    * - RESET_B clear, Q falls
-     - 306.4
+     - 311.0
      - 315.6
-     - 461.7
+     - 463.1
      - 470.0
    * - RESET_B release with HIT high, Q rises
-     - 351.2
+     - 352.7
      - 345.9
-     - 518.9
+     - 517.1
      - 514.1
 
-The greatest delay ratio over all grid points is 1.076, the clear at the slow
-corner with 18.6 ps and 1 fF. The Q transitions are the findings. After a
-HIT edge of 2507.4 ps into 1 fF the Q rise takes 3.28 times the kit cell's
-(typical), because ``qb`` follows the slow HIT down until the feedback through
-Q takes over, and the output inverter passes that slope on. At 18.6 ps and
-1 fF the Q fall of the clear takes 1.37 times the kit cell's. Neither
-transition has a limit in the specification. HIT loads 2.40 fF and RESET_B 2.68 fF at the typical corner, against
-2.98 and 2.73 fF for the kit cell, and the mean leakage over the five stable
-states is 147.9 pW against 381.3 pW.
+The greatest delay ratio over all grid points is 1.042, the clear at the
+typical corner with 2507.4 ps and 64.8 fF. The Q transitions are the
+findings. After a HIT edge of 2507.4 ps into 1 fF the Q rise takes 68.5 ps,
+2.91 times the kit cell's 23.5 ps (typical), because ``qb`` follows the slow
+HIT down until the feedback through ``qf`` takes over, and the output
+inverter passes that slope on. After a RESET_B edge of 2507.4 ps into
+23.4 fF the Q fall of the clear takes 1.26 times the kit cell's. Neither
+transition has a limit in the specification. HIT loads 2.75 fF and RESET_B
+2.86 fF at the typical corner, against 2.98 and 2.73 fF for the kit cell, and
+the mean leakage over the five stable states is 184.5 pW against 381.3 pW.
 
 The constraints come from the searches of doc/characterisation.rst, Latches,
 in which a point passes only when its delay is within 1.10 times the delay at
@@ -284,34 +287,36 @@ they differ from its own Liberty values, which follow another criterion.
      - Slow (ps)
      - Kit, slow (ps)
    * - RESET_B recovery against HIT falling
-     - 55.9
+     - 65.5
      - -18.0
-     - 86.6
+     - 100.2
      - -28.0
    * - RESET_B removal against HIT falling
      - -40.0
      - 34.1
-     - -60.0
+     - -58.0
      - 55.9
    * - least HIT high pulse
-     - 60.6
+     - 69.2
      - 77.8
-     - 92.7
+     - 106.7
      - 123.9
    * - least RESET_B low pulse
-     - 52.7
+     - 57.4
      - 76.0
-     - 76.9
+     - 84.0
      - 116.0
 
-With a slow HIT the recovery grows to 1647 ps (RESET_B at 18.6 ps, HIT at
+With a slow HIT the recovery grows to 1657 ps (RESET_B at 18.6 ps, HIT at
 2507.4 ps, typical), because a slowly falling HIT weakens the pull-down of
 ``qb`` over the whole release, and the 1.10 criterion counts that as a late
-capture.
+capture. Each constraint holds, as a final state, with every table load up
+to 0.3 pF on Q: ``make latch-load`` found no miss in 128 points
+(``reports/latch_load.md``).
 
 Struck by the critical-charge bench on its extracted netlist, the latch is
-upset by no less than 11.5 fC (``qb`` holding 0 at the slow corner) and
-16.0 fC at the typical corner, against the spec row of 5 fC. doc/benches.rst
+upset by no less than 11.97 fC (``qf`` holding 1 at the slow corner) and
+15.96 fC at the typical corner, against the spec row of 5 fC. doc/benches.rst
 gives each node's figure.
 
 udpix_tffr_1

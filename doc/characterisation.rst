@@ -211,7 +211,9 @@ positive. Each row of a table (one constrained slew) is one job on one core,
 and each point starts from the row's previous result. A pulse search starts
 from its ample delay, and the first stride is at least 5% of the slowest ramp
 of the run. A search that reaches 20 ns either way without a bracket fails.
-The smallest load, 1 fF, is on Q throughout.
+The smallest load, 1 fF, is on Q throughout. The Liberty gives the
+constraints no load axis, and ``benches/latch_load.py`` applies each of them
+with the larger table loads on Q (doc/benches.rst, Constraints under load).
 
 Recovery and removal use the kit's fastest and slowest constraint slews
 (0.0186 and 2.5074 ns), which keeps the two rows of each table within the

@@ -10,7 +10,8 @@ runs, Metal2 straps and pin corridors, one reviewer with only the requirements
 and the plan worked cases against that change (rows C1 to C5). When the plan
 replaced the track model with a routing grid, one reviewer worked cases against
 the grid, a probe tried it on the scratch toggle flip-flop, and a second
-reviewer worked cases against the additions (rows G1 to G11). Each row gives the failing case, the fix
+reviewer worked cases against the additions (rows G1 to G11). Row L1 came
+from an issue filed against the hit latch. Each row gives the failing case, the fix
 that the plan took and the test or run that now covers it. "Not built yet" names the
 part that will carry the cover, and every such part has a row in
 ``signoff/pending``.
@@ -388,3 +389,10 @@ part that will carry the cover, and every such part has a row in
        0.42 s an exhaustion.
      - Each span's width by bisection, with cores carried to narrower widths.
      - Not built yet (``library:grid:spans``).
+   * - L1
+     - high
+     - The hit latch's Q fed its loop, so Liberty pulse widths and
+       recoveries found at 1 fF failed under larger Q loads.
+     - Feedback from an internal inverter, Q driven from ``qb`` outside the
+       loop.
+     - Spec row ``hitlatch_constraints_loaded`` (``benches/latch_load.py``).

@@ -512,7 +512,9 @@ and 5 sites. The sg13g2 cells of the same functions are 3 sites
 Limits of the grid
 ~~~~~~~~~~~~~~~~~~
 
-* Pads and wire ends sit on line x. The hit latch's layout on the track model
+* Pads and wire ends sit on line x. The runs below are of the 8-device hit
+  latch of 69c712e, whose output fed its own loop; the 10-device schematic
+  that replaced it has not been run on the grid. Its layout on the track model
   (7 sites, Metal1 and poly alone) puts three of its four gate contacts 85 nm
   off their gate lines, and its ``HIT`` and ``RESET_B`` stretches, which share
   one height, end between lines, one of them at the edge of its contact. On

@@ -12,12 +12,12 @@ module udpix_hitlatch_1 (Q, HIT, RESET_B);
     else if (HIT)
       Q = 1'b1;
   specify
-    (posedge HIT => (Q +: 1'b1)) = 0.355;
-    (negedge RESET_B => (Q +: 1'b0)) = 0.306;
-    if (HIT) (posedge RESET_B => (Q +: 1'b1)) = 0.351;
-    $width(posedge HIT, 0.358);
-    $width(negedge RESET_B, 0.351);
-    $recrem(posedge RESET_B, negedge HIT, 1.268, -0.590);
+    (posedge HIT => (Q +: 1'b1)) = 0.352;
+    (negedge RESET_B => (Q +: 1'b0)) = 0.311;
+    if (HIT) (posedge RESET_B => (Q +: 1'b1)) = 0.353;
+    $width(posedge HIT, 0.342);
+    $width(negedge RESET_B, 0.332);
+    $recrem(posedge RESET_B, negedge HIT, 1.272, -0.596);
   endspecify
 endmodule
 `endcelldefine

@@ -74,8 +74,13 @@ def test_missing_constraint_group_fails(tmp_path, spec, timing_type, related):
 
 
 def test_garbled_constraint_value_fails(tmp_path, spec):
-    path = edited(tmp_path, '"0.0605927,', '"0.06x5927,')
-    with pytest.raises(latch_load.BenchError):
+    text = LIBERTY.read_text()
+    start = text.index("timing_type : min_pulse_width")
+    value = re.search(r'values \( \\\n\s*"([-\d.]+),', text[start:])
+    path = tmp_path / "garbled.lib"
+    at = start + value.start(1)
+    path.write_text(text[:at] + "0.06x" + text[at + len(value.group(1)):])
+    with pytest.raises(latch_load.BenchError, match="no number"):
         latch_load.read_constraints(path, spec)
 
 

@@ -65,7 +65,7 @@ def test_pulse_integral_is_its_charge(tmp_path):
 def test_hit_latch_schematic_holds_beyond_the_specification(tmp_path):
     cell = qcrit.read_cells()["udpix_hitlatch_1"]
     searches = qcrit.bench(cell, HITLATCH, header(), TYPICAL.vdd, tmp_path, os.environ["PDK_ROOT"], 4)
-    assert {(s.node, s.value) for s in searches} == {("Q", 1), ("Q", 0), ("qb", 1), ("qb", 0)}
+    assert {(s.node, s.value) for s in searches} == {("qf", 1), ("qf", 0), ("qb", 1), ("qb", 0)}
     for search in searches:
         assert 5.0 < search.held_fc < qcrit.CEILING_FC
         assert search.upset_fc / search.held_fc <= qcrit.RATIO

@@ -98,15 +98,16 @@ cells' solve reports rebuilt byte-identical). `toy_tff_out` on the routing grid 
 | Cell | Sites | Placement alone | Unsat at | Blocked (width: count) | Solve, median of 3 (s) |
 |---|---|---|---|---|---|
 | udpix_ebufn_2 | 9 | 8 | 8 | 8: 1, 9: 14 | 48.7 |
-| udpix_hitlatch_1 | 7 | 7 | 6 | 7: 2 | 7.3 |
+| udpix_hitlatch_1 | 8 | 8 | 7 | 8: 1 | 17.4 |
 
 Each solve time is the median of 3 runs of
-`build/gen/udpixgen --cell NAME --out DIR`, each cell pinned to its own core
-after one warm-up run, built from the working tree of the hit latch's
-Liberty change (issue 5) before its commit, with the two cells measured at
-once and nothing else running. The hit latch's schematic changed in that
-change (its RESET_B NMOS moved to `qb`), and its placement model alone now
-gives 7 sites. The cells' checks and their resource counts are in
+`build/gen/udpixgen --cell NAME --out DIR`, pinned to one core after one
+warm-up run. udpix_ebufn_2's runs were built from the working tree of the
+hit latch's Liberty change (issue 5) before its commit, with the two cells
+measured at once and nothing else running. udpix_hitlatch_1's were built from
+the working tree of the change that takes its feedback off Q, before its
+commit, with nothing else running; its placement model alone gives 8 sites.
+The cells' checks and their resource counts are in
 `reports/solve/`, and each check may use at most 200,000,000 resource units.
 
 Three scratch sequential cells in `tests/cases/gen/` measure the solve at

@@ -51,8 +51,8 @@ Area 16.330 um2 against 18.144 um2 of sg13g2_ebufn_2, ratio 0.900.
 
 ## udpix_hitlatch_1 beside sg13g2_dlhrq_1
 
-Area 12.701 um2 against 27.216 um2 of sg13g2_dlhrq_1, ratio 0.467.
-Area 12.701 um2 against 30.845 um2 of sg13g2_dlhq_1, ratio 0.412.
+Area 14.515 um2 against 27.216 um2 of sg13g2_dlhrq_1, ratio 0.533.
+Area 14.515 um2 against 30.845 um2 of sg13g2_dlhq_1, ratio 0.471.
 
 sg13g2_dlhq_1 is the specification's area twin. Its pins do not fit the cell's benches, so only its area is set beside the cell.
 
@@ -60,49 +60,49 @@ sg13g2_dlhrq_1 runs on the same benches with GATE as HIT, D tied high.
 
 | Corner | Figure | Middle point | At the middle | Greatest ratio | At |
 |---|---|---|---:|---:|---|
-| typ_1p20V_25C | HIT to Q rise delay | 329.4 ps, 64.8 fF | 0.807 | 0.947 | 2507.4 ps, 300.0 fF |
-| typ_1p20V_25C | RESET_B clear, Q falls delay | 329.4 ps, 64.8 fF | 0.971 | 1.068 | 18.6 ps, 1.0 fF |
-| typ_1p20V_25C | RESET_B release, Q rises delay | 329.4 ps, 64.8 fF | 1.015 | 1.065 | 329.4 ps, 1.0 fF |
-| typ_1p20V_25C | HIT to Q rise transition | 329.4 ps, 64.8 fF | 1.036 | 3.277 | 2507.4 ps, 1.0 fF |
-| typ_1p20V_25C | RESET_B clear, Q falls transition | 329.4 ps, 64.8 fF | 1.040 | 1.368 | 18.6 ps, 1.0 fF |
-| typ_1p20V_25C | RESET_B release, Q rises transition | 329.4 ps, 64.8 fF | 1.036 | 1.315 | 2507.4 ps, 1.0 fF |
-| typ_1p20V_25C | HIT to Q rise energy | 329.4 ps, 64.8 fF | 0.426 | 0.472 | 2507.4 ps, 300.0 fF |
-| typ_1p20V_25C | RESET_B clear, Q falls energy | 329.4 ps, 64.8 fF | 0.805 | 0.886 | 2507.4 ps, 180.0 fF |
-| typ_1p20V_25C | RESET_B release, Q rises energy | 329.4 ps, 64.8 fF | 1.177 | 1.190 | 329.4 ps, 300.0 fF |
-| typ_1p20V_25C | HIT capacitance | | 0.806 | | 2.399 fF against 2.977 fF |
-| typ_1p20V_25C | RESET_B capacitance | | 0.983 | | 2.682 fF against 2.727 fF |
-| typ_1p20V_25C | leakage, mean of states | | 0.388 | | 147.9 pW against 381.3 pW |
-| slow_1p08V_125C | HIT to Q rise delay | 329.4 ps, 64.8 fF | 0.797 | 0.945 | 2507.4 ps, 300.0 fF |
-| slow_1p08V_125C | RESET_B clear, Q falls delay | 329.4 ps, 64.8 fF | 0.982 | 1.076 | 18.6 ps, 1.0 fF |
-| slow_1p08V_125C | RESET_B release, Q rises delay | 329.4 ps, 64.8 fF | 1.009 | 1.044 | 329.4 ps, 1.0 fF |
-| slow_1p08V_125C | HIT to Q rise transition | 329.4 ps, 64.8 fF | 1.035 | 2.935 | 2507.4 ps, 1.0 fF |
-| slow_1p08V_125C | RESET_B clear, Q falls transition | 329.4 ps, 64.8 fF | 1.034 | 1.368 | 96.6 ps, 1.0 fF |
-| slow_1p08V_125C | RESET_B release, Q rises transition | 329.4 ps, 64.8 fF | 1.035 | 1.290 | 96.6 ps, 1.0 fF |
-| slow_1p08V_125C | HIT to Q rise energy | 329.4 ps, 64.8 fF | 0.434 | 0.446 | 2507.4 ps, 300.0 fF |
-| slow_1p08V_125C | RESET_B clear, Q falls energy | 329.4 ps, 64.8 fF | 0.794 | 0.849 | 2507.4 ps, 300.0 fF |
-| slow_1p08V_125C | RESET_B release, Q rises energy | 329.4 ps, 64.8 fF | 1.178 | 1.200 | 1263.0 ps, 300.0 fF |
-| slow_1p08V_125C | HIT capacitance | | 0.801 | | 2.302 fF against 2.874 fF |
-| slow_1p08V_125C | RESET_B capacitance | | 0.994 | | 2.601 fF against 2.617 fF |
-| slow_1p08V_125C | leakage, mean of states | | 0.349 | | 668.5 pW against 1916.2 pW |
+| typ_1p20V_25C | HIT to Q rise delay | 329.4 ps, 64.8 fF | 0.800 | 0.934 | 2507.4 ps, 300.0 fF |
+| typ_1p20V_25C | RESET_B clear, Q falls delay | 329.4 ps, 64.8 fF | 0.985 | 1.042 | 2507.4 ps, 64.8 fF |
+| typ_1p20V_25C | RESET_B release, Q rises delay | 329.4 ps, 64.8 fF | 1.020 | 1.035 | 1263.0 ps, 23.4 fF |
+| typ_1p20V_25C | HIT to Q rise transition | 329.4 ps, 64.8 fF | 1.000 | 2.908 | 2507.4 ps, 1.0 fF |
+| typ_1p20V_25C | RESET_B clear, Q falls transition | 329.4 ps, 64.8 fF | 1.003 | 1.260 | 2507.4 ps, 23.4 fF |
+| typ_1p20V_25C | RESET_B release, Q rises transition | 329.4 ps, 64.8 fF | 1.000 | 1.129 | 2507.4 ps, 1.0 fF |
+| typ_1p20V_25C | HIT to Q rise energy | 329.4 ps, 64.8 fF | 0.513 | 0.555 | 2507.4 ps, 1.0 fF |
+| typ_1p20V_25C | RESET_B clear, Q falls energy | 329.4 ps, 64.8 fF | 1.063 | 1.115 | 2507.4 ps, 1.0 fF |
+| typ_1p20V_25C | RESET_B release, Q rises energy | 329.4 ps, 64.8 fF | 1.443 | 1.486 | 18.6 ps, 1.0 fF |
+| typ_1p20V_25C | HIT capacitance | | 0.922 | | 2.746 fF against 2.977 fF |
+| typ_1p20V_25C | RESET_B capacitance | | 1.050 | | 2.864 fF against 2.727 fF |
+| typ_1p20V_25C | leakage, mean of states | | 0.484 | | 184.5 pW against 381.3 pW |
+| slow_1p08V_125C | HIT to Q rise delay | 329.4 ps, 64.8 fF | 0.786 | 0.940 | 2507.4 ps, 300.0 fF |
+| slow_1p08V_125C | RESET_B clear, Q falls delay | 329.4 ps, 64.8 fF | 0.985 | 1.010 | 2507.4 ps, 64.8 fF |
+| slow_1p08V_125C | RESET_B release, Q rises delay | 329.4 ps, 64.8 fF | 1.006 | 1.012 | 1263.0 ps, 23.4 fF |
+| slow_1p08V_125C | HIT to Q rise transition | 329.4 ps, 64.8 fF | 0.999 | 2.528 | 2507.4 ps, 1.0 fF |
+| slow_1p08V_125C | RESET_B clear, Q falls transition | 329.4 ps, 64.8 fF | 0.997 | 1.133 | 2507.4 ps, 23.4 fF |
+| slow_1p08V_125C | RESET_B release, Q rises transition | 329.4 ps, 64.8 fF | 0.999 | 1.120 | 2507.4 ps, 1.0 fF |
+| slow_1p08V_125C | HIT to Q rise energy | 329.4 ps, 64.8 fF | 0.521 | 0.534 | 96.6 ps, 23.4 fF |
+| slow_1p08V_125C | RESET_B clear, Q falls energy | 329.4 ps, 64.8 fF | 1.054 | 1.102 | 2507.4 ps, 23.4 fF |
+| slow_1p08V_125C | RESET_B release, Q rises energy | 329.4 ps, 64.8 fF | 1.444 | 1.495 | 18.6 ps, 1.0 fF |
+| slow_1p08V_125C | HIT capacitance | | 0.919 | | 2.642 fF against 2.874 fF |
+| slow_1p08V_125C | RESET_B capacitance | | 1.057 | | 2.766 fF against 2.617 fF |
+| slow_1p08V_125C | leakage, mean of states | | 0.439 | | 841.5 pW against 1916.2 pW |
 
 | Corner | Constraint | Slews | Cell (ps) | Kit (ps) |
 |---|---|---|---:|---:|
-| typ_1p20V_25C | RESET_B recovery, rising against HIT falling | 18.6 ps both | 55.9 | -18.0 |
-| typ_1p20V_25C | RESET_B recovery, rising against HIT falling | 2507.4 ps both | 1268.3 | -147.8 |
+| typ_1p20V_25C | RESET_B recovery, rising against HIT falling | 18.6 ps both | 65.5 | -18.0 |
+| typ_1p20V_25C | RESET_B recovery, rising against HIT falling | 2507.4 ps both | 1271.7 | -147.8 |
 | typ_1p20V_25C | RESET_B removal, rising against HIT falling | 18.6 ps both | -40.0 | 34.1 |
-| typ_1p20V_25C | RESET_B removal, rising against HIT falling | 2507.4 ps both | -589.9 | 174.8 |
-| typ_1p20V_25C | HIT least high pulse | 18.6 ps | 60.6 | 77.8 |
-| typ_1p20V_25C | HIT least high pulse | 1263.0 ps | 358.4 | 393.8 |
-| typ_1p20V_25C | RESET_B least low pulse | 18.6 ps | 52.7 | 76.0 |
-| typ_1p20V_25C | RESET_B least low pulse | 1263.0 ps | 351.2 | 365.8 |
-| slow_1p08V_125C | RESET_B recovery, rising against HIT falling | 18.6 ps both | 86.6 | -28.0 |
-| slow_1p08V_125C | RESET_B recovery, rising against HIT falling | 2507.4 ps both | 1361.2 | -191.2 |
-| slow_1p08V_125C | RESET_B removal, rising against HIT falling | 18.6 ps both | -60.0 | 55.9 |
+| typ_1p20V_25C | RESET_B removal, rising against HIT falling | 2507.4 ps both | -596.4 | 174.8 |
+| typ_1p20V_25C | HIT least high pulse | 18.6 ps | 69.2 | 77.8 |
+| typ_1p20V_25C | HIT least high pulse | 1263.0 ps | 342.2 | 393.8 |
+| typ_1p20V_25C | RESET_B least low pulse | 18.6 ps | 57.4 | 76.0 |
+| typ_1p20V_25C | RESET_B least low pulse | 1263.0 ps | 332.4 | 365.8 |
+| slow_1p08V_125C | RESET_B recovery, rising against HIT falling | 18.6 ps both | 100.2 | -28.0 |
+| slow_1p08V_125C | RESET_B recovery, rising against HIT falling | 2507.4 ps both | 1335.9 | -191.2 |
+| slow_1p08V_125C | RESET_B removal, rising against HIT falling | 18.6 ps both | -58.0 | 55.9 |
 | slow_1p08V_125C | RESET_B removal, rising against HIT falling | 2507.4 ps both | -727.0 | 238.5 |
-| slow_1p08V_125C | HIT least high pulse | 18.6 ps | 92.7 | 123.9 |
-| slow_1p08V_125C | HIT least high pulse | 1263.0 ps | 556.3 | 575.8 |
-| slow_1p08V_125C | RESET_B least low pulse | 18.6 ps | 76.9 | 116.0 |
-| slow_1p08V_125C | RESET_B least low pulse | 1263.0 ps | 515.9 | 532.4 |
+| slow_1p08V_125C | HIT least high pulse | 18.6 ps | 106.7 | 123.9 |
+| slow_1p08V_125C | HIT least high pulse | 1263.0 ps | 529.1 | 575.8 |
+| slow_1p08V_125C | RESET_B least low pulse | 18.6 ps | 84.0 | 116.0 |
+| slow_1p08V_125C | RESET_B least low pulse | 1263.0 ps | 487.3 | 532.4 |
 
 Delays over the limit:
 
