@@ -12,7 +12,7 @@ KIT_TWINS := sg13g2_ebufn_2 sg13g2_dlhrq_1
 GEN := build/gen/udpixgen
 CONFIG := signoff/udpixel.toml
 
-.PHONY: all deps generator gds cells views pictures extract char enable qcrit latch-load block block-sim test signoff signoff-run clean
+.PHONY: all deps generator gds cells views pictures extract char enable qcrit latch-load clear-history block block-sim test signoff signoff-run clean
 
 all: cells
 
@@ -68,6 +68,10 @@ qcrit:
 # each Liberty constraint of the hit latch applied with the larger loads on Q, at both corners
 latch-load:
 	@python3 benches/latch_load.py udpix_hitlatch_1 --jobs $(JOBS) --report build/latch_load/latch_load.md
+
+# the hit latch's clear from each start and input history against its Liberty tables, at both corners
+clear-history:
+	@python3 benches/clear_history.py udpix_hitlatch_1 --jobs $(JOBS) --report build/clear_history/clear_history.md
 
 # the counter block, placed and routed by OpenROAD-flow-scripts into build/block
 BLOCK_DIR := $(CURDIR)/build/block

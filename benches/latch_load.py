@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import latch, library, measure  # noqa: E402
-from char.liberty import read_library, table_values  # noqa: E402
+from char.liberty import read_library, table_index, table_values  # noqa: E402
 from char.spice import SpiceError as BenchError, corner_lines, subckt_ports  # noqa: E402
 
 SCRIPT = "benches/latch_load.py"
@@ -46,16 +46,10 @@ class Outcome:
 
 
 def index_of(table, name, where):
-    found = table.complex.get(name)
-    if not found or len(found[0]) != 1:
-        raise BenchError(f"{where}: no {name}")
     try:
-        values = [float(text) for text in found[0][0].split(",")]
-    except ValueError:
-        raise BenchError(f"{where}: {name} holds a value that is no number") from None
-    if not library.rising(values):
-        raise BenchError(f"{where}: {name} is not positive and rising")
-    return values
+        return table_index(table, name)
+    except BenchError as error:
+        raise BenchError(f"{where}: {error}") from None
 
 
 def table_points(table, kind, pin, rising, related, where):

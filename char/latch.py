@@ -150,12 +150,13 @@ def settle_order(spec, levels, value):
     return steps
 
 
-def prologue(spec, levels, value, vdd, fast_ns, load_pf):
-    """Write value, return to the hold levels, then move to levels; returns the timeline and the time at which
-    the measured edges may start."""
+def prologue(spec, levels, value, vdd, fast_ns, load_pf, history=None):
+    """Write value, return to the hold levels, then move to levels, or take the steps of history from the hold
+    levels instead; returns the timeline and the time at which the measured edges may start."""
     timeline = Timeline(spec.hold, vdd)
     at = START_PS + ramp_ps(fast_ns)
-    for step in spec.write[value] + [{}] + settle_order(spec, levels, value):
+    steps = spec.write[value] + [{}] + settle_order(spec, levels, value) if history is None else history
+    for step in steps:
         timeline.step(dict(spec.hold, **step), at, fast_ns)
         at += STEP_PS + STEP_PS_PER_FF * load_pf * 1e3
     return timeline, at
@@ -183,21 +184,22 @@ def check_start(wave, spec, value, before_ps, vdd):
         raise SpiceError(f"Q is {level:.3f} V before the edge, where it should hold {value}")
 
 
-def edge_run(job, spec, folder, pdk_root, core):
-    """An edge on job.pin from a stable state; delay and slew when Q moves, the charge from VDD either way."""
+def edge_run(job, spec, folder, pdk_root, core, history=None, header=None):
+    """An edge on job.pin from a stable state, reached as the prologue reaches it or through the steps of history;
+    delay and slew when Q moves, the charge from VDD either way."""
     vdd = job.corner.vdd
     rule = Rule(spec)
     levels = dict(job.state)
     after = dict(levels, **{job.pin: int(job.input_rising)})
     final = rule.next(after, job.value)
-    timeline, at = prologue(spec, levels, job.value, vdd, spec.slews_ns[0], job.load_pf)
+    timeline, at = prologue(spec, levels, job.value, vdd, spec.slews_ns[0], job.load_pf, history)
     half = at + ramp_ps(job.slew_ns) / 2
     timeline.edge(job.pin, job.input_rising, half, job.slew_ns)
     begin = half - ramp_ps(job.slew_ns) / 2
     window = WINDOW_PS + 30.0 * job.load_pf * 1e3
     for tries in range(1, TRIES + 1):
         stop = timeline.end_ps() + window
-        wave = wave_of(job, spec, timeline, stop, folder, pdk_root, core, (f"v({job.pin.lower()})",))
+        wave = wave_of(job, spec, timeline, stop, folder, pdk_root, core, (f"v({job.pin.lower()})",), header)
         out = wave[f"v({spec.output.lower()})"]
         if measure.settled(out, vdd, bool(final)):
             break

@@ -329,3 +329,17 @@ def table_values(group):
         return [[float(value) for value in text.split(",")] for text in rows[0]]
     except ValueError:
         raise LibertyError(f"table {group.kind} holds a value that is no number") from None
+
+
+def table_index(group, name):
+    """One index of a table as positive rising numbers, or raise."""
+    found = group.complex.get(name)
+    if not found or len(found[0]) != 1:
+        raise LibertyError(f"table {group.kind} has no {name}")
+    try:
+        values = [float(text) for text in found[0][0].split(",")]
+    except ValueError:
+        raise LibertyError(f"table {group.kind}: {name} holds a value that is no number") from None
+    if not values or values[0] <= 0 or any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise LibertyError(f"table {group.kind}: {name} is not positive and rising")
+    return values

@@ -189,3 +189,63 @@ number of points and of misses.
 Results of ``udpix_hitlatch_1``, from ``make latch-load``
 (``reports/latch_load.md`` names the commit and gives Q's end level at each
 point and load): no miss in 128 points, 64 at each corner.
+
+The clear after each input history
+----------------------------------
+
+``benches/clear_history.py`` runs a latch's clear arc from each start state
+in which the clear moves Q, reached through each input history of the cell's
+use, at every slew and load of the Liberty's clear tables, and sets the delay
+and the Q fall transition beside the table values. The characteriser reaches
+each start through one history only (doc/characterisation.rst, Latches).
+``signoff run`` runs it as the ``hitlatch_history`` bench at both corners on
+the extracted netlist against ``build/lib/udpixel_CORNER.lib``, and the spec
+row ``hitlatch_clear_history`` of ``signoff/udpixel.toml`` allows no miss.
+``make clear-history`` runs it on ``build/extracted/`` and ``build/lib/`` and
+writes ``build/clear_history/clear_history.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - History
+     - Steps from the hold levels, each 300 ps plus 10 ps per fF
+   * - written
+     - the characteriser's own: a HIT pulse stores 1, then the start levels
+   * - set, enable held
+     - a RESET_B pulse stores 0, HIT rises and stays high (held two steps),
+       then HIT falls for the start with HIT low
+   * - release, enable high
+     - a RESET_B pulse stores 0, RESET_B falls, HIT rises, RESET_B rises
+       with HIT high (held two steps), then HIT falls for the start with HIT
+       low
+
+The starts are HIT low and HIT high, both with RESET_B high and Q at 1. Each
+edge is measured as the characteriser measures it (``char.latch.edge_run``).
+A point misses when its delay or transition exceeds the table value by more
+than 5% or 2 ps, the accuracy that the statement of work asks of the Liberty.
+The bench prints the number of points and of misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Test in ``tests/python/test_clear_history.py``
+   * - each history reaches Q at 1 before the edge on the schematic, and
+       clears within 5% of the written start at 18.6 ps and 1 fF
+     - ``test_each_history_reaches_the_start_and_clears_on_the_schematic``
+   * - the starts, each history's end, a history that ends at other levels or
+       holding 0 fails
+     - ``test_starts_of_the_clear_are_both_enable_levels`` and the three tests
+       after it
+   * - every point of both tables; a missing table, a missing or repeated
+       arc, a short row or a missing file fails
+     - ``test_clear_tables_give_every_point_of_both_tables`` and the four
+       tests after it
+   * - the allowed error just inside and just past 5% and 2 ps
+     - ``test_table_short_of_the_run_by_more_than_5_percent_or_2_ps``
+   * - the worst ratio in either order, the miss count, the report
+     - ``test_worst_takes_the_greatest_ratio_in_either_order`` and the tests
+       after it
+
+On the extracted netlist of 6162f2b against that commit's ``lib/``, 4 of 300
+points missed, and the spec row stays open in ``signoff/pending``.

@@ -1,0 +1,256 @@
+#!/usr/bin/env python3
+"""The clear arc of a latch from each start state reached through each input history that the cell meets in use,
+against the delay and transition of the Liberty's clear tables."""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from char import latch, library  # noqa: E402
+from char.liberty import read_library, table_index, table_values  # noqa: E402
+from char.spice import SpiceError as BenchError, corner_lines, subckt_ports  # noqa: E402
+
+SCRIPT = "benches/clear_history.py"
+
+# the Liberty value may be short of the run by this share or this many ps, whichever is more
+SHARE = 0.05
+LEAST_PS = 2.0
+FIGURES = ("delay", "transition")
+
+
+@dataclasses.dataclass(frozen=True)
+class Outcome:
+    levels: tuple       # start levels of every input
+    history: str
+    slew_ns: float
+    load_pf: float
+    delay_ns: float
+    transition_ns: float
+    liberty: tuple      # (delay, transition) in ns
+
+    def misses(self):
+        return [name for name, run, table in zip(FIGURES, (self.delay_ns, self.transition_ns), self.liberty)
+                if short_of(table, run)]
+
+
+def short_of(table_ns, run_ns):
+    """The table value is short of the run by more than the allowed error."""
+    return run_ns - table_ns > max(SHARE * table_ns, LEAST_PS * 1e-3)
+
+
+def histories(spec, levels):
+    """Named input steps from the hold levels that store 1 and end at levels: the characteriser's own (a write
+    and the settle, None here), a set by the enable that stays high, and a release of the clear while the
+    enable is high, each from a stored 0."""
+    rule = latch.Rule(spec)
+    enable, clear = rule.enable, rule.clear
+    cleared = spec.write[0] + [{}]
+    # the step that sets Q is held twice, so that a loaded Q settles before the next step or the edge
+    back = [] if levels[enable] else [{}]
+    found = {"written": None,
+             "set, enable held": cleared + [{enable: 1}] * 2 + back,
+             "release, enable high": cleared + [{clear: 0}, {clear: 0, enable: 1}] + [{enable: 1}] * 2 + back}
+    for name, steps in found.items():
+        if steps is not None:
+            check_history(spec, steps, levels, 1, name)
+    return found
+
+
+def check_history(spec, steps, levels, value, name):
+    """The steps end at levels with value stored, by the latch's rule, from the stored 0 of the first write."""
+    rule = latch.Rule(spec)
+    stored = 0
+    current = dict(spec.hold)
+    for step in steps:
+        current = dict(spec.hold, **step)
+        stored = rule.next(current, stored)
+    if current != dict(levels) or stored != value:
+        raise BenchError(f"history '{name}' ends at {current} holding {stored}, not at {dict(levels)} holding "
+                         f"{value}")
+
+
+def clear_tables(path, spec):
+    """{(slew_ns, load_pf): (delay_ns, transition_ns)} of the latch's clear arc in one Liberty file."""
+    cells = read_library(path).find("cell", spec.name)
+    if len(cells) != 1:
+        raise BenchError(f"{path}: {len(cells)} cells named {spec.name}")
+    rule = latch.Rule(spec)
+    pins = cells[0].find("pin", spec.output)
+    found = [timing for pin in pins for timing in pin.find("timing")
+             if timing.attributes.get("timing_type") == "clear" and timing.attributes.get("related_pin") == rule.clear]
+    if len(found) != 1:
+        raise BenchError(f"{path}: {spec.name} has {len(found)} clear arcs from {rule.clear} to {spec.output}")
+    tables = {}
+    for name in ("cell_fall", "fall_transition"):
+        groups = found[0].find(name)
+        if len(groups) != 1:
+            raise BenchError(f"{path}: the clear arc of {spec.name} has {len(groups)} {name} tables")
+        group = groups[0]
+        slews, loads = table_index(group, "index_1"), table_index(group, "index_2")
+        values = table_values(group)
+        if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+            raise BenchError(f"{path}: {name} of {spec.name} is not {len(slews)} by {len(loads)}")
+        tables[name] = {(slew, load): value for slew, row in zip(slews, values) for load, value in zip(loads, row)}
+    if set(tables["cell_fall"]) != set(tables["fall_transition"]):
+        raise BenchError(f"{path}: the clear's delay and transition tables of {spec.name} have other indices")
+    return {key: (tables["cell_fall"][key], tables["fall_transition"][key]) for key in tables["cell_fall"]}
+
+
+def starts(spec):
+    """Stable states from which the clear moves Q, as sorted level tuples."""
+    rule = latch.Rule(spec)
+    return [latch.side(levels) for levels, value in rule.stable()
+            if latch.event(rule, levels, value, rule.clear) == "clear"]
+
+
+def run_one(spec, corner, levels, name, steps, slew, load, table, netlist, header, out, pdk_root, core):
+    rule = latch.Rule(spec)
+    job = latch.LatchJob("edge", spec.name, corner, rule.clear, False, levels, 1, slew, load)
+    state = "_".join(f"{pin}{level}" for pin, level in levels)
+    folder = Path(out) / corner.name / f"{state}_{name.replace(', ', '_').replace(' ', '_')}" / f"s{slew:g}_c{load:g}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copyfile(netlist, folder / "cell.spice")
+    try:
+        result = latch.edge_run(job, spec, folder, pdk_root, core, steps, header)
+    except BenchError as error:
+        raise BenchError(f"{folder}: {error}") from None
+    return Outcome(levels, name, slew, load, result["delay"] * 1e9, result["slew"] * 1e9, table)
+
+
+def bench(spec, liberty, netlist, header, corner, out, pdk_root, jobs):
+    """Every start, history and point of the clear tables, in that order."""
+    tables = clear_tables(liberty, spec)
+    try:
+        ports = subckt_ports(Path(netlist).read_text(errors="replace"), spec.name)
+    except OSError as error:
+        raise BenchError(f"{netlist}: {error}") from None
+    if sorted(ports) != sorted(spec.ports):
+        raise BenchError(f"{netlist}: {spec.name} has ports {' '.join(ports)}, not {' '.join(spec.ports)}")
+    cases = [(levels, name, steps, slew, load, table)
+             for levels in starts(spec) for name, steps in histories(spec, dict(levels)).items()
+             for (slew, load), table in sorted(tables.items())]
+    cores = sorted(os.sched_getaffinity(0))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(cases)))) as pool:
+        futures = [pool.submit(run_one, spec, corner, *case, netlist, header, out, pdk_root, cores[k % len(cores)])
+                   for k, case in enumerate(cases)]
+        return [future.result() for future in futures]
+
+
+def figures(outcomes):
+    if not outcomes:
+        raise BenchError("no clear was run")
+    misses = sum(bool(outcome.misses()) for outcome in outcomes)
+    return [f"points = {len(outcomes)}", f"misses = {misses}"]
+
+
+def worst(outcomes, index):
+    """The outcome whose run exceeds its table value by the greatest share; the first of equals."""
+    if not outcomes:
+        raise BenchError("no clear was run")
+    ratios = [([o.delay_ns, o.transition_ns][index] / o.liberty[index], k) for k, o in enumerate(outcomes)]
+    return outcomes[max(ratios, key=lambda pair: (pair[0], -pair[1]))[1]]
+
+
+def commit():
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        return done.stdout.strip() or "unknown"
+    except OSError:
+        return "unknown"
+
+
+def state_text(levels):
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels) + "&Q"
+
+
+def write_report(path, cell, rows, command, seconds):
+    """One line per corner, start and history: the misses and the greatest ratio of each figure to its table."""
+    total = len(rows)
+    misses = sum(bool(outcome.misses()) for _, outcome in rows)
+    lines = [f"<!-- made by {command} at {commit()} -->", f"# {cell}: the clear after each input history", "",
+             "The clear arc from each start state, reached through the characteriser's own write and through the "
+             "input histories of the cell's use, at every slew and load of the Liberty's clear tables, on the "
+             "extracted netlist. A point misses when its delay or transition exceeds the table value by more than "
+             f"{SHARE:.0%} or {LEAST_PS:g} ps. `{command}` made it in {total} measured edges ({seconds:.0f} s): "
+             f"{misses} of {total} points miss.", "",
+             "| Corner | Start | History | Misses | Greatest delay ratio | At (ps, fF) | "
+             "Greatest transition ratio | At (ps, fF) |",
+             "|---|---|---|---:|---:|---|---:|---|"]
+    groups = {}
+    for corner, outcome in rows:
+        groups.setdefault((corner, outcome.levels, outcome.history), []).append(outcome)
+    for (corner, levels, history), found in groups.items():
+        cells = []
+        for index in (0, 1):
+            top = worst(found, index)
+            ratio = [top.delay_ns, top.transition_ns][index] / top.liberty[index]
+            cells += [f"{ratio:.3f}", f"{top.slew_ns * 1e3:.1f}, {top.load_pf * 1e3:.1f}"]
+        count = sum(bool(outcome.misses()) for outcome in found)
+        lines.append(f"| {corner} | {state_text(levels)} | {history} | {count} | " + " | ".join(cells) + " |")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cell", help="a latch of char/cells.toml")
+    parser.add_argument("--signoff", action="store_true",
+                        help="run as a signoff bench, on $SIGNOFF_NETLIST with $SIGNOFF_HEADER in $SIGNOFF_DIR, "
+                             "against build/lib/udpixel_$SIGNOFF_CORNER.lib")
+    parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted")
+    parser.add_argument("--lib", type=Path, default=ROOT / "build" / "lib")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "clear_history")
+    parser.add_argument("--report", type=Path)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    try:
+        if not pdk_root:
+            raise BenchError("PDK_ROOT is not set")
+        spec = library.read_cells().get(args.cell)
+        if spec is None or not spec.latch:
+            raise BenchError(f"char/cells.toml: no latch {args.cell}")
+
+        if args.signoff:
+            env = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("NETLIST", "HEADER", "DIR", "VDD", "CORNER")}
+            if not all(env.values()):
+                raise BenchError("--signoff needs SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR, SIGNOFF_VDD and "
+                                 "SIGNOFF_CORNER")
+            known = library.CORNERS.get(env["CORNER"])
+            if known is None or abs(known.vdd - float(env["VDD"])) > 1e-9:
+                raise BenchError(f"corner {env['CORNER']} at {env['VDD']} V is not a corner of the library")
+            outcomes = bench(spec, args.lib / f"udpixel_{known.name}.lib", env["NETLIST"],
+                             [f".include {env['HEADER']}"], known, env["DIR"], pdk_root, args.jobs)
+            print("\n".join(figures(outcomes)))
+            return 0
+
+        start = time.monotonic()
+        rows = []
+        for corner in library.CORNERS.values():
+            outcomes = bench(spec, args.lib / f"udpixel_{corner.name}.lib", args.netlists / f"{spec.name}.spice",
+                             corner_lines(corner, pdk_root), corner, args.out, pdk_root, args.jobs)
+            rows += [(corner.name, outcome) for outcome in outcomes]
+            print(f"{corner.name}:", "; ".join(figures(outcomes)))
+        if args.report:
+            command = f"python3 {SCRIPT} {spec.name} --report {args.report}"
+            write_report(args.report, spec.name, rows, command, time.monotonic() - start)
+    except BenchError as error:
+        print(f"clear_history: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

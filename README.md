@@ -45,6 +45,9 @@ of every storage node at both corners into `build/qcrit/qcrit.md`
 (`benches/qcrit.py`, doc/benches.rst), `make latch-load` applies each
 Liberty constraint of the hit latch with the larger loads on Q at both corners
 into `build/latch_load/latch_load.md` (`benches/latch_load.py`,
+doc/benches.rst), `make clear-history` sets the hit latch's clear after each
+input history beside its Liberty tables into
+`build/clear_history/clear_history.md` (`benches/clear_history.py`,
 doc/benches.rst), `make pictures` draws each built layout into `doc/pictures/` with
 `scripts/cell_picture.py` for doc/cells.rst, and `make views` copies the built LEF,
 solve reports, Liberty files and Verilog models to `lef/`, `reports/solve/`,
@@ -63,8 +66,10 @@ the sign-off command itself, with the project's own check that stands in for it.
 The `qcrit` bench of `signoff/udpixel.toml` runs `benches/qcrit.py` on each
 corner's extracted netlist, and prints its ngspice run count beside the
 figures (36 a corner for `udpix_hitlatch_1`). Its `hitlatch_load` bench runs
-`benches/latch_load.py` against each corner's built Liberty file for the
-project's own spec row `hitlatch_constraints_loaded`.
+`benches/latch_load.py` and its `hitlatch_history` bench
+`benches/clear_history.py` against each corner's built Liberty file, for the
+project's own spec rows `hitlatch_constraints_loaded` and
+`hitlatch_clear_history`.
 
 ## Layout
 
