@@ -47,37 +47,6 @@ def short_of(table_ns, run_ns):
     return run_ns - table_ns > max(SHARE * table_ns, LEAST_PS * 1e-3)
 
 
-def histories(spec, levels):
-    """Named input steps from the hold levels that store 1 and end at levels: the characteriser's own (a write
-    and the settle, None here), a set by the enable that stays high, and a release of the clear while the
-    enable is high, each from a stored 0."""
-    rule = latch.Rule(spec)
-    enable, clear = rule.enable, rule.clear
-    cleared = spec.write[0] + [{}]
-    # the step that sets Q is held twice, so that a loaded Q settles before the next step or the edge
-    back = [] if levels[enable] else [{}]
-    found = {"written": None,
-             "set, enable held": cleared + [{enable: 1}] * 2 + back,
-             "release, enable high": cleared + [{clear: 0}, {clear: 0, enable: 1}] + [{enable: 1}] * 2 + back}
-    for name, steps in found.items():
-        if steps is not None:
-            check_history(spec, steps, levels, 1, name)
-    return found
-
-
-def check_history(spec, steps, levels, value, name):
-    """The steps end at levels with value stored, by the latch's rule, from the stored 0 of the first write."""
-    rule = latch.Rule(spec)
-    stored = 0
-    current = dict(spec.hold)
-    for step in steps:
-        current = dict(spec.hold, **step)
-        stored = rule.next(current, stored)
-    if current != dict(levels) or stored != value:
-        raise BenchError(f"history '{name}' ends at {current} holding {stored}, not at {dict(levels)} holding "
-                         f"{value}")
-
-
 def clear_tables(path, spec):
     """{(slew_ns, load_pf): (delay_ns, transition_ns)} of the latch's clear arc in one Liberty file."""
     cells = read_library(path).find("cell", spec.name)
@@ -112,9 +81,9 @@ def starts(spec):
             if latch.event(rule, levels, value, rule.clear) == "clear"]
 
 
-def run_one(spec, corner, levels, name, steps, slew, load, table, netlist, header, out, pdk_root, core):
+def run_one(spec, corner, levels, name, slew, load, table, netlist, header, out, pdk_root, core):
     rule = latch.Rule(spec)
-    job = latch.LatchJob("edge", spec.name, corner, rule.clear, False, levels, 1, slew, load)
+    job = latch.LatchJob("edge", spec.name, corner, rule.clear, False, levels, 1, slew, load, (), name)
     state = "_".join(f"{pin}{level}" for pin, level in levels)
     folder = Path(out) / corner.name / f"{state}_{name.replace(', ', '_').replace(' ', '_')}" / f"s{slew:g}_c{load:g}"
     if folder.exists():
@@ -122,7 +91,7 @@ def run_one(spec, corner, levels, name, steps, slew, load, table, netlist, heade
     folder.mkdir(parents=True)
     shutil.copyfile(netlist, folder / "cell.spice")
     try:
-        result = latch.edge_run(job, spec, folder, pdk_root, core, steps, header)
+        result = latch.edge_run(job, spec, folder, pdk_root, core, header)
     except BenchError as error:
         raise BenchError(f"{folder}: {error}") from None
     return Outcome(levels, name, slew, load, result["delay"] * 1e9, result["slew"] * 1e9, table)
@@ -137,8 +106,8 @@ def bench(spec, liberty, netlist, header, corner, out, pdk_root, jobs):
         raise BenchError(f"{netlist}: {error}") from None
     if sorted(ports) != sorted(spec.ports):
         raise BenchError(f"{netlist}: {spec.name} has ports {' '.join(ports)}, not {' '.join(spec.ports)}")
-    cases = [(levels, name, steps, slew, load, table)
-             for levels in starts(spec) for name, steps in histories(spec, dict(levels)).items()
+    cases = [(levels, name, slew, load, table)
+             for levels in starts(spec) for name in latch.histories(spec, dict(levels), 1)
              for (slew, load), table in sorted(tables.items())]
     cores = sorted(os.sched_getaffinity(0))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(cases)))) as pool:

@@ -54,6 +54,10 @@ class Rule:
         return found
 
 
+# the characteriser's own way into a start state: write the value, return to the hold levels, settle
+WRITTEN = "written"
+
+
 def state_text(levels, value, output):
     return when_text(dict(levels, **{output: value}))
 
@@ -71,12 +75,14 @@ class LatchJob:
     slew_ns: float = 0.0
     load_pf: float = 0.0
     related_slews_ns: tuple = ()
+    history: str = WRITTEN  # the way into the start state, a name of histories()
 
     @property
     def folder(self):
         edge = "rise" if self.input_rising else "fall"
         state = when_text(dict(self.state)).replace("!", "n").replace("&", "_")
-        return (Path(self.corner.name) / self.cell / f"{self.kind}_{self.pin}_{edge}_{state}_q{self.value}"
+        way = "" if self.history == WRITTEN else "_" + self.history.replace(", ", "_").replace(" ", "_")
+        return (Path(self.corner.name) / self.cell / f"{self.kind}_{self.pin}_{edge}_{state}_q{self.value}{way}"
                 / f"s{self.slew_ns:g}_c{self.load_pf:g}")
 
 
@@ -150,6 +156,43 @@ def settle_order(spec, levels, value):
     return steps
 
 
+def histories(spec, levels, value):
+    """Named ways into a start state, each the input steps from the hold levels, None for the written one. A start
+    holding 1 is also reached by a set with the enable held high and by a release of the clear while the enable
+    is high, each from a stored 0, since a node that floats in the start state keeps a charge that depends on the
+    way in."""
+    found = {WRITTEN: None}
+    if value != 1:
+        return found
+    rule = Rule(spec)
+    enable, clear = rule.enable, rule.clear
+    cleared = spec.write[0] + [{}]
+    final = {pin: level for pin, level in levels.items() if spec.hold[pin] != level}
+
+    # the step that sets Q is held twice, so that a loaded Q settles before the next step or the edge
+    ways = {"set, enable held": cleared + [{enable: 1}] * 2,
+            "release, enable high": cleared + [{clear: 0}, {clear: 0, enable: 1}] + [{enable: 1}] * 2}
+    for name, steps in ways.items():
+        if steps[-1] != final:
+            steps = steps + [final]
+        check_history(spec, steps, levels, value, name)
+        found[name] = steps
+    return found
+
+
+def check_history(spec, steps, levels, value, name):
+    """The steps end at levels with value stored, by the latch's rule, from the 0 that the first write stores."""
+    rule = Rule(spec)
+    stored = 0
+    current = dict(spec.hold)
+    for step in steps:
+        current = dict(spec.hold, **step)
+        stored = rule.next(current, stored)
+    if current != dict(levels) or stored != value:
+        raise SpiceError(f"history '{name}' ends at {when_text(current)} holding {stored}, not at "
+                         f"{when_text(dict(levels))} holding {value}")
+
+
 def prologue(spec, levels, value, vdd, fast_ns, load_pf, history=None):
     """Write value, return to the hold levels, then move to levels, or take the steps of history from the hold
     levels instead; returns the timeline and the time at which the measured edges may start."""
@@ -184,15 +227,18 @@ def check_start(wave, spec, value, before_ps, vdd):
         raise SpiceError(f"Q is {level:.3f} V before the edge, where it should hold {value}")
 
 
-def edge_run(job, spec, folder, pdk_root, core, history=None, header=None):
-    """An edge on job.pin from a stable state, reached as the prologue reaches it or through the steps of history;
-    delay and slew when Q moves, the charge from VDD either way."""
+def edge_run(job, spec, folder, pdk_root, core, header=None):
+    """An edge on job.pin from a stable state reached through the job's history; delay and slew when Q moves, the
+    charge from VDD either way."""
     vdd = job.corner.vdd
     rule = Rule(spec)
     levels = dict(job.state)
     after = dict(levels, **{job.pin: int(job.input_rising)})
     final = rule.next(after, job.value)
-    timeline, at = prologue(spec, levels, job.value, vdd, spec.slews_ns[0], job.load_pf, history)
+    ways = histories(spec, levels, job.value)
+    if job.history not in ways:
+        raise SpiceError(f"no history '{job.history}' into {when_text(levels)} holding {job.value}")
+    timeline, at = prologue(spec, levels, job.value, vdd, spec.slews_ns[0], job.load_pf, ways[job.history])
     half = at + ramp_ps(job.slew_ns) / 2
     timeline.edge(job.pin, job.input_rising, half, job.slew_ns)
     begin = half - ramp_ps(job.slew_ns) / 2
@@ -485,8 +531,9 @@ def jobs(spec, corner):
             rising = not levels[pin]
             kind = event(rule, levels, value, pin)
             if kind in ("enable", "clear", "release"):
-                found += [LatchJob("edge", spec.name, corner, pin, rising, state, value, slew, load)
-                          for slew in spec.slews_ns for load in spec.loads_pf]
+                found += [LatchJob("edge", spec.name, corner, pin, rising, state, value, slew, load, (), way)
+                          for way in histories(spec, levels, value) for slew in spec.slews_ns
+                          for load in spec.loads_pf]
             elif kind == "passive":
                 found += [LatchJob("edge", spec.name, corner, pin, rising, state, value, slew, least_load)
                           for slew in spec.slews_ns]
@@ -537,13 +584,16 @@ def collect(spec, corner, results):
             for load in spec.loads_pf:
                 found, energy = [], []
                 for levels, value in starts:
-                    job = LatchJob("edge", spec.name, corner, pin, not levels[pin], side(levels), value, slew, load)
-                    result = mine.get(job)
-                    if result is None or "delay" not in result:
-                        raise SpiceError(f"{spec.name} {corner.name}: no {kind} run of {pin} at {slew} ns, "
-                                         f"{load} pF")
-                    found.append((levels, result["delay"], result["slew"]))
-                    energy.append(internal_energy(result, vdd, load, output_rising, leak_of(job)))
+                    for way in histories(spec, levels, value):
+                        job = LatchJob("edge", spec.name, corner, pin, not levels[pin], side(levels), value, slew,
+                                       load, (), way)
+                        result = mine.get(job)
+                        if result is None or "delay" not in result:
+                            raise SpiceError(f"{spec.name} {corner.name}: no {kind} run of {pin} at {slew} ns, "
+                                             f"{load} pF, {way}")
+                        found.append(((levels, way), result["delay"], result["slew"]))
+                        if way == WRITTEN:
+                            energy.append(internal_energy(result, vdd, load, output_rising, leak_of(job)))
                 _, delay, output_slew = measure.slowest(found)
                 row_delay.append(delay * 1e9)
                 row_slew.append(output_slew * 1e9)

@@ -247,5 +247,7 @@ The bench prints the number of points and of misses.
      - ``test_worst_takes_the_greatest_ratio_in_either_order`` and the tests
        after it
 
-On the extracted netlist of 6162f2b against that commit's ``lib/``, 4 of 300
-points missed, and the spec row stays open in ``signoff/pending``.
+Results of ``udpix_hitlatch_1``, from ``make clear-history``
+(``reports/clear_history.md`` names the commit and gives the greatest ratio
+of each figure to its table for each corner, start and way in): no miss in
+300 points, 150 at each corner.

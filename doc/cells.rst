@@ -212,8 +212,15 @@ discharge.
 
 The sizing was set against sg13g2_dlhrq_1 on the characterisation benches.
 The feedback inverter adds its gates to ``qb``, and the RESET_B PMOS at
-1.06 um with the RESET_B and HIT NMOS at 0.84 um keeps the clear and the
-release within 1.042 times the kit cell's delays.
+1.06 um with the RESET_B and HIT NMOS at 0.84 um keeps every delay within
+1.062 times the kit cell's.
+
+With HIT and Q high the node ``ps`` between the HIT PMOS and the ``qf`` PMOS
+floats, and the clear shares its charge with ``qb``, so the clear depends on
+the way into that state. The Liberty's clear is the slowest over the ways in
+(doc/characterisation.rst, Latches), and ``make clear-history`` finds no
+point of the clear tables exceeded after any of them
+(``reports/clear_history.md``).
 
 The layout is 8 sites (3.84 um by 3.78 um, 14.515 um2), with the placement
 model unsat at 7 sites, as ``reports/solve/udpix_hitlatch_1.txt`` records.
@@ -252,9 +259,9 @@ The delays at the middle grid point (slew 329.4 ps, load 64.8 fF) are:
      - 521.9
      - 663.6
    * - RESET_B clear, Q falls
-     - 311.0
+     - 313.5
      - 315.6
-     - 463.1
+     - 466.3
      - 470.0
    * - RESET_B release with HIT high, Q rises
      - 352.7
@@ -262,13 +269,13 @@ The delays at the middle grid point (slew 329.4 ps, load 64.8 fF) are:
      - 517.1
      - 514.1
 
-The greatest delay ratio over all grid points is 1.042, the clear at the
+The greatest delay ratio over all grid points is 1.062, the clear at the
 typical corner with 2507.4 ps and 64.8 fF. The Q transitions are the
 findings. After a HIT edge of 2507.4 ps into 1 fF the Q rise takes 68.5 ps,
 2.91 times the kit cell's 23.5 ps (typical), because ``qb`` follows the slow
 HIT down until the feedback through ``qf`` takes over, and the output
 inverter passes that slope on. After a RESET_B edge of 2507.4 ps into
-23.4 fF the Q fall of the clear takes 1.26 times the kit cell's. Neither
+23.4 fF the Q fall of the clear takes 1.34 times the kit cell's. Neither
 transition has a limit in the specification. HIT loads 2.75 fF and RESET_B
 2.86 fF at the typical corner, against 2.98 and 2.73 fF for the kit cell, and
 the mean leakage over the five stable states is 184.5 pW against 381.3 pW.

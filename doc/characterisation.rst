@@ -73,9 +73,10 @@ its swing.
      - power from every source at the operating point, Z open, one value per
        input state
 
-A delay is that of the slowest side state that the arc allows, and its
-transition is taken from the same state. Energies are the mean over side
-states. The cell-rise table of a disable arc is the 0 to Z transition and the
+A delay is that of the slowest side state that the arc allows (for a latch,
+also over the ways into it), and its transition is taken from the same run.
+Energies are the mean over side states, for a latch after the written way in.
+The cell-rise table of a disable arc is the 0 to Z transition and the
 cell-fall table the 1 to Z transition, as OpenSTA reads them.
 
 Tables
@@ -147,6 +148,28 @@ steps, returns to the ``hold`` levels and moves to the start state, with the
 clear pin moving first, each step 300 ps plus 10 ps per fF of load long.
 Q must sit within 2% of its rail before the measured edge, or the run fails.
 
+A node that floats in a start state keeps a charge that depends on the way
+in: in ``udpix_hitlatch_1`` with HIT and Q high, the node ``ps`` between the
+HIT PMOS and the ``qf`` PMOS, which the clear shares with ``qb``. An edge
+that moves Q from a start holding 1 is therefore also run after two other
+ways in, each from a 0 stored by the ``write`` steps, and the arc takes the
+slowest of every start and way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Way in
+     - Steps from the hold levels
+   * - written
+     - the ``write`` steps of the value, the hold levels, the start levels
+   * - set, enable held
+     - the ``write`` steps of 0, the hold levels, the enable high for two
+       steps, the start levels
+   * - release, enable high
+     - the ``write`` steps of 0, the hold levels, the clear low, the clear low
+       and the enable high, the clear released with the enable high for two
+       steps, the start levels
+
 .. list-table::
    :header-rows: 1
 
@@ -157,7 +180,8 @@ Q must sit within 2% of its rail before the measured edge, or the run fails.
      - HIT rises, RESET_B high, Q at 0
      - delay and transition, 5 by 5
    * - ``clear`` from RESET_B
-     - RESET_B falls, Q at 1, HIT low or high (the slower)
+     - RESET_B falls, Q at 1, HIT low or high, each after the three ways in
+       (the slowest)
      - delay and transition, 5 by 5
    * - ``combinational`` from RESET_B, ``when : "HIT"``
      - RESET_B rises with HIT high, Q at 0, so the open latch sets Q
@@ -237,6 +261,7 @@ the middle grid point, or the last where a table has two points.
        within the bisection's resolution
      - ``tests/python/test_latch_char.py``
    * - the search, the pass criteria, pulse shapes, stable states, job
-       counts and the choice of the slower clear state
+       counts, the choice of the slowest clear over starts and ways in, and
+       energies from the written starts alone
      - hand-made thresholds and results
      - ``tests/python/test_latch_char.py``

@@ -10,8 +10,8 @@ runs, Metal2 straps and pin corridors, one reviewer with only the requirements
 and the plan worked cases against that change (rows C1 to C5). When the plan
 replaced the track model with a routing grid, one reviewer worked cases against
 the grid, a probe tried it on the scratch toggle flip-flop, and a second
-reviewer worked cases against the additions (rows G1 to G11). Row L1 came
-from an issue filed against the hit latch. Each row gives the failing case, the fix
+reviewer worked cases against the additions (rows G1 to G11). Rows L1 and L2
+came from issues filed against the hit latch. Each row gives the failing case, the fix
 that the plan took and the test or run that now covers it. "Not built yet" names the
 part that will carry the cover, and every such part has a row in
 ``signoff/pending``.
@@ -396,3 +396,9 @@ part that will carry the cover, and every such part has a row in
      - Feedback from an internal inverter, Q driven from ``qb`` outside the
        loop.
      - Spec row ``hitlatch_constraints_loaded`` (``benches/latch_load.py``).
+   * - L2
+     - medium
+     - A floating ``ps`` made the clear with HIT high depend on the way in,
+       which the characteriser took one way only.
+     - The clear is run after three ways in and takes the slowest.
+     - Spec row ``hitlatch_clear_history`` (``benches/clear_history.py``).

@@ -13,7 +13,7 @@ module udpix_hitlatch_1 (Q, HIT, RESET_B);
       Q = 1'b1;
   specify
     (posedge HIT => (Q +: 1'b1)) = 0.352;
-    (negedge RESET_B => (Q +: 1'b0)) = 0.311;
+    (negedge RESET_B => (Q +: 1'b0)) = 0.314;
     if (HIT) (posedge RESET_B => (Q +: 1'b1)) = 0.353;
     $width(posedge HIT, 0.342);
     $width(negedge RESET_B, 0.332);

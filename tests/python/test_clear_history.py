@@ -39,7 +39,7 @@ def test_starts_of_the_clear_are_both_enable_levels(spec):
 @pytest.mark.parametrize("hit", [0, 1])
 def test_each_history_ends_at_its_start_holding_1(spec, hit):
     levels = {"HIT": hit, "RESET_B": 1}
-    found = clear_history.histories(spec, levels)
+    found = clear_history.latch.histories(spec, levels, 1)
     assert list(found) == ["written", "set, enable held", "release, enable high"]
     assert found["written"] is None
     for steps in list(found.values())[1:]:
@@ -49,13 +49,14 @@ def test_each_history_ends_at_its_start_holding_1(spec, hit):
 
 def test_history_that_ends_at_other_levels_fails(spec):
     with pytest.raises(clear_history.BenchError, match="ends at"):
-        clear_history.check_history(spec, [{"RESET_B": 0}, {}, {"HIT": 1}], {"HIT": 0, "RESET_B": 1}, 1, "x")
+        clear_history.latch.check_history(spec, [{"RESET_B": 0}, {}, {"HIT": 1}], {"HIT": 0, "RESET_B": 1}, 1,
+                                          "x")
 
 
 def test_history_that_ends_holding_0_fails(spec):
     with pytest.raises(clear_history.BenchError, match="holding 0"):
-        clear_history.check_history(spec, [{"RESET_B": 0}, {"RESET_B": 0, "HIT": 1}, {"HIT": 1, "RESET_B": 0}],
-                                    {"HIT": 1, "RESET_B": 0}, 1, "x")
+        clear_history.latch.check_history(spec, [{"RESET_B": 0}, {"RESET_B": 0, "HIT": 1}, {"HIT": 1, "RESET_B": 0}],
+                                          {"HIT": 1, "RESET_B": 0}, 1, "x")
 
 
 # tables
@@ -176,8 +177,8 @@ def test_each_history_reaches_the_start_and_clears_on_the_schematic(tmp_path, sp
     pdk_root = os.environ["PDK_ROOT"]
     levels = (("HIT", 1), ("RESET_B", 1))
     found = {}
-    for name, steps in clear_history.histories(spec, dict(levels)).items():
-        found[name] = clear_history.run_one(spec, TYPICAL, levels, name, steps, 0.0186, 0.001, (1.0, 1.0),
+    for name in clear_history.latch.histories(spec, dict(levels), 1):
+        found[name] = clear_history.run_one(spec, TYPICAL, levels, name, 0.0186, 0.001, (1.0, 1.0),
                                             SCHEMATIC, corner_lines(TYPICAL, pdk_root), tmp_path, pdk_root, None)
     written = found["written"]
     assert 10e-3 < written.delay_ns < 200e-3

@@ -287,12 +287,14 @@ def cut(spec, slews, loads):
 def test_job_counts_by_kind(hitlatch, slews, loads):
     spec = cut(hitlatch, slews, loads)
 
-    # 5 stable states with 2 inputs each, and of those 10 edges 4 move Q
-    states, moving = 5, 4
+    # 5 stable states with 2 inputs each, and of those 10 edges 4 move Q; the two clears start from Q at 1,
+    # each reached in 3 ways
+    states, moving, clears, ways = 5, 4, 2, 3
     passive = 2 * states - moving
+    tables = moving - clears + clears * ways
     constraint_rows = len(spec.constraint_slews_ns)
     assert collections.Counter(job.kind for job in latch.jobs(spec, CORNER)) == {
-        "edge": moving * len(spec.slews_ns) * len(spec.loads_pf) + passive * len(spec.slews_ns),
+        "edge": tables * len(spec.slews_ns) * len(spec.loads_pf) + passive * len(spec.slews_ns),
         "capacitance": 2 * states, "leakage": states, "recovery": constraint_rows, "removal": constraint_rows,
         "pulse": 2 * len(spec.pulse_slews_ns)}
 
@@ -365,6 +367,46 @@ def clear_arc(spec, slow, reverse):
 def test_clear_arc_takes_the_slower_start_state(tiny, slow, reverse):
     entry = clear_arc(tiny, slow, reverse)
     assert (entry["delay_ns"], entry["slew_ns"]) == ([pytest.approx([0.09])], [pytest.approx([0.04])])
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["in_order", "reversed"])
+@pytest.mark.parametrize("way", ["set, enable held", "release, enable high"])
+def test_clear_arc_takes_the_slowest_way_into_a_start(tiny, way, reverse):
+    results = fake_results(tiny)
+    for job, result in results.items():
+        if job.kind == "edge" and job.pin == "RESET_B" and not job.input_rising and "delay" in result:
+            slowest = job.history == way and job.state == (("HIT", 1), ("RESET_B", 1))
+            results[job] = dict(result, delay=95e-12 if slowest else 80e-12, slew=45e-12 if slowest else 60e-12,
+                                charge=(20e-15 if job.history == latch.WRITTEN else 900e-15))
+    if reverse:
+        results = dict(reversed(list(results.items())))
+    entry = next(entry for entry in latch.collect(tiny, CORNER, results)["arcs"] if entry["kind"] == "clear")
+    assert (entry["delay_ns"], entry["slew_ns"]) == ([pytest.approx([0.095])], [pytest.approx([0.045])])
+
+    # the energy is the mean over the written starts alone
+    leak = latch.collect(tiny, CORNER, results)["leakage_pw"]
+    written = [20e-15 * VDD - leak[state] * 1e-12 * 1e-9 for state in ("!HIT&RESET_B&Q", "HIT&RESET_B&Q")]
+    assert entry["energy_pj"] == [pytest.approx([sum(written) / 2 * 1e12])]
+
+
+def test_collect_without_a_history_run_fails(tiny):
+    results = {job: result for job, result in fake_results(tiny).items()
+               if not (job.kind == "edge" and job.history == "release, enable high" and job.state[0] == ("HIT", 0))}
+    with pytest.raises(SpiceError, match="release, enable high"):
+        latch.collect(tiny, CORNER, results)
+
+
+def test_only_a_start_holding_1_has_other_ways_in(hitlatch):
+    assert list(latch.histories(hitlatch, {"HIT": 0, "RESET_B": 1}, 0)) == [latch.WRITTEN]
+    assert list(latch.histories(hitlatch, {"HIT": 1, "RESET_B": 1}, 1)) == [
+        latch.WRITTEN, "set, enable held", "release, enable high"]
+
+
+def test_edge_from_an_unknown_history_fails(hitlatch, tmp_path):
+    job = latch.LatchJob("edge", CELL, CORNER, "RESET_B", False, (("HIT", 1), ("RESET_B", 1)), 1, FASTEST_SLEW_NS,
+                         0.001, (), "nohistory")
+    with pytest.raises(SpiceError, match="no history 'nohistory'"):
+        latch.edge_run(job, hitlatch, tmp_path, os.environ["PDK_ROOT"], None)
 
 
 def test_clear_arc_lists_both_start_states(tiny):

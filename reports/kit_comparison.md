@@ -61,10 +61,10 @@ sg13g2_dlhrq_1 runs on the same benches with GATE as HIT, D tied high.
 | Corner | Figure | Middle point | At the middle | Greatest ratio | At |
 |---|---|---|---:|---:|---|
 | typ_1p20V_25C | HIT to Q rise delay | 329.4 ps, 64.8 fF | 0.800 | 0.934 | 2507.4 ps, 300.0 fF |
-| typ_1p20V_25C | RESET_B clear, Q falls delay | 329.4 ps, 64.8 fF | 0.985 | 1.042 | 2507.4 ps, 64.8 fF |
+| typ_1p20V_25C | RESET_B clear, Q falls delay | 329.4 ps, 64.8 fF | 0.993 | 1.062 | 2507.4 ps, 64.8 fF |
 | typ_1p20V_25C | RESET_B release, Q rises delay | 329.4 ps, 64.8 fF | 1.020 | 1.035 | 1263.0 ps, 23.4 fF |
 | typ_1p20V_25C | HIT to Q rise transition | 329.4 ps, 64.8 fF | 1.000 | 2.908 | 2507.4 ps, 1.0 fF |
-| typ_1p20V_25C | RESET_B clear, Q falls transition | 329.4 ps, 64.8 fF | 1.003 | 1.260 | 2507.4 ps, 23.4 fF |
+| typ_1p20V_25C | RESET_B clear, Q falls transition | 329.4 ps, 64.8 fF | 1.005 | 1.337 | 2507.4 ps, 23.4 fF |
 | typ_1p20V_25C | RESET_B release, Q rises transition | 329.4 ps, 64.8 fF | 1.000 | 1.129 | 2507.4 ps, 1.0 fF |
 | typ_1p20V_25C | HIT to Q rise energy | 329.4 ps, 64.8 fF | 0.513 | 0.555 | 2507.4 ps, 1.0 fF |
 | typ_1p20V_25C | RESET_B clear, Q falls energy | 329.4 ps, 64.8 fF | 1.063 | 1.115 | 2507.4 ps, 1.0 fF |
@@ -73,10 +73,10 @@ sg13g2_dlhrq_1 runs on the same benches with GATE as HIT, D tied high.
 | typ_1p20V_25C | RESET_B capacitance | | 1.050 | | 2.864 fF against 2.727 fF |
 | typ_1p20V_25C | leakage, mean of states | | 0.484 | | 184.5 pW against 381.3 pW |
 | slow_1p08V_125C | HIT to Q rise delay | 329.4 ps, 64.8 fF | 0.786 | 0.940 | 2507.4 ps, 300.0 fF |
-| slow_1p08V_125C | RESET_B clear, Q falls delay | 329.4 ps, 64.8 fF | 0.985 | 1.010 | 2507.4 ps, 64.8 fF |
+| slow_1p08V_125C | RESET_B clear, Q falls delay | 329.4 ps, 64.8 fF | 0.992 | 1.026 | 2507.4 ps, 64.8 fF |
 | slow_1p08V_125C | RESET_B release, Q rises delay | 329.4 ps, 64.8 fF | 1.006 | 1.012 | 1263.0 ps, 23.4 fF |
 | slow_1p08V_125C | HIT to Q rise transition | 329.4 ps, 64.8 fF | 0.999 | 2.528 | 2507.4 ps, 1.0 fF |
-| slow_1p08V_125C | RESET_B clear, Q falls transition | 329.4 ps, 64.8 fF | 0.997 | 1.133 | 2507.4 ps, 23.4 fF |
+| slow_1p08V_125C | RESET_B clear, Q falls transition | 329.4 ps, 64.8 fF | 0.998 | 1.198 | 2507.4 ps, 23.4 fF |
 | slow_1p08V_125C | RESET_B release, Q rises transition | 329.4 ps, 64.8 fF | 0.999 | 1.120 | 2507.4 ps, 1.0 fF |
 | slow_1p08V_125C | HIT to Q rise energy | 329.4 ps, 64.8 fF | 0.521 | 0.534 | 96.6 ps, 23.4 fF |
 | slow_1p08V_125C | RESET_B clear, Q falls energy | 329.4 ps, 64.8 fF | 1.054 | 1.102 | 2507.4 ps, 23.4 fF |
