@@ -2,22 +2,17 @@
 """The clear arc of a latch from each start state reached through each input history that the cell meets in use,
 against the delay and transition of the Liberty's clear tables."""
 
-import argparse
 import concurrent.futures
 import dataclasses
 import os
 import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from char import latch, library  # noqa: E402
-from char.liberty import read_library, table_index, table_values  # noqa: E402
-from char.spice import SpiceError as BenchError, corner_lines, subckt_ports  # noqa: E402
+import latch_bench
+from char import latch
+from char.liberty import read_library, table_index, table_values
+from char.spice import SpiceError as BenchError
 
 SCRIPT = "benches/clear_history.py"
 
@@ -100,12 +95,7 @@ def run_one(spec, corner, levels, name, slew, load, table, netlist, header, out,
 def bench(spec, liberty, netlist, header, corner, out, pdk_root, jobs):
     """Every start, history and point of the clear tables, in that order."""
     tables = clear_tables(liberty, spec)
-    try:
-        ports = subckt_ports(Path(netlist).read_text(errors="replace"), spec.name)
-    except OSError as error:
-        raise BenchError(f"{netlist}: {error}") from None
-    if sorted(ports) != sorted(spec.ports):
-        raise BenchError(f"{netlist}: {spec.name} has ports {' '.join(ports)}, not {' '.join(spec.ports)}")
+    latch_bench.check_ports(netlist, spec)
     cases = [(levels, name, slew, load, table)
              for levels in starts(spec) for name in latch.histories(spec, dict(levels), 1)
              for (slew, load), table in sorted(tables.items())]
@@ -131,14 +121,6 @@ def worst(outcomes, index):
     return outcomes[max(ratios, key=lambda pair: (pair[0], -pair[1]))[1]]
 
 
-def commit():
-    try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-        return done.stdout.strip() or "unknown"
-    except OSError:
-        return "unknown"
-
-
 def state_text(levels):
     return "&".join(pin if level else f"!{pin}" for pin, level in levels) + "&Q"
 
@@ -147,7 +129,7 @@ def write_report(path, cell, rows, command, seconds):
     """One line per corner, start and history: the misses and the greatest ratio of each figure to its table."""
     total = len(rows)
     misses = sum(bool(outcome.misses()) for _, outcome in rows)
-    lines = [f"<!-- made by {command} at {commit()} -->", f"# {cell}: the clear after each input history", "",
+    lines = [f"<!-- made by {command} at {latch_bench.commit()} -->", f"# {cell}: the clear after each input history", "",
              "The clear arc from each start state, reached through the characteriser's own write and through the "
              "input histories of the cell's use, at every slew and load of the Liberty's clear tables, on the "
              "extracted netlist. A point misses when its delay or transition exceeds the table value by more than "
@@ -172,53 +154,7 @@ def write_report(path, cell, rows, command, seconds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cell", help="a latch of char/cells.toml")
-    parser.add_argument("--signoff", action="store_true",
-                        help="run as a signoff bench, on $SIGNOFF_NETLIST with $SIGNOFF_HEADER in $SIGNOFF_DIR, "
-                             "against build/lib/udpixel_$SIGNOFF_CORNER.lib")
-    parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted")
-    parser.add_argument("--lib", type=Path, default=ROOT / "build" / "lib")
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "clear_history")
-    parser.add_argument("--report", type=Path)
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    args = parser.parse_args(argv)
-
-    pdk_root = os.environ.get("PDK_ROOT")
-    try:
-        if not pdk_root:
-            raise BenchError("PDK_ROOT is not set")
-        spec = library.read_cells().get(args.cell)
-        if spec is None or not spec.latch:
-            raise BenchError(f"char/cells.toml: no latch {args.cell}")
-
-        if args.signoff:
-            env = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("NETLIST", "HEADER", "DIR", "VDD", "CORNER")}
-            if not all(env.values()):
-                raise BenchError("--signoff needs SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR, SIGNOFF_VDD and "
-                                 "SIGNOFF_CORNER")
-            known = library.CORNERS.get(env["CORNER"])
-            if known is None or abs(known.vdd - float(env["VDD"])) > 1e-9:
-                raise BenchError(f"corner {env['CORNER']} at {env['VDD']} V is not a corner of the library")
-            outcomes = bench(spec, args.lib / f"udpixel_{known.name}.lib", env["NETLIST"],
-                             [f".include {env['HEADER']}"], known, env["DIR"], pdk_root, args.jobs)
-            print("\n".join(figures(outcomes)))
-            return 0
-
-        start = time.monotonic()
-        rows = []
-        for corner in library.CORNERS.values():
-            outcomes = bench(spec, args.lib / f"udpixel_{corner.name}.lib", args.netlists / f"{spec.name}.spice",
-                             corner_lines(corner, pdk_root), corner, args.out, pdk_root, args.jobs)
-            rows += [(corner.name, outcome) for outcome in outcomes]
-            print(f"{corner.name}:", "; ".join(figures(outcomes)))
-        if args.report:
-            command = f"python3 {SCRIPT} {spec.name} --report {args.report}"
-            write_report(args.report, spec.name, rows, command, time.monotonic() - start)
-    except BenchError as error:
-        print(f"clear_history: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return latch_bench.main(argv, "clear_history", SCRIPT, __doc__, bench, figures, write_report)
 
 
 if __name__ == "__main__":

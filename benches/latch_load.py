@@ -2,26 +2,20 @@
 """A latch's Liberty constraints applied at their own slews with the larger loads of its tables on the output:
 each run must end in the state that the check promises."""
 
-import argparse
 import concurrent.futures
 import dataclasses
 import os
 import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from char import latch, library, measure  # noqa: E402
-from char.liberty import read_library, table_index, table_values  # noqa: E402
-from char.spice import SpiceError as BenchError, corner_lines, subckt_ports  # noqa: E402
+import latch_bench
+from char import latch, measure
+from char.liberty import read_library, table_index, table_values
+from char.spice import SpiceError as BenchError
 
 SCRIPT = "benches/latch_load.py"
 TYPES = {"recovery_falling": "recovery", "removal_falling": "removal", "min_pulse_width": "pulse"}
-NAMES = {"recovery": "recovery", "removal": "removal", "pulse": "least pulse"}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -154,12 +148,7 @@ def trial(point, spec, corner, load_pf, netlist, header, out, pdk_root, core):
 def bench(spec, liberty, netlist, header, corner, out, pdk_root, jobs):
     """Every constraint point at every bench load, in table order."""
     points, loads, _ = read_constraints(liberty, spec)
-    try:
-        ports = subckt_ports(Path(netlist).read_text(errors="replace"), spec.name)
-    except OSError as error:
-        raise BenchError(f"{netlist}: {error}") from None
-    if sorted(ports) != sorted(spec.ports):
-        raise BenchError(f"{netlist}: {spec.name} has ports {' '.join(ports)}, not {' '.join(spec.ports)}")
+    latch_bench.check_ports(netlist, spec)
     cases = [(point, load) for point in points for load in loads]
     cores = sorted(os.sched_getaffinity(0))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(cases)))) as pool:
@@ -175,14 +164,6 @@ def figures(outcomes):
     return [f"points = {len(outcomes)}", f"misses = {misses}"]
 
 
-def commit():
-    try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-        return done.stdout.strip() or "unknown"
-    except OSError:
-        return "unknown"
-
-
 def point_text(point):
     edge = "high" if point.rising else "low"
     if point.kind == "pulse":
@@ -196,7 +177,7 @@ def write_report(path, cell, rows, command, seconds):
     loads = sorted({outcome.load_pf for _, outcome in rows})
     runs = len(rows)
     misses = sum(not outcome.held for _, outcome in rows)
-    lines = [f"<!-- made by {command} at {commit()} -->", f"# {cell}: constraints under load", "",
+    lines = [f"<!-- made by {command} at {latch_bench.commit()} -->", f"# {cell}: constraints under load", "",
              "Each recovery, removal and least pulse of the Liberty file, applied at its own slews and value on "
              "the extracted netlist with a lumped capacitor on Q. Recovery must leave Q at 1, removal at 0, a "
              "pulse at its written value, within 2% of the rail at the end of the run. "
@@ -224,54 +205,7 @@ def write_report(path, cell, rows, command, seconds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cell", help="a latch of char/cells.toml")
-    parser.add_argument("--signoff", action="store_true",
-                        help="run as a signoff bench, on $SIGNOFF_NETLIST with $SIGNOFF_HEADER in $SIGNOFF_DIR, "
-                             "against build/lib/udpixel_$SIGNOFF_CORNER.lib")
-    parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted")
-    parser.add_argument("--lib", type=Path, default=ROOT / "build" / "lib")
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "latch_load")
-    parser.add_argument("--report", type=Path)
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    args = parser.parse_args(argv)
-
-    pdk_root = os.environ.get("PDK_ROOT")
-    try:
-        if not pdk_root:
-            raise BenchError("PDK_ROOT is not set")
-        specs = library.read_cells()
-        spec = specs.get(args.cell)
-        if spec is None or not spec.latch:
-            raise BenchError(f"char/cells.toml: no latch {args.cell}")
-
-        if args.signoff:
-            env = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("NETLIST", "HEADER", "DIR", "VDD", "CORNER")}
-            if not all(env.values()):
-                raise BenchError("--signoff needs SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR, SIGNOFF_VDD and "
-                                 "SIGNOFF_CORNER")
-            known = library.CORNERS.get(env["CORNER"])
-            if known is None or abs(known.vdd - float(env["VDD"])) > 1e-9:
-                raise BenchError(f"corner {env['CORNER']} at {env['VDD']} V is not a corner of the library")
-            outcomes = bench(spec, args.lib / f"udpixel_{known.name}.lib", env["NETLIST"],
-                             [f".include {env['HEADER']}"], known, env["DIR"], pdk_root, args.jobs)
-            print("\n".join(figures(outcomes)))
-            return 0
-
-        start = time.monotonic()
-        rows = []
-        for corner in library.CORNERS.values():
-            outcomes = bench(spec, args.lib / f"udpixel_{corner.name}.lib", args.netlists / f"{spec.name}.spice",
-                             corner_lines(corner, pdk_root), corner, args.out, pdk_root, args.jobs)
-            rows += [(corner.name, outcome) for outcome in outcomes]
-            print(f"{corner.name}:", "; ".join(figures(outcomes)))
-        if args.report:
-            command = f"python3 {SCRIPT} {spec.name} --report {args.report}"
-            write_report(args.report, spec.name, rows, command, time.monotonic() - start)
-    except BenchError as error:
-        print(f"latch_load: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return latch_bench.main(argv, "latch_load", SCRIPT, __doc__, bench, figures, write_report)
 
 
 if __name__ == "__main__":
