@@ -88,8 +88,9 @@ the searches.
 
 Results of ``udpix_hitlatch_1``, from ``make qcrit`` (``reports/qcrit.md``
 names the commit), 36 runs per corner. Its storage nodes are ``qb`` and
-``qf``; Q is driven from ``qb`` outside the loop, so a strike on Q moves the
-output and not the stored value.
+``qf``. Q is driven from ``qb`` outside the loop: in a run of the bench
+outside CI with Q added to the struck nodes, on the same extracted netlist,
+1000 fC at Q upset neither stored value at either corner.
 
 .. list-table::
    :header-rows: 1

@@ -226,8 +226,7 @@ The layout is 8 sites (3.84 um by 3.78 um, 14.515 um2), with the placement
 model unsat at 7 sites, as ``reports/solve/udpix_hitlatch_1.txt`` records.
 For comparison, sg13g2_dlhq_1 is 17 sites and sg13g2_dlhrq_1 is 15. Vertical
 Metal2 straps join the two rows of ``qb`` and of ``qf``, and every contact run
-is full. The routing grid has not been run on this schematic; the earlier
-8-device schematic routed on it at 7 sites, over the solve budget
+is full. The routing grid has not been run on this schematic
 (doc/generator.rst, Limits of the grid).
 
 .. figure:: pictures/udpix_hitlatch_1.png
