@@ -87,18 +87,22 @@ project's own spec rows `hitlatch_constraints_loaded` and
 | `doc/` | cell, generator, characterisation, radiation bench and block reference, and the design review table |
 | `tests/` | test cases, fixtures and deliberate faults |
 
-In the clean-clone `.ci/run` of commit 121e987 on this 8-core machine, the
-stages took 432 s (test), 47 s (cells), 2 s (extract), 259 s (char), 4 s
-(enable), 65 s (block), 1 s (block-sim) and 21 s (signoff), 831 s in all.
-The test stage is over its budget of 3 minutes because of the scratch cells'
-solves: in that run the scratch latch's least width without the gap sum took
-352 s and without the neighbour rule 237 s, the two scratch cells that do not
-route 201 s and 180 s until their limit of one blocked placement, and the
-placement widths of all three 156 s, against 259 s, 171 s, 143 s, 129 s and
-117 s for the same tests in the run of cbb69c3. Those tests solve on the
-track model, whose terms the commits between leave as they were (the library
-cells' solve reports rebuilt byte-identical). `toy_tff_out` on the routing grid took 72 s, and the grid's other tests
-69 s together.
+In the clean-clone `.ci/run` of commit 3c7ff4f on this 8-core machine, the
+stages took 679 s (test), 123 s (cells), 2 s (extract), 571 s (char), 10 s
+(enable), 160 s (block), 0 s (block-sim) and 107 s (signoff), 1652 s in all.
+The machine ran slower that day than on the days of the earlier figures
+below: `make char` of the tree of 69c712e, before this stop's two changes to
+the hit latch, took 477.5 s on 8 workers that day, against 259 s for the
+char stage of the clean clone of 121e987 on an earlier day, and the block's
+flow took 159 s against 65 s. The test stage is over its budget of 3 minutes
+because of the scratch cells' solves on the track model, whose terms the
+commits since 7000446 leave as they were (the commits after 69c712e change no
+generator code but the hit latch's recipe): in the run of 3c7ff4f ctest took
+558 s and pytest 85 s, the scratch latch's least width without the gap sum
+549 s and without the neighbour rule 344 s, the two scratch cells that do
+not route 286 s and 246 s until their limit of one blocked placement, the
+placement widths of all three 258 s, and `toy_tff_out` on the routing grid
+170 s.
 
 | Cell | Sites | Placement alone | Unsat at | Blocked (width: count) | Solve, median of 3 (s) |
 |---|---|---|---|---|---|
@@ -159,15 +163,16 @@ probe program outside the repository, returned unknown at 12 sites after
 take seconds to a minute each, so neither routes within 2 minutes, and both
 are rows of `signoff/pending` (doc/generator.rst, Limits of the model).
 
-In that run the characterisation counted 1759 ngspice runs on 8 workers in
-246.9 s. 612 of them were for udpix_ebufn_2 and sg13g2_ebufn_2 (153 for each
-cell and corner), and the rest for udpix_hitlatch_1 and sg13g2_dlhrq_1, of
-which the constraint searches took 567 (139 to 144 for each cell and corner).
-The count of that commit takes each leakage state of a latch as one run,
-where it is two ngspice runs. On 2 cores (`taskset -c 0,1 make char JOBS=2`
-in that clean clone) the same characterisation took 719 s, against the
-budget's 15 minutes and about 1,000 transients for all four cells of
-release 1. The block's flow took 65 s on 8 cores there,
-and 162 s on 2 cores in a clean clone of 8b236d2
+In the clean-clone run of 3c7ff4f the characterisation counted 2177 ngspice
+runs on 8 workers in 568.6 s. 612 of them were for udpix_ebufn_2 and
+sg13g2_ebufn_2 (153 for each cell and corner), and the rest for
+udpix_hitlatch_1 and sg13g2_dlhrq_1, of which the constraint searches took
+565 (139 to 144 for each cell and corner) and the clears after the two
+further ways into their starts 400 (100 for each cell and corner). On 2
+cores (`taskset -c 0,1 make char JOBS=2` in a clean clone of the tree of
+ddbbda5, the same day) it took 1731 s, against the budget's 15 minutes and
+about 1,000 transients for all four cells of release 1; on an earlier day a
+clean clone of 7000446 took 719 s for 1759 runs. The block's flow took 65 s on 8 cores in the clean
+clone of 121e987, and 162 s on 2 cores in a clean clone of 8b236d2
 (`taskset -c 0,1 make block JOBS=2`), when the kit's latch stood in for the
 hit latch.
