@@ -5,13 +5,13 @@ against the delay and transition of the Liberty's clear tables."""
 import concurrent.futures
 import dataclasses
 import os
-import shutil
 import sys
 from pathlib import Path
 
 import latch_bench
 from char import latch
 from char.liberty import read_library, table_index, table_values
+from char.runs import prepare
 from char.spice import SpiceError as BenchError
 
 SCRIPT = "benches/clear_history.py"
@@ -24,7 +24,7 @@ FIGURES = ("delay", "transition")
 
 @dataclasses.dataclass(frozen=True)
 class Outcome:
-    levels: tuple       # start levels of every input
+    start: str          # the start state, as a when text with Q
     history: str
     slew_ns: float
     load_pf: float
@@ -79,17 +79,13 @@ def starts(spec):
 def run_one(spec, corner, levels, name, slew, load, table, netlist, header, out, pdk_root, core):
     rule = latch.Rule(spec)
     job = latch.LatchJob("edge", spec.name, corner, rule.clear, False, levels, 1, slew, load, (), name)
-    state = "_".join(f"{pin}{level}" for pin, level in levels)
-    folder = Path(out) / corner.name / f"{state}_{name.replace(', ', '_').replace(' ', '_')}" / f"s{slew:g}_c{load:g}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copyfile(netlist, folder / "cell.spice")
+    folder = prepare(job, Path(out), netlist)
     try:
         result = latch.edge_run(job, spec, folder, pdk_root, core, header)
     except BenchError as error:
         raise BenchError(f"{folder}: {error}") from None
-    return Outcome(levels, name, slew, load, result["delay"] * 1e9, result["slew"] * 1e9, table)
+    return Outcome(latch.state_text(dict(levels), 1, spec.output), name, slew, load, result["delay"] * 1e9,
+                   result["slew"] * 1e9, table)
 
 
 def bench(spec, liberty, netlist, header, corner, out, pdk_root, jobs):
@@ -121,10 +117,6 @@ def worst(outcomes, index):
     return outcomes[max(ratios, key=lambda pair: (pair[0], -pair[1]))[1]]
 
 
-def state_text(levels):
-    return "&".join(pin if level else f"!{pin}" for pin, level in levels) + "&Q"
-
-
 def write_report(path, cell, rows, command, seconds):
     """One line per corner, start and history: the misses and the greatest ratio of each figure to its table."""
     total = len(rows)
@@ -140,15 +132,15 @@ def write_report(path, cell, rows, command, seconds):
              "|---|---|---|---:|---:|---|---:|---|"]
     groups = {}
     for corner, outcome in rows:
-        groups.setdefault((corner, outcome.levels, outcome.history), []).append(outcome)
-    for (corner, levels, history), found in groups.items():
+        groups.setdefault((corner, outcome.start, outcome.history), []).append(outcome)
+    for (corner, start, history), found in groups.items():
         cells = []
         for index in (0, 1):
             top = worst(found, index)
             ratio = [top.delay_ns, top.transition_ns][index] / top.liberty[index]
             cells += [f"{ratio:.3f}", f"{top.slew_ns * 1e3:.1f}, {top.load_pf * 1e3:.1f}"]
         count = sum(bool(outcome.misses()) for outcome in found)
-        lines.append(f"| {corner} | {state_text(levels)} | {history} | {count} | " + " | ".join(cells) + " |")
+        lines.append(f"| {corner} | {start} | {history} | {count} | " + " | ".join(cells) + " |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 

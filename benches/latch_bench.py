@@ -3,7 +3,6 @@ netlist's ports and the commit that a report names."""
 
 import argparse
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,15 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import library  # noqa: E402
+from qcrit import commit  # noqa: E402,F401
 from char.spice import SpiceError as BenchError, corner_lines, subckt_ports  # noqa: E402
-
-
-def commit():
-    try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-        return done.stdout.strip() or "unknown"
-    except OSError:
-        return "unknown"
 
 
 def check_ports(netlist, spec):

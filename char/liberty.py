@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+from char.library import rising
 from char.spice import SpiceError
 
 THRESHOLDS = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
@@ -340,6 +341,6 @@ def table_index(group, name):
         values = [float(text) for text in found[0][0].split(",")]
     except ValueError:
         raise LibertyError(f"table {group.kind}: {name} holds a value that is no number") from None
-    if not values or values[0] <= 0 or any(later <= earlier for earlier, later in zip(values, values[1:])):
+    if not values or not rising(values):
         raise LibertyError(f"table {group.kind}: {name} is not positive and rising")
     return values

@@ -118,8 +118,7 @@ def test_table_short_of_the_run_by_more_than_5_percent_or_2_ps(table_ps, run_ps,
 
 
 def outcome(delay_ns, transition_ns, liberty=(0.1, 0.05), history="written"):
-    return clear_history.Outcome((("HIT", 1), ("RESET_B", 1)), history, 0.0186, 0.001, delay_ns, transition_ns,
-                                 liberty)
+    return clear_history.Outcome("HIT&RESET_B&Q", history, 0.0186, 0.001, delay_ns, transition_ns, liberty)
 
 
 def test_misses_name_each_figure():
